@@ -1,0 +1,116 @@
+"""The library's PCells, registered in a klayout.db library named mirrorcarry."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import tech
+from . import majb, prio
+from .primitives import Drawing, nm
+
+LIBRARY = "mirrorcarry"
+
+
+@dataclass(frozen=True)
+class CellDefinition:
+    name: str
+    ports: list
+    devices: list      # (device, type, gate net, column)
+    draw: object
+
+    def device_types(self):
+        return {name: kind for name, kind, _, _ in self.devices}
+
+
+CELLS = {
+    module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw)
+    for module in (majb, prio)
+}
+
+
+class UnknownCell(KeyError):
+    pass
+
+
+def definition(cell):
+    try:
+        return CELLS[cell]
+    except KeyError:
+        raise UnknownCell(f"unknown cell '{cell}' (cells: {', '.join(sorted(CELLS))})") from None
+
+
+class CellPCell(db.PCellDeclarationHelper):
+    """One cell of the library, with a width parameter per device in um."""
+
+    def __init__(self, cell):
+        super().__init__()
+        self.definition = definition(cell)
+        for name, kind, _, _ in self.definition.devices:
+            start = tech.DEVICES[kind].finger_min
+            self.param(name, self.TypeDouble, f"{name} width ({kind})", default=start, unit="um")
+
+    def display_text_impl(self):
+        return self.definition.name
+
+    def produce_impl(self):
+        widths = {name: getattr(self, name) for name, *_ in self.definition.devices}
+        self.definition.draw(Drawing(self.layout, self.cell), finger_widths(self.definition, widths))
+
+
+class Library(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "mirrorcarry cells"
+        for name in CELLS:
+            self.layout().register_pcell(name, CellPCell(name))
+        self.register(LIBRARY)
+
+
+_library = None
+
+
+def library():
+    global _library
+    if _library is None:
+        _library = Library()
+    return _library
+
+
+def finger_widths(spec, widths):
+    """Finger width of every device in nm, or IllegalWidth naming the device.
+
+    The cells are drawn with one finger a device for now, so a legal width
+    that needs more fingers is refused too.
+    """
+    missing = [name for name, *_ in spec.devices if name not in widths]
+    extra = sorted(set(widths) - {name for name, *_ in spec.devices})
+    if missing or extra:
+        raise tech.IllegalWidth(f"{spec.name}: no width for {missing}, unknown devices {extra}")
+    result = {}
+    for name, kind, _, _ in spec.devices:
+        count, finger = tech.check_width(kind, widths[name], where=f"{spec.name} {name}")
+        if count != 1:
+            raise tech.IllegalWidth(
+                f"{spec.name} {name}: {widths[name]} um needs {count} fingers, "
+                "and this cell is drawn with one finger a device")
+        result[name] = nm(finger)
+    return result
+
+
+def draw(cell, widths):
+    """Draw a cell at the given widths (um) and return a layout whose only cell is named cell."""
+    spec = definition(cell)
+    finger_widths(spec, widths)
+
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(cell)
+    lib = library()
+    variant = layout.create_cell(cell, LIBRARY, dict(widths))
+    if variant is None:
+        raise RuntimeError(f"{cell}: the PCell library {lib.name()} did not give a variant")
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    top.flatten(True)
+    for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
+        layout.delete_cell(index)
+    return layout

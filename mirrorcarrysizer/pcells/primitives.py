@@ -1,0 +1,254 @@
+"""Drawing primitives for cells in the sky130_fd_sc_hd row.
+
+Coordinates are integer nanometres, which is the database unit of the GDS.
+"""
+
+import klayout.db as db
+
+from .. import tech
+
+NM = 1000  # nm per um
+
+
+def nm(value_um):
+    return int(round(value_um * NM))
+
+
+R = tech.RULES
+ROW = nm(tech.ROW_HEIGHT)
+SITE = nm(tech.SITE_WIDTH)
+
+# Row template, y in nm
+RAIL = nm(tech.RAIL_WIDTH) // 2
+LI_RAIL = nm(tech.LI_RAIL_WIDTH) // 2
+N_BOTTOM = 235          # n diffusion is aligned on its bottom edge
+P_TOP = 2485            # p diffusion is aligned on its top edge
+N_MAX = 650             # widest single nfet finger
+P_MAX = 1000            # widest single pfet finger
+NWELL_BOTTOM = 1305
+WELL_OVERHANG = 190
+NSDM_TOP = 1015
+PSDM_BOTTOM = 1355
+HVTP_BOTTOM = 1305
+PAD_LICON = (1075, 1245)  # poly contact row
+PAD = (995, 1325)         # poly and li1 pad around it
+NPC = (975, 1345)
+POLY_BOTTOM = N_BOTTOM - nm(R.poly_endcap)
+POLY_TOP = P_TOP + nm(R.poly_endcap)
+
+LICON = nm(R.licon)
+LICON_PITCH = LICON + nm(R.licon_space)
+GATE = nm(R.poly_width)
+HALF_GATE = GATE // 2
+LI_HALF = nm(R.li_width) // 2
+LI_END = nm(R.li_enclose_licon_end)
+MCON = nm(R.mcon)
+M1_SIDE = nm(R.met1_enclose_mcon)
+M1_END = nm(R.met1_enclose_mcon_end)
+TO_GATE = 50  # licon.11a, contact to a gate inside areaid.sc
+DIFF_END = nm(R.diff_enclose_licon)
+DIFF_SIDE = nm(R.diff_enclose_licon_end)
+
+# Reach of a contacted diffusion end beyond the gate edge
+END_REACH = TO_GATE + LICON + DIFF_END
+# Gate pitch with a contact between, and without
+CONTACTED_PITCH = GATE + 2 * TO_GATE + LICON
+PLAIN_PITCH = GATE + nm(R.poly_space)
+# Edge margin that keeps diffusion apart from any abutting cell
+EDGE = nm(R.diff_space) // 2 + 0
+
+
+class Drawing:
+    """A flat cell being drawn, with boxes placed on the kit's layers by name."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self._index = {}
+
+    def layer(self, name):
+        if name not in self._index:
+            number, datatype = tech.LAYERS[name]
+            self._index[name] = self.layout.layer(number, datatype)
+        return self._index[name]
+
+    def box(self, name, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty box on {name}: {x0} {y0} {x1} {y1}")
+        self.cell.shapes(self.layer(name)).insert(db.Box(x0, y0, x1, y1))
+
+    def text(self, name, string, x, y):
+        self.cell.shapes(self.layer(name)).insert(db.Text(string, db.Trans(x, y)))
+
+    # Wiring
+    def li(self, x0, y0, x1, y1):
+        self.box("li1.drawing", x0, y0, x1, y1)
+
+    def li_column(self, x, y0, y1):
+        self.li(x - LI_HALF, y0, x + LI_HALF, y1)
+
+    def met1(self, x0, y0, x1, y1):
+        self.box("met1.drawing", x0, y0, x1, y1)
+
+    def mcon(self, x, y):
+        """An mcon centred on (x, y), with a met1 pad that runs sideways."""
+        half = MCON // 2
+        self.box("mcon.drawing", x - half, y - half, x + half, y + half)
+        self.met1(x - half - M1_END, y - half - M1_SIDE, x + half + M1_END, y + half + M1_SIDE)
+
+    def met1_run(self, x0, x1, y):
+        """A horizontal met1 wire between two mcons centred at y."""
+        half = MCON // 2
+        self.met1(x0 - half - M1_END, y - half - M1_SIDE, x1 + half + M1_END, y + half + M1_SIDE)
+
+    # Pins
+    def li_pin(self, name, x0, y0, x1, y1, label_at=None):
+        self.box("li1.pin", x0, y0, x1, y1)
+        x, y = label_at or ((x0 + x1) // 2, (y0 + y1) // 2)
+        self.text("li1.label", name, x, y)
+
+
+def row(drawing, width):
+    """Rails, wells, implants and boundary of one cell in the row."""
+    if width % SITE:
+        raise ValueError(f"cell width {width} nm is not a whole number of {SITE} nm sites")
+    d = drawing
+
+    # Supply rails
+    d.li(0, -LI_RAIL, width, LI_RAIL)
+    d.li(0, ROW - LI_RAIL, width, ROW + LI_RAIL)
+    d.met1(0, -RAIL, width, RAIL)
+    d.met1(0, ROW - RAIL, width, ROW + RAIL)
+    half = MCON // 2
+    for x in range(SITE // 2, width, SITE):
+        d.box("mcon.drawing", x - half, -half, x + half, half)
+        d.box("mcon.drawing", x - half, ROW - half, x + half, ROW + half)
+
+    # Wells and implants
+    d.box("nwell.drawing", -WELL_OVERHANG, NWELL_BOTTOM, width + WELL_OVERHANG, ROW + WELL_OVERHANG)
+    d.box("nsdm.drawing", 0, -WELL_OVERHANG, width, NSDM_TOP)
+    d.box("psdm.drawing", 0, PSDM_BOTTOM, width, ROW + WELL_OVERHANG)
+    d.box("hvtp.drawing", 0, HVTP_BOTTOM, width, ROW)
+    d.box("npc.drawing", 0, NPC[0], width, NPC[1])
+
+    # Boundary
+    d.box("areaid.sc", 0, 0, width, ROW)
+    d.box("prBoundary.boundary", 0, 0, width, ROW)
+
+    # Supply ports
+    pin = (SITE // 2 - half, SITE // 2 + half)
+    d.box("met1.pin", 0, -RAIL, width, RAIL)
+    d.box("met1.pin", 0, ROW - RAIL, width, ROW + RAIL)
+    d.text("met1.label", "VGND", SITE // 2, 0)
+    d.text("met1.label", "VPWR", SITE // 2, ROW)
+    d.box("nwell.pin", pin[0], ROW - half, pin[1], ROW + half)
+    d.text("nwell.label", "VPB", SITE // 2, ROW)
+    d.box("pwell.pin", pin[0], -half, pin[1], half)
+    d.text("pwell.label", "VNB", SITE // 2, 0)
+
+
+def sites(width):
+    """Smallest whole number of sites, in nm, that holds a drawn width."""
+    return -(-width // SITE) * SITE
+
+
+# Transistor strips
+
+class Strip:
+    """One diffusion strip of a polarity, made of islands of gates.
+
+    Each island is a list of gate centres and finger widths (nm). The nodes at
+    both ends of an island are contacted, so the diffusion reaches END_REACH
+    past the outer gate edges.
+    """
+
+    def __init__(self, polarity):
+        if polarity not in ("n", "p"):
+            raise ValueError(f"polarity must be n or p, not {polarity!r}")
+        self.polarity = polarity
+        self.islands = []
+
+    def island(self, gates):
+        self.islands.append(list(gates))
+        return self
+
+    def extent(self, width):
+        if self.polarity == "n":
+            return N_BOTTOM, N_BOTTOM + width
+        return P_TOP - width, P_TOP
+
+    def draw(self, drawing):
+        for gates in self.islands:
+            xs = [x for x, _ in gates]
+            if xs != sorted(xs):
+                raise ValueError("gates of an island must be given left to right")
+            edges = [xs[0] - HALF_GATE - END_REACH]
+            for left, right in zip(xs, xs[1:]):
+                edges.append((left + right) // 2)
+            edges.append(xs[-1] + HALF_GATE + END_REACH)
+            for index, (x, width) in enumerate(gates):
+                y0, y1 = self.extent(width)
+                drawing.box("diff.drawing", edges[index], y0, edges[index + 1], y1)
+
+
+def gate_column(drawing, x, bottom=POLY_BOTTOM, top=POLY_TOP):
+    drawing.box("poly.drawing", x - HALF_GATE, bottom, x + HALF_GATE, top)
+
+
+def poly_pad(drawing, x, left=None, right=None):
+    """A poly contact in the pad row, centred on x, with its li1 pad.
+
+    left and right widen the poly beyond the pad, to join neighbouring gates.
+    """
+    half = LICON // 2
+    pad_half = half + nm(R.poly_enclose_licon)
+    x0 = min(x - pad_half, left if left is not None else x - pad_half)
+    x1 = max(x + pad_half, right if right is not None else x + pad_half)
+    drawing.box("poly.drawing", x0, PAD[0], x1, PAD[1])
+    drawing.box("licon1.drawing", x - half, PAD_LICON[0], x + half, PAD_LICON[1])
+    drawing.li_column(x, PAD[0], PAD[1])
+
+
+def contacts(drawing, x, low, high, from_top=False):
+    """Diffusion contacts stacked at x with their centres inside [low, high].
+
+    Returns the span (y0, y1) of the licons drawn. The caller draws the li1
+    that joins them, which must reach LI_END beyond that span.
+    """
+    half = LICON // 2
+    if high - low < 0:
+        raise ValueError(f"no room for a contact at x={x}: {low}..{high}")
+    count = (high - low) // LICON_PITCH + 1
+    centres = [(low if not from_top else high - (count - 1) * LICON_PITCH) + i * LICON_PITCH
+               for i in range(count)]
+    for y in centres:
+        drawing.box("licon1.drawing", x - half, y - half, x + half, y + half)
+    return centres[0] - half, centres[-1] + half
+
+
+def contact_window(polarity, width, low=None, high=None, end=False):
+    """Range of licon centres inside a diffusion of one finger width, clipped.
+
+    A contact at the end of a strip has only DIFF_END of diffusion beside it,
+    so it needs DIFF_SIDE above and below (licon.5c).
+    """
+    if polarity == "n":
+        y0, y1 = N_BOTTOM, N_BOTTOM + width
+    else:
+        y0, y1 = P_TOP - width, P_TOP
+    half = LICON // 2
+    margin = DIFF_SIDE if end else DIFF_END
+    lo = y0 + margin + half
+    hi = y1 - margin - half
+    if low is not None:
+        lo = max(lo, low)
+    if high is not None:
+        hi = min(hi, high)
+    return lo, hi
+
+
+def new_layout(name):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(name)
+    return layout, cell
