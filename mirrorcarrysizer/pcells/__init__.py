@@ -21,6 +21,12 @@ class CellDefinition:
     def device_types(self):
         return {name: kind for name, kind, _, _ in self.devices}
 
+    def inputs(self):
+        return self.ports[:self.ports.index("VGND")]
+
+    def outputs(self):
+        return self.ports[self.ports.index("VPWR") + 1:]
+
 
 CELLS = {
     module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw)
