@@ -1,9 +1,26 @@
 """SKY130 layers, drawing rules and legal device widths used by the PCells."""
 
+import os
 from dataclasses import dataclass
 from decimal import Decimal
+from pathlib import Path
 
 KIT = "sky130A"
+
+
+class MissingKit(RuntimeError):
+    pass
+
+
+def kit_root(kit=KIT):
+    """Folder of a process kit under $PDK_ROOT."""
+    base = os.environ.get("PDK_ROOT")
+    if not base:
+        raise MissingKit("PDK_ROOT is not set")
+    path = Path(base) / kit
+    if not (path / "libs.tech").is_dir():
+        raise MissingKit(f"kit {kit!r} is not under PDK_ROOT ({base})")
+    return path
 
 # Layers by the kit's names, as (GDS layer, datatype)
 LAYERS = {
@@ -61,6 +78,7 @@ class Rules:
     poly_enclose_licon_end: float = 0.08  # licon.8a
     licon_to_gate: float = 0.055        # licon.11
     poly_licon_to_diff: float = 0.19    # licon.14
+    poly_licon_to_pdiff: float = 0.235  # licon.9 with psdm.5a
     npc_enclose_licon: float = 0.10     # licon.15
     li_width: float = 0.17              # li.1
     li_space: float = 0.17              # li.3

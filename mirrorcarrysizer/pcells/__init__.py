@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import tech
 from . import majb, prio
-from .primitives import Drawing, nm
+from .primitives import Drawing, mos, nm
 
 LIBRARY = "mirrorcarry"
 
@@ -63,10 +63,30 @@ class CellPCell(db.PCellDeclarationHelper):
         self.definition.draw(Drawing(self.layout, self.cell), finger_widths(self.definition, widths))
 
 
+class MosPCell(db.PCellDeclarationHelper):
+    """A lone transistor, split into fingers as tech.fingers gives them."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("device", self.TypeString, "Device type", default="nfet_01v8",
+                   choices=[(name, name) for name in tech.DEVICES])
+        self.param("w", self.TypeDouble, "Total width", default=0.42, unit="um")
+
+    def display_text_impl(self):
+        return f"{self.device} w={self.w}"
+
+    def produce_impl(self):
+        count, finger = tech.check_width(self.device, self.w)
+        kind = tech.DEVICES[self.device]
+        mos(Drawing(self.layout, self.cell), kind.polarity, count, nm(finger),
+            hvt=self.device.endswith("_hvt"))
+
+
 class Library(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "mirrorcarry cells"
+        self.layout().register_pcell("mos", MosPCell())
         for name in CELLS:
             self.layout().register_pcell(name, CellPCell(name))
         self.register(LIBRARY)
@@ -101,6 +121,19 @@ def finger_widths(spec, widths):
                 "and this cell is drawn with one finger a device")
         result[name] = nm(finger)
     return result
+
+
+def draw_device(device, width):
+    """A layout holding one transistor drawn by the mos PCell, in a cell named after it."""
+    tech.check_width(device, width)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(device)
+    library()
+    variant = layout.create_cell("mos", LIBRARY, {"device": device, "w": width})
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    top.flatten(True)
+    return layout
 
 
 def draw(cell, widths):

@@ -162,10 +162,11 @@ class Strip:
     past the outer gate edges.
     """
 
-    def __init__(self, polarity):
+    def __init__(self, polarity, to_gate=TO_GATE):
         if polarity not in ("n", "p"):
             raise ValueError(f"polarity must be n or p, not {polarity!r}")
         self.polarity = polarity
+        self.reach = to_gate + LICON + DIFF_END
         self.islands = []
 
     def island(self, gates):
@@ -182,10 +183,10 @@ class Strip:
             xs = [x for x, _ in gates]
             if xs != sorted(xs):
                 raise ValueError("gates of an island must be given left to right")
-            edges = [xs[0] - HALF_GATE - END_REACH]
+            edges = [xs[0] - HALF_GATE - self.reach]
             for left, right in zip(xs, xs[1:]):
                 edges.append((left + right) // 2)
-            edges.append(xs[-1] + HALF_GATE + END_REACH)
+            edges.append(xs[-1] + HALF_GATE + self.reach)
             for index, (x, width) in enumerate(gates):
                 y0, y1 = self.extent(width)
                 drawing.box("diff.drawing", edges[index], y0, edges[index + 1], y1)
@@ -252,3 +253,56 @@ def new_layout(name):
     layout.dbu = tech.DBU
     cell = layout.create_cell(name)
     return layout, cell
+
+
+def mos(drawing, polarity, count, finger, hvt=False):
+    """A lone transistor of count fingers, each finger nm wide, with every
+    source and drain contacted and the gates joined by a poly bar above.
+
+    Returns the gate centres. The cells draw their own strips; this is the
+    device that wider sizings are built from.
+    """
+    d = drawing
+    to_gate = nm(R.licon_to_gate)
+    reach = HALF_GATE + to_gate + LICON // 2
+    gates = [i * 2 * reach for i in range(count)]
+    strip = Strip(polarity, to_gate).island([(x, finger) for x in gates])
+    strip.draw(d)
+    y0, y1 = strip.extent(finger)
+    nodes = [gates[0] - reach] + [x + reach for x in gates]
+    for index, x in enumerate(nodes):
+        end = index in (0, len(nodes) - 1)
+        lo, hi = contact_window(polarity, finger, end=end)
+        c0, c1 = contacts(d, x, lo, hi)
+        d.li_column(x, c0 - LI_END, c1 + LI_END)
+
+    # Gates and their bar
+    licon_to_diff = nm(R.poly_licon_to_diff) if polarity == "n" else nm(R.poly_licon_to_pdiff)
+    licon_bottom = y1 + licon_to_diff
+    enclose = nm(R.poly_enclose_licon_end)
+    bar, top = licon_bottom - enclose, licon_bottom + LICON + enclose
+    for x in gates:
+        gate_column(d, x, y0 - nm(R.poly_endcap), bar)
+    half = LICON // 2
+    pad = half + nm(R.poly_enclose_licon)
+    centre = (gates[0] + gates[-1]) // 2
+    d.box("poly.drawing", min(gates[0] - HALF_GATE, centre - pad), bar,
+          max(gates[-1] + HALF_GATE, centre + pad), top)
+    d.box("licon1.drawing", centre - half, licon_bottom, centre + half, licon_bottom + LICON)
+    d.li_column(centre, bar, top)
+    npc = nm(R.npc_enclose_licon)
+    d.box("npc.drawing", centre - half - npc, licon_bottom - npc, centre + half + npc, licon_bottom + LICON + npc)
+
+    # Implant and well
+    left = nodes[0] - LICON // 2 - DIFF_END
+    right = nodes[-1] + LICON // 2 + DIFF_END
+    grow = nm(R.implant_enclose_diff)
+    implant = "nsdm.drawing" if polarity == "n" else "psdm.drawing"
+    d.box(implant, left - grow, y0 - grow, right + grow, y1 + grow)
+    if polarity == "p":
+        well = nm(R.nwell_enclose_pdiff)
+        d.box("nwell.drawing", left - well, y0 - well, right + well, top + well)
+        if hvt:
+            reach = nm(R.hvtp_enclose_gate)
+            d.box("hvtp.drawing", left - reach, y0 - reach, right + reach, y1 + reach)
+    return gates

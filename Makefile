@@ -1,0 +1,54 @@
+# mirrorcarry cell library
+
+CELLS := mi_majb_1 mi_prio_1
+CONFIG := signoff/mirrorcarry.toml
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+RUN := $(PYTHON) -m mirrorcarrysizer
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+LEFS := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all cells gds schematic lef lef-commit lvs-kit unit test signoff clean
+
+all: cells signoff
+
+# Python environment
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# Views of every cell
+cells: gds schematic lef
+
+gds: $(PYTHON)
+	$(RUN) gds $(CELLS)
+
+schematic: $(PYTHON)
+	$(RUN) schematic $(CELLS)
+
+lef: gds
+	$(RUN) lef $(CELLS)
+
+lef-commit: lef
+	cp $(LEFS) lef/
+
+# LVS with the kit's netgen setup and Magic's own ports
+lvs-kit: gds schematic
+	$(RUN) lvs-kit $(CELLS)
+
+# Checks
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+test: cells unit lvs-kit signoff
+
+clean:
+	rm -rf build
