@@ -1,0 +1,71 @@
+import klayout.db as db
+import pytest
+
+from mirrorcarrysizer import pcells, tech
+
+DIFF = (65, 20)
+POLY = (66, 20)
+
+
+def _region(layout, layer):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer)))
+
+
+def _gates(layout):
+    gates = (_region(layout, DIFF) & _region(layout, POLY)).merged()
+    return sorted((box.width(), box.height()) for box in (p.bbox() for p in gates.each()))
+
+
+def test_device_at_065_is_one_finger():
+    assert _gates(pcells.draw_device("nfet_01v8", 0.65)) == [(150, 650)]
+
+
+def test_device_at_084_is_two_fingers_of_042():
+    assert _gates(pcells.draw_device("nfet_01v8", 0.84)) == [(150, 420), (150, 420)]
+
+
+@pytest.mark.parametrize("width", [0.66, 0.83])
+def test_device_in_the_gap_is_refused(width):
+    with pytest.raises(tech.IllegalWidth, match=f"nfet_01v8.*{width}"):
+        pcells.draw_device("nfet_01v8", width)
+
+
+def _widths(cell, **changes):
+    widths = {name: 0.65 if kind.startswith("nfet") else 1.0
+              for name, kind, _, _ in pcells.definition(cell).devices}
+    widths.update(changes)
+    return widths
+
+
+def test_cell_draws_every_device():
+    layout = pcells.draw("mi_majb_1", _widths("mi_majb_1"))
+    assert [c.name for c in layout.each_cell()] == ["mi_majb_1"]
+    assert len(_gates(layout)) == 10
+
+
+@pytest.mark.parametrize("width", [0.66, 0.83])
+def test_cell_refuses_an_illegal_width(width):
+    with pytest.raises(tech.IllegalWidth, match=f"mi_majb_1 MN3.*{width}"):
+        pcells.draw("mi_majb_1", _widths("mi_majb_1", MN3=width))
+
+
+def test_cell_refuses_a_second_finger():
+    with pytest.raises(tech.IllegalWidth, match="MN3.*2 fingers"):
+        pcells.draw("mi_majb_1", _widths("mi_majb_1", MN3=0.84))
+
+
+def test_cell_draws_narrow_devices():
+    layout = pcells.draw("mi_prio_1", _widths("mi_prio_1", MN1=0.42, MP2=0.42))
+    assert sorted(_gates(layout))[:2] == [(150, 420), (150, 420)]
+
+
+def test_cell_refuses_missing_widths():
+    widths = _widths("mi_prio_1")
+    del widths["MP5"]
+    with pytest.raises(tech.IllegalWidth, match="MP5"):
+        pcells.draw("mi_prio_1", widths)
+
+
+def test_unknown_cell():
+    with pytest.raises(pcells.UnknownCell):
+        pcells.draw("mi_nope_1", {})

@@ -1,0 +1,83 @@
+from pathlib import Path
+
+import pytest
+
+from mirrorcarrysizer import cli, sizing
+
+
+def test_cells_start_from_the_spec(project):
+    for cell in ("mi_majb_1", "mi_prio_1"):
+        start, reason = sizing.starting(cell)
+        assert reason
+        assert sizing.current(cell) == start
+
+
+def test_missing_sizing_file(project):
+    Path("cells/mi_prio_1/sizing.toml").unlink()
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.current("mi_prio_1")
+
+
+def test_garbled_sizing_file(project):
+    Path("cells/mi_prio_1/sizing.toml").write_text("[width\nMN1 = ")
+    with pytest.raises(sizing.SizingError, match="TOML"):
+        sizing.current("mi_prio_1")
+
+
+def _edit(path, old, new):
+    text = Path(path).read_text()
+    assert old in text
+    Path(path).write_text(text.replace(old, new))
+
+
+def test_missing_device(project):
+    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65\n", "")
+    with pytest.raises(sizing.SizingError, match="MN3"):
+        sizing.current("mi_majb_1")
+
+
+def test_unknown_device(project):
+    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65\n", "MN3 = 0.65\nMN9 = 0.65\n")
+    with pytest.raises(sizing.SizingError, match="MN9"):
+        sizing.current("mi_majb_1")
+
+
+def test_width_not_a_number(project):
+    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65", 'MN3 = "wide"')
+    with pytest.raises(sizing.SizingError, match="MN3"):
+        sizing.current("mi_majb_1")
+
+
+def test_illegal_width_names_the_device(project):
+    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65", "MN3 = 0.70")
+    with pytest.raises(sizing.SizingError, match="MN3.*0.7"):
+        sizing.current("mi_majb_1")
+
+
+def test_wrong_cell_name(project):
+    _edit("cells/mi_majb_1/sizing.toml", 'cell = "mi_majb_1"', 'cell = "mi_prio_1"')
+    with pytest.raises(sizing.SizingError, match="mi_prio_1"):
+        sizing.current("mi_majb_1")
+
+
+def test_start_needs_a_reason(project):
+    _edit("spec/sizing.toml", 'reason = "the kit', 'why = "the kit')
+    with pytest.raises(sizing.SizingError, match="reason"):
+        sizing.starting("mi_majb_1")
+
+
+@pytest.mark.parametrize("content", [None, "cell = [", ""])
+def test_gds_is_not_written_from_a_bad_sizing(project, capsys, content):
+    path = Path("cells/mi_prio_1/sizing.toml")
+    if content is None:
+        path.unlink()
+    else:
+        path.write_text(content)
+    assert cli.main(["gds", "mi_prio_1", "--out", "build/gds"]) == 1
+    assert "mi_prio_1" in capsys.readouterr().err
+    assert not Path("build/gds/mi_prio_1.gds").exists()
+
+
+def test_unknown_cell(project, capsys):
+    assert cli.main(["gds", "mi_nope_1"]) == 1
+    assert "unknown cell" in capsys.readouterr().err
