@@ -15,11 +15,12 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 
 all: cells signoff
 
-# Python environment
+# Python environment. It holds the dependencies only, so that every command
+# runs the package from this folder, patched copies included.
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet $$(python3 tools/requirements.py pyproject.toml)
 	touch $@
 
 # Views of every cell

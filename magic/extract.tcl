@@ -42,7 +42,8 @@ if {[cellname list self] ne $cell} {
     fail "could not load $cell"
 }
 
-# Extraction
+# Extraction. Ports are the pin shapes as the GDS reader made them. A label
+# is never turned into a port here, because that would hide a missing pin shape.
 extract all
 if {![file exists $cell.ext]} {
     fail "extract wrote no $cell.ext in [pwd]"
@@ -50,7 +51,7 @@ if {![file exists $cell.ext]} {
 set problems [feedback count]
 if {$problems > 0} {
     for {set index 1} {$index <= $problems} {incr index} {
-        puts stderr "extract.tcl: feedback $index: [feedback find $index]"
+        feedback find $index
     }
     fail "extraction of $cell left $problems feedback entries"
 }

@@ -22,6 +22,14 @@ def kit_root(kit=KIT):
         raise MissingKit(f"kit {kit!r} is not under PDK_ROOT ({base})")
     return path
 
+
+def kit_file(*parts, kit=KIT):
+    """A file of the kit, such as ("libs.tech", "magic", "sky130A.magicrc")."""
+    path = kit_root(kit).joinpath(*parts)
+    if not path.is_file():
+        raise MissingKit(f"no {path} in the kit")
+    return path
+
 # Layers by the kit's names, as (GDS layer, datatype)
 LAYERS = {
     "nwell.drawing": (64, 20),

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import pcells, tech
+from ..errors import ViewError
 
 BOUNDARY = tech.LAYERS["prBoundary.boundary"]
 
@@ -23,10 +24,10 @@ PIN_LAYERS = {
     "pwell.label": "pwell.pin",
 }
 
-MICRON = Decimal("0.001")
+NM = 1000  # dbu per um
 
 
-class LefError(ValueError):
+class LefError(ViewError):
     pass
 
 
@@ -54,6 +55,8 @@ def read(gds_path, cell):
         layout.read(str(path))
     except RuntimeError as error:
         raise LefError(f"{path}: not readable as GDS ({str(error).splitlines()[0]})") from None
+    if round(layout.dbu / tech.DBU, 6) != 1:
+        raise LefError(f"{path}: the database unit is {layout.dbu} um, not {tech.DBU} um")
     top = layout.cell(cell)
     if top is None:
         raise LefError(f"{path}: there is no cell {cell} in it")
@@ -83,8 +86,8 @@ def _labels(layout, top, layer):
 
 # Boundary
 
-def _um(value, dbu):
-    return Decimal(value) * Decimal(str(dbu))
+def _um(value):
+    return Decimal(value).scaleb(-3)
 
 
 def outline(layout, top, layer=BOUNDARY):
@@ -96,13 +99,15 @@ def outline(layout, top, layer=BOUNDARY):
         raise LefError(f"{top.name}: the prBoundary on {_gds(layer)} is not a single box")
     box = boundary.bbox()
     if box.left != 0 or box.bottom != 0:
-        raise LefError(f"{top.name}: the prBoundary starts at ({box.left}, {box.bottom}) dbu, not at the origin")
-    width, height = _um(box.width(), layout.dbu), _um(box.height(), layout.dbu)
-    site, row = Decimal(str(tech.SITE_WIDTH)), Decimal(str(tech.ROW_HEIGHT))
-    if width % site:
-        raise LefError(f"{top.name}: width {width} um is not a whole number of {site} um sites")
-    if height != row:
-        raise LefError(f"{top.name}: height {height} um is not the row height {row} um")
+        raise LefError(f"{top.name}: the prBoundary starts at ({box.left}, {box.bottom}) dbu, "
+                       "not at the origin")
+    site, row = round(tech.SITE_WIDTH * NM), round(tech.ROW_HEIGHT * NM)
+    if box.width() % site:
+        raise LefError(f"{top.name}: width {_um(box.width())} um is not a whole number "
+                       f"of {tech.SITE_WIDTH} um sites")
+    if box.height() != row:
+        raise LefError(f"{top.name}: height {_um(box.height())} um is not the row height "
+                       f"{tech.ROW_HEIGHT} um")
     return box
 
 
@@ -123,7 +128,8 @@ def _pin_shapes(layout, top, ports):
                 raise LefError(f"{top.name}: {where} has no {_gds(pin_layer)} pin shape under it")
             for index in hits:
                 if owners[index] not in (None, name):
-                    raise LefError(f"{top.name}: the pin shape under {where} also carries label {owners[index]}")
+                    raise LefError(f"{top.name}: the pin shape under {where} also carries "
+                                   f"label {owners[index]}")
                 owners[index] = name
         for polygon, owner in zip(polygons, owners):
             if owner is None:
@@ -187,7 +193,7 @@ class _Nets:
         for net in self.nets:
             if not self.shapes(net, pin_layer).overlapping(probe).is_empty():
                 return net
-        return None
+        raise RuntimeError(f"pin shape {polygon.bbox()} on {_gds(pin_layer)} is in no extracted net")
 
 
 def pins(layout, top, ports):
@@ -201,9 +207,7 @@ def pins(layout, top, ports):
         pin = Pin(name)
         result[name] = pin
         if name == "VPB":
-            wells = db.Region()
-            for polygon in found[name]["nwell.label"]:
-                wells.insert(polygon)
+            wells = db.Region(found[name]["nwell.label"])
             pin.shapes["nwell"] = _region(layout, top, "nwell.drawing").interacting(wells)
             if pin.shapes["nwell"].is_empty():
                 raise LefError(f"{top.name}: the VPB pin shape lies on no nwell")
@@ -216,10 +220,12 @@ def pins(layout, top, ports):
         li1, met1 = db.Region(), db.Region()
         for label_layer, polygons in sorted(found[name].items()):
             pin_layer = PIN_LAYERS[label_layer]
+            conductor = pin_layer.replace(".pin", ".drawing")
             for polygon in polygons:
                 net = nets.of(polygon, pin_layer)
-                if net is None:
-                    raise LefError(f"{top.name}: pin shape {polygon.bbox()} of {name} joins no net")
+                if nets.shapes(net, conductor).overlapping(db.Region(polygon)).is_empty():
+                    raise LefError(f"{top.name}: pin shape {polygon.bbox()} of {name} lies on no "
+                                   f"{_gds(conductor)} shape")
                 key = net.cluster_id
                 if owner.get(key, name) != name:
                     raise LefError(f"{top.name}: ports {owner[key]} and {name} are on one net")
@@ -231,15 +237,9 @@ def pins(layout, top, ports):
                 met1 += nets.shapes(net, "met1.drawing")
                 pin.gate_area += (nets.gates & nets.shapes(net, "poly.drawing")).area()
                 pin.diff_area += nets.shapes(net, "sd").area()
-        if name in RAILS:
-            pin.shapes["met1"] = met1.merged()
-            if pin.shapes["met1"].is_empty():
-                raise LefError(f"{top.name}: {name} has no met1 rail")
-        else:
+        pin.shapes["met1"] = met1.merged()
+        if name not in RAILS:
             pin.shapes["li1"] = li1.merged()
-            pin.shapes["met1"] = met1.merged()
-            if pin.shapes["li1"].is_empty() and pin.shapes["met1"].is_empty():
-                raise LefError(f"{top.name}: {name} has no li1 or met1 shape")
     return result
 
 
@@ -256,44 +256,41 @@ def rectangles(region, where):
     strips.sort(key=lambda box: (box.left, box.right, box.bottom))
     boxes = []
     for box in strips:
-        if boxes and (boxes[-1].left, boxes[-1].right, boxes[-1].top) == (box.left, box.right, box.bottom):
-            boxes[-1] = db.Box(box.left, boxes[-1].bottom, box.right, box.top)
+        below = boxes[-1] if boxes else None
+        if below and (below.left, below.right, below.top) == (box.left, box.right, box.bottom):
+            boxes[-1] = db.Box(box.left, below.bottom, box.right, box.top)
         else:
             boxes.append(box)
     return sorted(boxes, key=lambda box: (-box.top, box.left, -box.bottom, box.right))
 
 
-def _number(value, dbu, where):
-    um = _um(value, dbu)
-    if um != um.quantize(MICRON):
-        raise LefError(f"{where}: coordinate {um} um is off the {MICRON} um grid")
-    return f"{um:.3f}"
+def _number(value):
+    return f"{_um(value):.3f}"
 
 
-def _area(value, dbu):
-    return f"{_um(value, dbu) * Decimal(str(dbu)):.6f}"
+def _area(value):
+    return f"{Decimal(value).scaleb(-6):.6f}"
 
 
-def _geometry(lines, shapes, dbu, where):
+def _geometry(lines, shapes, where):
     for layer, region in shapes:
         boxes = rectangles(region, where)
         if not boxes:
             continue
         lines.append(f"      LAYER {layer} ;")
         for box in boxes:
-            corners = " ".join(_number(value, dbu, where) for value in (box.left, box.bottom, box.right, box.top))
+            corners = " ".join(_number(value) for value in (box.left, box.bottom, box.right, box.top))
             lines.append(f"        RECT {corners} ;")
 
 
-def macro(layout, top, ports, inputs, outputs, source, boundary_layer=BOUNDARY):
+def macro(layout, top, ports, inputs, outputs, boundary_layer=BOUNDARY):
     """LEF text of one cell, with the header and END LIBRARY."""
     name = top.name
-    dbu = layout.dbu
     box = outline(layout, top, boundary_layer)
     traced = pins(layout, top, ports)
 
     lines = [
-        f"# Generated by mirrorcarrysizer.views.lef from the GDS of {name} ({source})",
+        f"# Generated by mirrorcarrysizer.views.lef from the GDS of {name}",
         "VERSION 5.7 ;",
         "  NOWIREEXTENSIONATPIN ON ;",
         '  DIVIDERCHAR "/" ;',
@@ -302,7 +299,7 @@ def macro(layout, top, ports, inputs, outputs, source, boundary_layer=BOUNDARY):
         "  CLASS CORE ;",
         f"  FOREIGN {name} ;",
         "  ORIGIN 0.000 0.000 ;",
-        f"  SIZE {_number(box.width(), dbu, name)} BY {_number(box.height(), dbu, name)} ;",
+        f"  SIZE {_number(box.width())} BY {_number(box.height())} ;",
         "  SYMMETRY X Y R90 ;",
         f"  SITE {tech.SITE_NAME} ;",
     ]
@@ -328,12 +325,12 @@ def macro(layout, top, ports, inputs, outputs, source, boundary_layer=BOUNDARY):
             raise LefError(f"{name}: output {port} reaches no diffusion")
         if port not in SUPPLY_USE:
             if pin.gate_area:
-                lines.append(f"    ANTENNAGATEAREA {_area(pin.gate_area, dbu)} ;")
+                lines.append(f"    ANTENNAGATEAREA {_area(pin.gate_area)} ;")
             if pin.diff_area:
-                lines.append(f"    ANTENNADIFFAREA {_area(pin.diff_area, dbu)} ;")
+                lines.append(f"    ANTENNADIFFAREA {_area(pin.diff_area)} ;")
 
         lines.append("    PORT")
-        _geometry(lines, sorted(pin.shapes.items()), dbu, f"{name} {port}")
+        _geometry(lines, sorted(pin.shapes.items()), f"{name} {port}")
         lines.append("    END")
         lines.append(f"  END {port}")
 
@@ -348,7 +345,7 @@ def macro(layout, top, ports, inputs, outputs, source, boundary_layer=BOUNDARY):
         ("met1", _region(layout, top, "met1.drawing") - taken["met1"]),
     ]
     body = []
-    _geometry(body, obstructions, dbu, f"{name} OBS")
+    _geometry(body, obstructions, f"{name} OBS")
     if body:
         lines.append("  OBS")
         lines.extend(body)
@@ -362,8 +359,7 @@ def macro(layout, top, ports, inputs, outputs, source, boundary_layer=BOUNDARY):
 def write(cell, gds_path, out_path, boundary_layer=BOUNDARY):
     spec = pcells.definition(cell)
     layout, top = read(gds_path, cell)
-    text = macro(layout, top, spec.ports, spec.inputs(), spec.outputs(),
-                 Path(gds_path).name, boundary_layer)
+    text = macro(layout, top, spec.ports, spec.inputs(), spec.outputs(), boundary_layer)
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_bytes(text.encode("ascii"))

@@ -11,9 +11,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import pcells, sizing, tech
+from ..errors import ViewError
 
 
-class SchematicError(RuntimeError):
+class SchematicError(ViewError):
     pass
 
 
@@ -26,13 +27,10 @@ def symbol_path(cell, root="."):
 
 
 def rc_file():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SchematicError("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
-    path = Path(pdk_root) / tech.KIT / "libs.tech" / "xschem" / "xschemrc"
-    if not path.is_file():
-        raise SchematicError(f"{path}: the kit's xschemrc is missing")
-    return path
+    try:
+        return tech.kit_file("libs.tech", "xschem", "xschemrc")
+    except tech.MissingKit as error:
+        raise SchematicError(f"the kit's xschemrc cannot be found: {error}") from None
 
 
 # Reading xschem files
@@ -312,11 +310,13 @@ def read_netlist(path, cell):
 _XSCHEM_COMPLAINTS = ("SKIP RECORD", "malformed", "Symbol not found", "unable to open", "IS MISSING")
 
 
-def command(cell, out_dir, root="."):
+def command(cell, out_dir, root=".", xschem="xschem"):
     schematic = schematic_path(cell, root).resolve()
+    # The kit's rc starts a TCP listener for a waveform viewer, which batch runs
+    # do not need, so its port is cleared.
     settings = "set undo_type memory; set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1"
     return [
-        "xschem", "-x", "-q", "-r", "-n", "-s",
+        xschem, "-x", "-q", "-r", "-n", "-s",
         "--rcfile", str(rc_file()),
         "--tcl", settings,
         "-o", str(Path(out_dir).resolve()),
@@ -333,7 +333,8 @@ def netlist(cell, out_dir="build/schematic", root="."):
     if not symbol_path(cell, root).is_file():
         raise SchematicError(f"{symbol_path(cell, root)}: symbol is missing, and it sets the port order")
     sized = check_widths(cell, root)
-    if shutil.which("xschem") is None:
+    xschem = shutil.which("xschem")
+    if xschem is None:
         raise SchematicError("xschem is not on PATH")
 
     out = Path(out_dir)
@@ -341,7 +342,7 @@ def netlist(cell, out_dir="build/schematic", root="."):
     path = out / f"{cell}.spice"
     log = out / f"{cell}.xschem.log"
     path.unlink(missing_ok=True)
-    args = command(cell, out, root)
+    args = command(cell, out, root, xschem)
 
     # xschem exits 1 without a netlist when HOME is empty or shared by parallel
     # runs, so every run gets a HOME of its own with a .xschem folder in it.

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the library was reviewed before any design work by reviewers who
+had only the specification and the plan. Each finding below was shown with a
+failing case, and the plan was fixed before work started. The last column
+names the test or run that covers the fix, or the stage of the order of work
+that will add it. A stage that has not landed yet is also listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The flow deletes mi_buf_2 from the block
+     - Global placement runs remove_buffers by default on sky130hd, and
+       mi_buf_2 is a buffer to OpenSTA, so every mi_buf_2 on a fan-out net is
+       removed and the routed check cannot see every cell.
+     - high
+     - Every mi\_ instance is set dont_touch by a flow hook before placement.
+     - Stage 4: the routed check and a test that counts each cell in the
+       routed netlist. Not built yet.
+   * - 2
+     - A hard balance bound hides the flipped-sign fault
+     - With a start of 40 ps and a bound of 10 ps, the true and the flipped
+       loop both keep the smallest balance term and walk the same path until
+       the bound is met, so acceptance passes with the sign flipped.
+     - high
+     - The bound enters only as a penalty inside the balance term and no
+       candidate is rejected. The fault re-sizes mi_majb_1 from its starting
+       widths for three iterations in its copy.
+     - Stage 3: the flipped-sign fault, with balance_vs_start failing. Not
+       built yet.
+   * - 3
+     - Characterisation with seven loaded copies a transient overruns CI
+     - 658 transients that each wait for the slowest load take 50 to 105
+       minutes on two cores before routing and sign-off.
+     - high
+     - One transient for each input, side state, slew and load, with its
+       length and step from the expected edge and ``stop when`` after the last
+       crossing. Sessions are split by cell, corner and input.
+     - Stage 2: the stage times on two cores in the README. Not built yet.
+   * - 4
+     - nfet totals from 0.66 to 0.83 um cannot be drawn
+     - A group at 0.65 um tries 0.66 um, which becomes two 0.33 um fingers
+       that break difftap.2 and have no model bin.
+     - high
+     - A width is a finger count by a finger width. tech.py lists the legal
+       totals, the PCells refuse any other, and the search steps from 0.65 to
+       0.84 um.
+     - tests/test_tech.py and tests/test_pcells.py at 0.65, 0.66, 0.83 and
+       0.84 um. The search itself is stage 3.
+   * - 5
+     - The DEF map as planned drops the die and every cell pin
+     - KLayout 0.30 reads ``OUTLINE ALL 235 4`` with "No mapping for purpose
+       'OUTLINE'", and a map with only PIN puts no LEF pin on datatype 16, so
+       the clean map fails like the faulty one.
+     - medium
+     - The map uses ``DIEAREA ALL 235 4``, maps PIN and LEFPIN, keeps labels
+       with NAME entries, and the check fails on any "No mapping for" warning.
+     - Stage 4: readback tests with a clean map and with the DIEAREA line
+       removed, and the outline fault. Not built yet.
+   * - 6
+     - Two .lib sections in one deck give ss twice
+     - ngspice keeps the first subcircuit and the last .param, so the "tt"
+       figures are the ss process at tt's supply and temperature.
+     - high
+     - One session loads ss and reaches tt with ``alterparam corner_factor=0``
+       and ``reset``.
+     - Stages 2 and 3: a test that compares one arc with a tt-only deck. Not
+       built yet.
+   * - 7
+     - Sizing at 0.01 um steps takes hours a cell
+     - Moving a pfet from 0.42 to 1.0 um in 0.01 um steps takes 58 iterations,
+       about 100 minutes on two cores, and CI would rerun it for every cell.
+     - high
+     - Steps start at 0.16 um and halve, one session serves both corners,
+       sizing.toml is committed source, and CI reruns the loop only in the
+       flipped-sign fault's copy.
+     - Stage 3: the loop's log and the CI stage times. Not built yet.
+   * - 8
+     - The first block needs cells that may not be drawn yet
+     - The planned block uses mi_buf_2, mi_inv_4 and mi_xor2g_1, which the
+       order of work draws after the central cells must already route.
+     - medium
+     - The block grows with the library, starting from the central cells with
+       the kit's inv_1 and buf_2.
+     - Stages 4 and 5: the routed check. Not built yet.
+   * - 9
+     - signoff's lvs takes a text label as a port
+     - The kit's inv_1 with its 67/16 shape under A removed passes
+       ``signoff run --only lvs`` with "2 devices and 6 ports match", so a pin
+       left as a text label is not caught.
+     - high
+     - ``make lvs-kit`` stands in: magic/extract.tcl with ``ext2spice lvs``,
+       then netgen with file-and-cell pairs and the kit's sky130A_setup.tcl.
+       The miss in signoff's lvs is a 'tool:' row in signoff/pending.
+     - The text-label fault of mi_prio_1, caught by ``make lvs-kit`` and
+       listed as missed by lvs.
