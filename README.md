@@ -1,0 +1,79 @@
+# mirrorcarrysizer
+
+mirrorcarrysizer draws carry-chain, incrementer and priority standard cells for
+SKY130 and sizes their transistors itself. Each cell is a klayout.db PCell whose
+parameters are device widths. The cells sit in the 2.72 um rows of
+sky130_fd_sc_hd and abut its cells, with pins on li1, the rails on met1 and the
+wells exported as VPB and VNB for the kit's tap cells.
+
+Two of the four central cells are drawn so far.
+
+| cell | function | sites | nearest kit cell |
+| --- | --- | --- | --- |
+| mi_majb_1 | Y = !(A&B \| B&C \| A&C), ten-transistor mirror carry gate | 7 | sky130_fd_sc_hd__maj3_1 (8 sites) |
+| mi_prio_1 | GRANT = REQ & !HI, HI_OUT = HI \| REQ | 7 | sky130_fd_sc_hd__a21oi_1 (4 sites) |
+
+Everything else that the specification asks for, and every figure not met yet,
+is listed in signoff/pending with its reason.
+
+## Set-up
+
+The build needs GNU make, Python 3.11 or newer, the sky130A kit under
+`$PDK_ROOT`, and these tools on PATH: magic, netgen, xschem, ngspice, klayout
+and `signoff`. `signoff` is the project's sign-off command, installed on the
+machine and configured by signoff/mirrorcarry.toml. Only a run whose last line
+is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is a
+row of signoff/pending.
+
+On a fresh machine, two commands:
+
+    make          # draws every cell, writes its views and runs signoff
+    make test     # the same, then the unit tests, make lvs-kit and signoff
+
+Both make a Python environment in .venv with the dependencies of
+pyproject.toml (klayout from PyPI and pytest). The package itself always runs
+from this folder.
+
+## Flow
+
+| target | writes |
+| --- | --- |
+| make gds | build/gds/CELL.gds, drawn by the PCell at the widths of cells/CELL/sizing.toml |
+| make schematic | build/schematic/CELL.spice, netlisted from cells/CELL/CELL.sch by xschem with the kit's xschemrc |
+| make lef | build/lef/CELL.lef from the GDS; `make lef-commit` copies them to lef/ |
+| make cells | all three |
+| make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
+| make signoff | build/signoff/mirrorcarry/, the sign-off report |
+
+`make lvs-kit` stands in for two points of our LVS setup that signoff's lvs
+does not serve. signoff takes a top-level text label as a port, and it runs
+netgen with a setup of its own. Our check extracts with `ext2spice lvs`, makes
+ports only from pin shapes, and gives netgen explicit file-and-cell pairs with
+the kit's setup file.
+
+## Times
+
+Measured on two cores (`taskset -c 0,1`) in a fresh clone, including the
+creation of .venv:
+
+| command | time | run |
+| --- | --- | --- |
+| make | to be measured | |
+| make test | to be measured | |
+
+## Layout
+
+| path | holds |
+| --- | --- |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, extract.py, lvs_kit.py, cli.py |
+| cells/CELL/ | xschem schematic and symbol, sizing.toml |
+| spec/sizing.toml | starting sizing of each cell, with its reason |
+| magic/extract.tcl | Magic extraction for LVS and, later, the sizing loop |
+| lef/ | committed LEF abstracts, equal to the rebuilt ones |
+| signoff/ | mirrorcarry.toml, the locked mirrorcarry.limits.toml and pending |
+| doc/design_review.rst | the design review table |
+| tests/ | unit tests; cases/ for inputs we write, faults/ for the planted faults |
+
+The locked limits file is a copy of ../shared/lock, taken with
+`rsync -rl --exclude pending ../shared/lock/ .`; `signoff run` compares it with
+the lock itself.
