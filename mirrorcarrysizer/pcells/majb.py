@@ -43,8 +43,9 @@ def draw(d: Drawing, widths):
     pw = [widths[name] for name, kind, _, _ in DEVICES if kind.startswith("pfet")]
     left = p.EDGE + p.END_REACH + p.HALF_GATE
     cols = [left]
-    for pitch in PITCHES:
-        cols.append(cols[-1] + pitch)
+    for index, base in enumerate(PITCHES):
+        pairs = (n[index], n[index + 1]), (pw[index], pw[index + 1])
+        cols.append(cols[-1] + p.pitch(base, *pairs))
     right = cols[-1] + p.HALF_GATE + p.END_REACH + p.EDGE
     width = p.sites(right)
     slack = (width - right) // 2 // 5 * 5

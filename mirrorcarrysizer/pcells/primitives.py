@@ -154,6 +154,32 @@ def sites(width):
 
 # Transistor strips
 
+# Where two neighbouring gates differ in width, the diffusion steps down
+# SD_LENGTH past the wider gate (poly.7) and at least POLY_TO_DIFF before the
+# narrower one (poly.4), so such gates sit at least STEP_PITCH apart.
+SD_LENGTH = nm(R.sd_length)
+POLY_TO_DIFF = nm(R.poly_to_diff)
+# Pitches stay on a 10 nm grid, so that node centres fall on the 5 nm grid
+STEP_PITCH = -(-(GATE + SD_LENGTH + POLY_TO_DIFF) // 10) * 10
+
+
+def pitch(base, *pairs):
+    """A gate pitch of at least base, widened to STEP_PITCH where a pair of widths differs."""
+    if any(a != b for a, b in pairs):
+        return max(base, STEP_PITCH)
+    return base
+
+
+def step(left, w_left, right, w_right):
+    """x of the diffusion edge between two gates of one strip."""
+    if w_left == w_right:
+        return (left + right) // 2
+    if right - left < STEP_PITCH:
+        raise ValueError(f"gates at {left} and {right} nm differ in width and stand closer than {STEP_PITCH} nm")
+    if w_left > w_right:
+        return left + HALF_GATE + SD_LENGTH
+    return right - HALF_GATE - SD_LENGTH
+
 class Strip:
     """One diffusion strip of a polarity, made of islands of gates.
 
@@ -184,8 +210,8 @@ class Strip:
             if xs != sorted(xs):
                 raise ValueError("gates of an island must be given left to right")
             edges = [xs[0] - HALF_GATE - self.reach]
-            for left, right in zip(xs, xs[1:]):
-                edges.append((left + right) // 2)
+            for (left, w_left), (right, w_right) in zip(gates, gates[1:]):
+                edges.append(step(left, w_left, right, w_right))
             edges.append(xs[-1] + HALF_GATE + self.reach)
             for index, (x, width) in enumerate(gates):
                 y0, y1 = self.extent(width)

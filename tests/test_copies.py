@@ -1,4 +1,4 @@
-"""Damaged copies whose verdict a test states directly, beside the [[fault]] entries."""
+"""Changed copies of the project whose signoff verdict a test states directly."""
 
 import json
 import shutil
@@ -65,3 +65,20 @@ def test_swapped_source_and_drain_still_match(tmp_path):
     assert "XMN3 x C Y VNB" in netlist
     checks = _signoff(copy, "lvs")
     assert checks["lvs"]["status"] == "pass", checks["lvs"]
+
+
+MIXED = {"MN1": 0.42, "MN2": 0.50, "MN3": 0.55, "MN4": 0.60, "MN5": 0.45,
+         "MP1": 0.42, "MP2": 0.60, "MP3": 0.70, "MP4": 0.90, "MP5": 0.50}
+
+
+def test_unequal_widths_stay_drc_clean(tmp_path):
+    copy = _copy(tmp_path)
+    for cell in ("mi_majb_1", "mi_prio_1"):
+        path = copy / "cells" / cell / "sizing.toml"
+        lines = [line for line in path.read_text().splitlines() if line.split(" = ")[0] not in MIXED]
+        lines += [f"{name} = {width:.2f}" for name, width in MIXED.items()]
+        path.write_text("\n".join(lines) + "\n")
+    _build(copy, "gds")
+    _run([sys.executable, "-m", "mirrorcarrysizer", "lef", "mi_majb_1", "mi_prio_1", "--out", "lef"], copy)
+    checks = _signoff(copy, "drc")
+    assert checks["drc"]["status"] == "pass", checks["drc"]
