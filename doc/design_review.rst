@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the library was reviewed before any design work by reviewers who
-had only the specification and the plan. Each finding below was shown with a
+The findings below come from the design review of the first plan, as its
+record "Design review of the first plan" gives them. Each was shown with a
 failing case, and the plan was fixed before work started. The last column
 names the test or run that covers the fix, or the stage of the order of work
 that will add it. A stage that has not landed yet is also listed in

@@ -85,6 +85,7 @@ class Rules:
     poly_enclose_licon: float = 0.05    # licon.8
     poly_enclose_licon_end: float = 0.08  # licon.8a
     licon_to_gate: float = 0.055        # licon.11
+    licon_to_gate_sc: float = 0.05      # licon.11a, inside areaid.sc
     poly_licon_to_diff: float = 0.19    # licon.14
     poly_licon_to_pdiff: float = 0.235  # licon.9 with psdm.5a
     npc_enclose_licon: float = 0.10     # licon.15

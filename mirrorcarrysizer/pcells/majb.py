@@ -28,9 +28,9 @@ DEVICES = [
     ("MP2", "pfet_01v8_hvt", "B", 4),
 ]
 
-# Gate pitches: rail contact, then the A bar to the B pad, then room for the
-# Y wire between the B and C pads, then two pads side by side
-PITCHES = [p.CONTACTED_PITCH, 420, 680, 480]
+# Gate pitches: a rail contact, the A bar beside the B pad, the Y wire
+# between the B and C pads, then the C and B pads side by side
+PITCHES = [p.CONTACTED_PITCH, p.BAR_PITCH, p.WIRE_PITCH, p.PAD_PITCH]
 
 # Tracks, y of mcon centres
 X_TRACK = 495
@@ -63,11 +63,11 @@ def draw(d: Drawing, widths):
 
     n_top = p.N_BOTTOM + min(n)
     p_bottom = p.P_TOP - min(pw)
-    low_li = p.LI_RAIL + p.nm(0.17)             # li clear of the VGND rail
-    high_li = p.ROW - p.LI_RAIL - p.nm(0.17)    # li clear of the VPWR rail
-    pad_clear_below = p.PAD[0] - p.nm(0.17)
-    pad_clear_above = p.PAD[1] + p.nm(0.17)
-    b_clear_above = B_TRACK + p.MCON // 2 + p.nm(0.17)
+    low_li = p.LI_RAIL + p.LI_SPACE             # li clear of the VGND rail
+    high_li = p.ROW - p.LI_RAIL - p.LI_SPACE    # li clear of the VPWR rail
+    pad_clear_below = p.PAD[0] - p.LI_SPACE
+    pad_clear_above = p.PAD[1] + p.LI_SPACE
+    b_clear_above = B_TRACK + p.MCON // 2 + p.LI_SPACE
 
     # VGND contacts, d1 and d5
     for x, end in ((node[1], False), (node[5], True)):
@@ -129,7 +129,7 @@ def draw(d: Drawing, widths):
     # C, a pad on the fourth gate, stretched down for access
     x = cols[3]
     p.poly_pad(d, x)
-    c_bottom = x_top + p.nm(0.17)
+    c_bottom = x_top + p.LI_SPACE
     d.li_column(x, c_bottom, p.PAD[1])
     d.li_pin("C", x - p.LI_HALF, c_bottom, x + p.LI_HALF, p.PAD[1])
     return width

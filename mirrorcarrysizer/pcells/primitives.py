@@ -23,8 +23,6 @@ RAIL = nm(tech.RAIL_WIDTH) // 2
 LI_RAIL = nm(tech.LI_RAIL_WIDTH) // 2
 N_BOTTOM = 235          # n diffusion is aligned on its bottom edge
 P_TOP = 2485            # p diffusion is aligned on its top edge
-N_MAX = 650             # widest single nfet finger
-P_MAX = 1000            # widest single pfet finger
 NWELL_BOTTOM = 1305
 WELL_OVERHANG = 190
 NSDM_TOP = 1015
@@ -41,21 +39,26 @@ LICON_PITCH = LICON + nm(R.licon_space)
 GATE = nm(R.poly_width)
 HALF_GATE = GATE // 2
 LI_HALF = nm(R.li_width) // 2
+LI_SPACE = nm(R.li_space)
 LI_END = nm(R.li_enclose_licon_end)
 MCON = nm(R.mcon)
 M1_SIDE = nm(R.met1_enclose_mcon)
 M1_END = nm(R.met1_enclose_mcon_end)
-TO_GATE = 50  # licon.11a, contact to a gate inside areaid.sc
+TO_GATE = nm(R.licon_to_gate_sc)
 DIFF_END = nm(R.diff_enclose_licon)
 DIFF_SIDE = nm(R.diff_enclose_licon_end)
 
 # Reach of a contacted diffusion end beyond the gate edge
 END_REACH = TO_GATE + LICON + DIFF_END
-# Gate pitch with a contact between, and without
+# Gate pitches: a contact between, two poly pads side by side, a poly bar
+# beside a pad, and a li1 wire that runs up between two pads
+PAD_HALF = LICON // 2 + nm(R.poly_enclose_licon)
 CONTACTED_PITCH = GATE + 2 * TO_GATE + LICON
-PLAIN_PITCH = GATE + nm(R.poly_space)
+PAD_PITCH = 2 * PAD_HALF + nm(R.poly_space)
+BAR_PITCH = HALF_GATE + PAD_HALF + nm(R.poly_space)
+WIRE_PITCH = 2 * (2 * LI_HALF + nm(R.li_space))
 # Edge margin that keeps diffusion apart from any abutting cell
-EDGE = nm(R.diff_space) // 2 + 0
+EDGE = nm(R.diff_space) // 2
 
 
 class Drawing:
@@ -228,9 +231,8 @@ def poly_pad(drawing, x, left=None, right=None):
     left and right widen the poly beyond the pad, to join neighbouring gates.
     """
     half = LICON // 2
-    pad_half = half + nm(R.poly_enclose_licon)
-    x0 = min(x - pad_half, left if left is not None else x - pad_half)
-    x1 = max(x + pad_half, right if right is not None else x + pad_half)
+    x0 = min(x - PAD_HALF, left if left is not None else x - PAD_HALF)
+    x1 = max(x + PAD_HALF, right if right is not None else x + PAD_HALF)
     drawing.box("poly.drawing", x0, PAD[0], x1, PAD[1])
     drawing.box("licon1.drawing", x - half, PAD_LICON[0], x + half, PAD_LICON[1])
     drawing.li_column(x, PAD[0], PAD[1])

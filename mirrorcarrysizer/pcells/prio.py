@@ -30,7 +30,7 @@ DEVICES = [
 ]
 
 # The third pitch holds the break in the p strip
-BREAK_PITCH = 2 * (p.HALF_GATE + p.END_REACH) + p.nm(0.27)
+BREAK_PITCH = 2 * (p.HALF_GATE + p.END_REACH) + p.nm(p.R.diff_space)
 PITCHES = [p.CONTACTED_PITCH, p.CONTACTED_PITCH, BREAK_PITCH, p.CONTACTED_PITCH]
 
 # The REQ pad moves right to clear the n1 wire beside it
@@ -66,11 +66,11 @@ def draw(d: Drawing, widths):
     grant_p = cols[2] + reach
     n1_p = cols[3] - reach
 
-    low_li = p.LI_RAIL + p.nm(0.17)
-    high_li = p.ROW - p.LI_RAIL - p.nm(0.17)
-    pad_clear_below = p.PAD[0] - p.nm(0.17)
-    pad_clear_above = p.PAD[1] + p.nm(0.17)
-    n1_clear_above = N1_TRACK + p.MCON // 2 + p.nm(0.17)
+    low_li = p.LI_RAIL + p.LI_SPACE
+    high_li = p.ROW - p.LI_RAIL - p.LI_SPACE
+    pad_clear_below = p.PAD[0] - p.LI_SPACE
+    pad_clear_above = p.PAD[1] + p.LI_SPACE
+    n1_clear_above = N1_TRACK + p.MCON // 2 + p.LI_SPACE
     track = (P1_TRACK - p.LI_HALF, P1_TRACK + p.LI_HALF)
     lowest = low_li + p.LI_END + p.LICON // 2
     highest = high_li - p.LI_END - p.LICON // 2
