@@ -53,13 +53,13 @@ the kit's setup file.
 
 ## Times
 
-Measured on two cores (`taskset -c 0,1`) in a fresh clone, including the
-creation of .venv:
+Measured on two cores (`taskset -c 0,1`), each in a fresh clone of commit
+d4ec46a with an empty HOME, including the creation of .venv:
 
-| command | time | run |
+| command | time | verdict |
 | --- | --- | --- |
-| make | to be measured | |
-| make test | to be measured | |
+| make | 42 s | SIGNOFF OPEN |
+| make test | 75 s | 137 tests passed, both cells match in make lvs-kit, SIGNOFF OPEN |
 
 ## Layout
 
