@@ -37,15 +37,11 @@ def test_netlist_matches_the_cell(project, cell):
         assert device.parameters["nf"] == "1"
 
 
-def test_widths_read_from_the_schematic(project):
-    assert schematic.widths("mi_prio_1") == sizing.current("mi_prio_1")
-
-
 # One step above and one below the sizing file
 @pytest.mark.parametrize("device, drawn, sized", [("MN3", "0.66", "0.65"), ("MP2", "0.99", "1.00")])
 def test_width_differing_from_sizing_is_refused(project, device, drawn, sized):
     _edit("cells/mi_majb_1/mi_majb_1.sch", f"name={device}\nW={sized}", f"name={device}\nW={drawn}")
-    with pytest.raises(schematic.SchematicError, match=rf"{device} has W={float(drawn):g} .* has {float(sized):g}"):
+    with pytest.raises(schematic.SchematicError, match=rf"X{device} has W={drawn} but .* has {float(sized):g}"):
         schematic.netlist("mi_majb_1", "build/schematic")
     assert not Path("build/schematic/mi_majb_1.spice").exists()
 

@@ -30,33 +30,17 @@ def _edit(path, old, new):
     Path(path).write_text(text.replace(old, new))
 
 
-def test_missing_device(project):
-    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65\n", "")
-    with pytest.raises(sizing.SizingError, match="MN3"):
-        sizing.current("mi_majb_1")
-
-
-def test_unknown_device(project):
-    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65\n", "MN3 = 0.65\nMN9 = 0.65\n")
-    with pytest.raises(sizing.SizingError, match="MN9"):
-        sizing.current("mi_majb_1")
-
-
-def test_width_not_a_number(project):
-    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65", 'MN3 = "wide"')
-    with pytest.raises(sizing.SizingError, match="MN3"):
-        sizing.current("mi_majb_1")
-
-
-def test_illegal_width_names_the_device(project):
-    _edit("cells/mi_majb_1/sizing.toml", "MN3 = 0.65", "MN3 = 0.70")
-    with pytest.raises(sizing.SizingError, match="MN3.*0.7"):
-        sizing.current("mi_majb_1")
-
-
-def test_wrong_cell_name(project):
-    _edit("cells/mi_majb_1/sizing.toml", 'cell = "mi_majb_1"', 'cell = "mi_prio_1"')
-    with pytest.raises(sizing.SizingError, match="mi_prio_1"):
+# Damaged cell sizing files: the text replaced, its replacement, what the error names
+@pytest.mark.parametrize("old, new, names", [
+    ("MN3 = 0.65\n", "", "MN3"),
+    ("MN3 = 0.65\n", "MN3 = 0.65\nMN9 = 0.65\n", "MN9"),
+    ("MN3 = 0.65", 'MN3 = "wide"', "MN3"),
+    ("MN3 = 0.65", "MN3 = 0.70", "MN3.*0.7"),
+    ('cell = "mi_majb_1"', 'cell = "mi_prio_1"', "mi_prio_1"),
+])
+def test_damaged_sizing_is_refused(project, old, new, names):
+    _edit("cells/mi_majb_1/sizing.toml", old, new)
+    with pytest.raises(sizing.SizingError, match=names):
         sizing.current("mi_majb_1")
 
 

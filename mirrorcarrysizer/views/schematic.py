@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import pcells, sizing, tech
@@ -31,208 +31,6 @@ def rc_file():
         return tech.kit_file("libs.tech", "xschem", "xschemrc")
     except tech.MissingKit as error:
         raise SchematicError(f"the kit's xschemrc cannot be found: {error}") from None
-
-
-# Reading xschem files
-
-# Numbers that follow the tag of each record, before its closing {attributes}
-_NUMBERS = {"L": 5, "B": 5, "A": 6, "N": 4}
-_ONE_STRING = set("vGKVSEF")
-
-
-@dataclass
-class Record:
-    tag: str
-    line: int
-    text: str = ""          # symbol of a C record, text of a T record
-    numbers: list = field(default_factory=list)
-    attributes: str = ""
-
-
-class _Reader:
-    def __init__(self, text, path):
-        self.text = text
-        self.path = path
-        self.position = 0
-        self.line = 1
-
-    def fail(self, message):
-        raise SchematicError(f"{self.path}:{self.line}: {message}")
-
-    def skip_space(self):
-        while self.position < len(self.text) and self.text[self.position].isspace():
-            if self.text[self.position] == "\n":
-                self.line += 1
-            self.position += 1
-
-    def at_end(self):
-        self.skip_space()
-        return self.position >= len(self.text)
-
-    def word(self):
-        self.skip_space()
-        start = self.position
-        while self.position < len(self.text) and not self.text[self.position].isspace():
-            if self.text[self.position] in "{}":
-                break
-            self.position += 1
-        if start == self.position:
-            self.fail("expected a word or number")
-        return self.text[start:self.position]
-
-    def number(self):
-        value = self.word()
-        try:
-            return float(value)
-        except ValueError:
-            self.fail(f"expected a number, found {value!r}")
-
-    def string(self):
-        self.skip_space()
-        if self.position >= len(self.text) or self.text[self.position] != "{":
-            self.fail("expected a {...} string")
-        self.position += 1
-        out = []
-        while self.position < len(self.text):
-            char = self.text[self.position]
-            if char == "\\" and self.position + 1 < len(self.text):
-                following = self.text[self.position + 1]
-                out.append(following if following in "{}\\" else char + following)
-                self.line += following == "\n"
-                self.position += 2
-                continue
-            if char == "}":
-                self.position += 1
-                return "".join(out)
-            if char == "{":
-                self.fail("unescaped { inside a string")
-            self.line += char == "\n"
-            out.append(char)
-            self.position += 1
-        self.fail("end of file inside a {...} string")
-
-
-def read_records(path):
-    """Every record of an xschem .sch or .sym file, or SchematicError at the first one that does not parse."""
-    path = Path(path)
-    if not path.is_file():
-        raise SchematicError(f"{path}: file is missing")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise SchematicError(f"{path}: not a text file ({error})") from None
-
-    reader = _Reader(text, path)
-    records = []
-    while not reader.at_end():
-        line = reader.line
-        tag = reader.word()
-        record = Record(tag, line)
-        if tag in _ONE_STRING:
-            record.attributes = reader.string()
-        elif tag in _NUMBERS:
-            record.numbers = [reader.number() for _ in range(_NUMBERS[tag])]
-            record.attributes = reader.string()
-        elif tag == "P":
-            record.numbers = [reader.number(), reader.number()]
-            count = record.numbers[1]
-            if count != int(count) or count < 1:
-                reader.fail(f"polygon point count {count} is not a positive whole number")
-            record.numbers += [reader.number() for _ in range(2 * int(count))]
-            record.attributes = reader.string()
-        elif tag == "T":
-            record.text = reader.string()
-            record.numbers = [reader.number() for _ in range(6)]
-            record.attributes = reader.string()
-        elif tag == "C":
-            record.text = reader.string()
-            record.numbers = [reader.number() for _ in range(4)]
-            record.attributes = reader.string()
-        else:
-            reader.fail(f"unknown record {tag!r}")
-        records.append(record)
-
-    if not records or records[0].tag != "v" or "xschem" not in records[0].attributes:
-        raise SchematicError(f"{path}: does not begin with an xschem version record")
-    return records
-
-
-def attributes(text, where):
-    """xschem attributes (name=value, value optionally in double quotes) as a dict."""
-    result = {}
-    position = 0
-    while True:
-        while position < len(text) and text[position].isspace():
-            position += 1
-        if position >= len(text):
-            return result
-        equals = text.find("=", position)
-        if equals < 0 or any(char.isspace() for char in text[position:equals]):
-            raise SchematicError(f"{where}: attribute text {text[position:]!r} is not name=value")
-        name = text[position:equals]
-        position = equals + 1
-        if position < len(text) and text[position] == '"':
-            position += 1
-            value = []
-            while position < len(text) and text[position] != '"':
-                if text[position] == "\\" and position + 1 < len(text):
-                    position += 1
-                value.append(text[position])
-                position += 1
-            if position >= len(text):
-                raise SchematicError(f"{where}: attribute {name} has no closing quote")
-            position += 1
-            result[name] = "".join(value)
-        else:
-            end = position
-            while end < len(text) and not text[end].isspace():
-                end += 1
-            result[name] = text[position:end]
-            position = end
-
-
-# Pins and labels carry no device
-_WIRING_SYMBOLS = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym", "lab_wire.sym"}
-
-
-def widths(cell, root="."):
-    """W in um of every device of the cell, read from its schematic."""
-    spec = pcells.definition(cell)
-    path = schematic_path(cell, root)
-    found = {}
-    for record in read_records(path):
-        if record.tag != "C" or Path(record.text).name in _WIRING_SYMBOLS:
-            continue
-        where = f"{path}:{record.line}"
-        values = attributes(record.attributes, where)
-        name = values.get("name")
-        if name not in spec.device_types():
-            raise SchematicError(f"{where}: instance {name!r} of {record.text} is not a device of {cell}")
-        if name in found:
-            raise SchematicError(f"{where}: device {name} is placed twice")
-        width = values.get("W")
-        try:
-            found[name] = float(width)
-        except (TypeError, ValueError):
-            raise SchematicError(f"{where}: device {name} has W={width!r}, not a number of um") from None
-        if not math.isfinite(found[name]):
-            raise SchematicError(f"{where}: device {name} has W={width!r}, not a number of um")
-
-    missing = [name for name, *_ in spec.devices if name not in found]
-    if missing:
-        raise SchematicError(f"{path}: no instance of {', '.join(missing)}")
-    return {name: found[name] for name, *_ in spec.devices}
-
-
-def check_widths(cell, root="."):
-    drawn = widths(cell, root)
-    sized = sizing.current(cell, root)
-    for name, value in sized.items():
-        if not math.isclose(drawn[name], value, rel_tol=0, abs_tol=1e-9):
-            raise SchematicError(
-                f"{schematic_path(cell, root)}: {name} has W={drawn[name]:g} but "
-                f"cells/{cell}/sizing.toml has {value:g}")
-    return sized
 
 
 # Reading the netlist
@@ -306,6 +104,29 @@ def read_netlist(path, cell):
 
 # Netlisting
 
+def _check(path, spec, sized):
+    """The netlist holds the cell's ports in order, its devices, and the widths of its sizing file."""
+    subcircuit = read_netlist(path, spec.name)
+    if subcircuit.ports != spec.ports:
+        raise SchematicError(
+            f"{path}: .subckt {spec.name} has ports {' '.join(subcircuit.ports) or '(none)'}, "
+            f"expected {' '.join(spec.ports)}")
+    expected = {f"X{name}" for name, *_ in spec.devices}
+    if len(subcircuit.devices) != len(expected) or set(subcircuit.devices) != expected:
+        raise SchematicError(
+            f"{path}: .subckt {spec.name} has {len(subcircuit.devices)} devices "
+            f"({' '.join(subcircuit.devices) or 'none'}), expected {len(expected)}")
+    for name, value in sized.items():
+        written = subcircuit.devices[f"X{name}"].parameters.get("W")
+        try:
+            same = math.isclose(float(written), value, rel_tol=0, abs_tol=1e-9)
+        except (TypeError, ValueError):
+            same = False
+        if not same:
+            raise SchematicError(
+                f"{path}: X{name} has W={written} but cells/{spec.name}/sizing.toml has {value:g}")
+
+
 # xschem reports these on a file it cannot read fully, and still exits 0
 _XSCHEM_COMPLAINTS = ("SKIP RECORD", "malformed", "Symbol not found", "unable to open", "IS MISSING")
 
@@ -332,7 +153,7 @@ def netlist(cell, out_dir="build/schematic", root="."):
         raise SchematicError(f"{schematic_path(cell, root)}: schematic is missing")
     if not symbol_path(cell, root).is_file():
         raise SchematicError(f"{symbol_path(cell, root)}: symbol is missing, and it sets the port order")
-    sized = check_widths(cell, root)
+    sized = sizing.current(cell, root)
     xschem = shutil.which("xschem")
     if xschem is None:
         raise SchematicError("xschem is not on PATH")
@@ -367,24 +188,11 @@ def netlist(cell, out_dir="build/schematic", root="."):
         if "IS MISSING" in line:
             raise SchematicError(f"{path}: {line.strip()}")
 
-    subcircuit = read_netlist(path, cell)
-    if subcircuit.ports != spec.ports:
-        raise SchematicError(
-            f"{path}: .subckt {cell} has ports {' '.join(subcircuit.ports) or '(none)'}, "
-            f"expected {' '.join(spec.ports)}")
-    expected = {f"X{name}" for name, *_ in spec.devices}
-    if len(subcircuit.devices) != len(expected) or set(subcircuit.devices) != expected:
-        raise SchematicError(
-            f"{path}: .subckt {cell} has {len(subcircuit.devices)} devices "
-            f"({' '.join(subcircuit.devices) or 'none'}), expected {len(expected)}")
-    for name, value in sized.items():
-        written = subcircuit.devices[f"X{name}"].parameters.get("W")
-        try:
-            same = math.isclose(float(written), value, rel_tol=0, abs_tol=1e-9)
-        except (TypeError, ValueError):
-            same = False
-        if not same:
-            raise SchematicError(f"{path}: X{name} has W={written}, expected {value:g}")
+    try:
+        _check(path, spec, sized)
+    except SchematicError:
+        path.unlink()
+        raise
     return path
 
 
