@@ -37,21 +37,33 @@ def _widths(cell, **changes):
     return widths
 
 
-def test_cell_draws_every_device():
-    layout = pcells.draw("mi_majb_1", _widths("mi_majb_1"))
-    assert [c.name for c in layout.each_cell()] == ["mi_majb_1"]
-    assert len(_gates(layout)) == 10
+CELLS = sorted(pcells.CELLS)
+
+
+def _first_nfet(cell):
+    return next(name for name, kind, _, _ in pcells.definition(cell).devices if kind.startswith("nfet"))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_draws_every_device(cell):
+    layout = pcells.draw(cell, _widths(cell))
+    assert [c.name for c in layout.each_cell()] == [cell]
+    assert len(_gates(layout)) == len(pcells.definition(cell).devices)
 
 
 @pytest.mark.parametrize("width", [0.66, 0.83])
-def test_cell_refuses_an_illegal_width(width):
-    with pytest.raises(tech.IllegalWidth, match=f"mi_majb_1 MN3.*{width}"):
-        pcells.draw("mi_majb_1", _widths("mi_majb_1", MN3=width))
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_refuses_an_illegal_width(cell, width):
+    device = _first_nfet(cell)
+    with pytest.raises(tech.IllegalWidth, match=f"{cell} {device}.*{width}"):
+        pcells.draw(cell, _widths(cell, **{device: width}))
 
 
-def test_cell_refuses_a_second_finger():
-    with pytest.raises(tech.IllegalWidth, match="MN3.*2 fingers"):
-        pcells.draw("mi_majb_1", _widths("mi_majb_1", MN3=0.84))
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_refuses_a_second_finger(cell):
+    device = _first_nfet(cell)
+    with pytest.raises(tech.IllegalWidth, match=f"{device}.*2 fingers"):
+        pcells.draw(cell, _widths(cell, **{device: 0.84}))
 
 
 def test_cell_draws_narrow_devices():
@@ -69,3 +81,20 @@ def test_cell_refuses_missing_widths():
 def test_unknown_cell():
     with pytest.raises(pcells.UnknownCell):
         pcells.draw("mi_nope_1", {})
+
+
+def _gate_columns(layout, polarity):
+    """Gate heights of one strip, left to right."""
+    gates = (_region(layout, DIFF) & _region(layout, POLY)).merged()
+    boxes = [polygon.bbox() for polygon in gates.each()]
+    strip = [box for box in boxes if (box.bottom < 1000) == (polarity == "n")]
+    return [box.height() for box in sorted(strip, key=lambda box: box.left)]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_width_reaches_its_own_device(cell):
+    for name, kind, _, column in pcells.definition(cell).devices:
+        layout = pcells.draw(cell, _widths(cell, **{name: 0.42}))
+        heights = _gate_columns(layout, kind[0])
+        assert heights[column] == 420, f"{cell} {name}: narrowed, but column {column} is {heights}"
+        assert heights.count(420) == 1, f"{cell} {name}: {heights}"

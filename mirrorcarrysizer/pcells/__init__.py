@@ -63,6 +63,16 @@ class CellPCell(db.PCellDeclarationHelper):
         self.definition.draw(Drawing(self.layout, self.cell), finger_widths(self.definition, widths))
 
 
+def declaration(cell):
+    """The PCell declaration of one cell, in a class of its own.
+
+    PCellDeclarationHelper.param puts each parameter's accessor on the class,
+    by position. Cells that share a class would read each other's positions
+    for a device name they have in common, so every cell gets its own class.
+    """
+    return type(f"CellPCell_{cell}", (CellPCell,), {})(cell)
+
+
 class MosPCell(db.PCellDeclarationHelper):
     """A lone transistor, split into fingers as tech.fingers gives them."""
 
@@ -88,7 +98,7 @@ class Library(db.Library):
         self.description = "mirrorcarry cells"
         self.layout().register_pcell("mos", MosPCell())
         for name in CELLS:
-            self.layout().register_pcell(name, CellPCell(name))
+            self.layout().register_pcell(name, declaration(name))
         self.register(LIBRARY)
 
 
