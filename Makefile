@@ -10,8 +10,9 @@ RUN := $(PYTHON) -m mirrorcarrysizer
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
+VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit lvs-kit unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit verilog verilog-commit lvs-kit unit test signoff clean
 
 all: cells signoff
 
@@ -24,7 +25,7 @@ $(PYTHON): pyproject.toml
 	touch $@
 
 # Views of every cell
-cells: gds schematic lef
+cells: gds schematic lef verilog
 
 gds: $(PYTHON)
 	$(RUN) gds $(CELLS)
@@ -37,6 +38,14 @@ lef: gds
 
 lef-commit: lef
 	cp $(LEFS) lef/
+
+# Verilog models from spec/functions.toml
+verilog: $(PYTHON)
+	$(RUN) verilog $(CELLS)
+
+verilog-commit: verilog
+	mkdir -p verilog
+	cp $(VERILOGS) verilog/
 
 # LVS with the kit's netgen setup and Magic's own ports
 lvs-kit: gds schematic

@@ -19,6 +19,12 @@ def _schematic(args):
         print(schematic.netlist(cell, args.out))
 
 
+def _verilog(args):
+    from .views import verilog
+    for cell in args.cells:
+        print(verilog.write(cell, args.out))
+
+
 def _lef(args):
     from pathlib import Path
     from .views import lef
@@ -54,6 +60,11 @@ def main(argv=None):
     command.add_argument("cells", nargs="+")
     command.add_argument("--out", default="build/schematic")
     command.set_defaults(run=_schematic)
+
+    command = commands.add_parser("verilog", help="write the Verilog models from the function table")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--out", default="build/verilog")
+    command.set_defaults(run=_verilog)
 
     command = commands.add_parser("lef", help="write the LEF abstracts from the GDS")
     command.add_argument("cells", nargs="+")

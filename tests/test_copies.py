@@ -1,6 +1,7 @@
 """Changed copies of the project whose signoff verdict a test states directly."""
 
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -8,8 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from mirrorcarrysizer import pcells
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/mirrorcarry.toml"
+CELLS = sorted(pcells.CELLS)
 
 
 def _copy(tmp_path):
@@ -46,7 +50,7 @@ def _signoff(copy, only):
 
 def _build(copy, *views):
     for view in views:
-        _run([sys.executable, "-m", "mirrorcarrysizer", view, "mi_majb_1", "mi_prio_1"], copy)
+        _run([sys.executable, "-m", "mirrorcarrysizer", view, *CELLS], copy)
 
 
 def test_req_grant_bridge_is_drc_clean(tmp_path):
@@ -67,18 +71,50 @@ def test_swapped_source_and_drain_still_match(tmp_path):
     assert checks["lvs"]["status"] == "pass", checks["lvs"]
 
 
-MIXED = {"MN1": 0.42, "MN2": 0.50, "MN3": 0.55, "MN4": 0.60, "MN5": 0.45,
-         "MP1": 0.42, "MP2": 0.60, "MP3": 0.70, "MP4": 0.90, "MP5": 0.50}
-
-
-def test_unequal_widths_stay_drc_clean(tmp_path):
+def test_req_hi_swap_still_matches(tmp_path):
     copy = _copy(tmp_path)
-    for cell in ("mi_majb_1", "mi_prio_1"):
+    _patch(copy, "tests/faults/prio_req_hi_swapped.patch")
+    _build(copy, "gds", "schematic")
+    netlist = (copy / "build/schematic/mi_prio_1.spice").read_text()
+    assert "XMN1 n1 HI VGND VNB" in netlist
+    checks = _signoff(copy, "lvs")
+    assert checks["lvs"]["status"] == "pass", checks["lvs"]
+
+
+# Unequal neighbours, one finger each
+N_WIDTHS = [0.42, 0.50, 0.55, 0.60, 0.45, 0.65, 0.52, 0.58]
+P_WIDTHS = [0.42, 0.60, 0.70, 0.90, 0.50, 1.00, 0.80, 0.65]
+
+
+def _mixed(cell):
+    widths, counts = {}, {"n": 0, "p": 0}
+    for name, kind, _, _ in pcells.definition(cell).devices:
+        polarity = "n" if kind.startswith("nfet") else "p"
+        table = N_WIDTHS if polarity == "n" else P_WIDTHS
+        widths[name] = table[counts[polarity] % len(table)]
+        counts[polarity] += 1
+    return widths
+
+
+def test_unequal_widths_stay_clean(tmp_path):
+    copy = _copy(tmp_path)
+    for cell in CELLS:
+        mixed = _mixed(cell)
         path = copy / "cells" / cell / "sizing.toml"
-        lines = [line for line in path.read_text().splitlines() if line.split(" = ")[0] not in MIXED]
-        lines += [f"{name} = {width:.2f}" for name, width in MIXED.items()]
+        lines = [line for line in path.read_text().splitlines() if line.split(" = ")[0] not in mixed]
+        lines += [f"{name} = {width:.2f}" for name, width in mixed.items()]
         path.write_text("\n".join(lines) + "\n")
-    _build(copy, "gds")
-    _run([sys.executable, "-m", "mirrorcarrysizer", "lef", "mi_majb_1", "mi_prio_1", "--out", "lef"], copy)
-    checks = _signoff(copy, "drc")
+
+        # The schematic takes the same widths, as the sizing loop's publish step will write them
+        schematic = copy / "cells" / cell / f"{cell}.sch"
+        text = schematic.read_text()
+        for name, width in mixed.items():
+            text, count = re.subn(rf"(name={name}\nW=)[0-9.]+", rf"\g<1>{width:.2f}", text)
+            assert count == 1, f"{cell} {name}: no W attribute in {schematic.name}"
+        schematic.write_text(text)
+
+    _build(copy, "gds", "schematic")
+    _run([sys.executable, "-m", "mirrorcarrysizer", "lef", *CELLS, "--out", "lef"], copy)
+    checks = _signoff(copy, "drc,lvs")
     assert checks["drc"]["status"] == "pass", checks["drc"]
+    assert checks["lvs"]["status"] == "pass", checks["lvs"]
