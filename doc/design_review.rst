@@ -1,12 +1,16 @@
 Design review
 =============
 
-The findings below come from the design review of the first plan, as its
-record "Design review of the first plan" gives them. Each was shown with a
-failing case, and the plan was fixed before work started. The last column
-names the test or run that covers the fix, or the stage of the order of work
-that will add it. A stage that has not landed yet is also listed in
-signoff/pending.
+The plan was reviewed twice before work on it started: the first plan, and
+later the changed order of work (stage 2 split in two, the block before the
+sizing loop, mi_incb_1 and mi_gp_1 as different circuits, the svt pfet allowed
+in the search). Each finding was shown with a failing case, and the plan was
+fixed. The last column names the test or run that covers the fix, or the stage
+of the order of work that will add it. A stage that has not landed yet is also
+listed in signoff/pending.
+
+First plan
+----------
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +29,7 @@ signoff/pending.
        removed and the routed check cannot see every cell.
      - high
      - Every mi\_ instance is set dont_touch by a flow hook before placement.
-     - Stage 4: the routed check and a test that counts each cell in the
+     - Stage 3a: the routed check and a test that counts each cell in the
        routed netlist. Not built yet.
    * - 2
      - A hard balance bound hides the flipped-sign fault
@@ -36,7 +40,7 @@ signoff/pending.
      - The bound enters only as a penalty inside the balance term and no
        candidate is rejected. The fault re-sizes mi_majb_1 from its starting
        widths for three iterations in its copy.
-     - Stage 3: the flipped-sign fault, with balance_vs_start failing. Not
+     - Stage 4: the flipped-sign fault, with balance_vs_start failing. Not
        built yet.
    * - 3
      - Characterisation with seven loaded copies a transient overruns CI
@@ -46,7 +50,8 @@ signoff/pending.
      - One transient for each input, side state, slew and load, with its
        length and step from the expected edge and ``stop when`` after the last
        crossing. Sessions are split by cell, corner and input.
-     - Stage 2: the stage times on two cores in the README. Not built yet.
+     - Stage 2b: the characterisation time on two cores in the README. Not
+       built yet.
    * - 4
      - nfet totals from 0.66 to 0.83 um cannot be drawn
      - A group at 0.65 um tries 0.66 um, which becomes two 0.33 um fingers
@@ -55,8 +60,8 @@ signoff/pending.
      - A width is a finger count by a finger width. tech.py lists the legal
        totals, the PCells refuse any other, and the search steps from 0.65 to
        0.84 um.
-     - tests/test_tech.py and tests/test_pcells.py at 0.65, 0.66, 0.83 and
-       0.84 um. The search itself is stage 3.
+     - tests/test_tech.py, and tests/test_pcells.py at 0.65, 0.66, 0.83 and
+       0.84 um on every cell of the library. The search itself is stage 4.
    * - 5
      - The DEF map as planned drops the die and every cell pin
      - KLayout 0.30 reads ``OUTLINE ALL 235 4`` with "No mapping for purpose
@@ -65,7 +70,7 @@ signoff/pending.
      - medium
      - The map uses ``DIEAREA ALL 235 4``, maps PIN and LEFPIN, keeps labels
        with NAME entries, and the check fails on any "No mapping for" warning.
-     - Stage 4: readback tests with a clean map and with the DIEAREA line
+     - Stage 3a: readback tests with a clean map and with the DIEAREA line
        removed, and the outline fault. Not built yet.
    * - 6
      - Two .lib sections in one deck give ss twice
@@ -74,7 +79,7 @@ signoff/pending.
      - high
      - One session loads ss and reaches tt with ``alterparam corner_factor=0``
        and ``reset``.
-     - Stages 2 and 3: a test that compares one arc with a tt-only deck. Not
+     - Stages 2b and 4: a test that compares one arc with a tt-only deck. Not
        built yet.
    * - 7
      - Sizing at 0.01 um steps takes hours a cell
@@ -84,7 +89,7 @@ signoff/pending.
      - Steps start at 0.16 um and halve, one session serves both corners,
        sizing.toml is committed source, and CI reruns the loop only in the
        flipped-sign fault's copy.
-     - Stage 3: the loop's log and the CI stage times. Not built yet.
+     - Stage 4: the loop's log and the CI stage times. Not built yet.
    * - 8
      - The first block needs cells that may not be drawn yet
      - The planned block uses mi_buf_2, mi_inv_4 and mi_xor2g_1, which the
@@ -92,7 +97,8 @@ signoff/pending.
      - medium
      - The block grows with the library, starting from the central cells with
        the kit's inv_1 and buf_2.
-     - Stages 4 and 5: the routed check. Not built yet.
+     - Stages 3a and 5: the routed check. Not built yet. The four central
+       cells it needs are drawn and signed off through logic since stage 2a.
    * - 9
      - signoff's lvs takes a text label as a port
      - The kit's inv_1 with its 67/16 shape under A removed passes
@@ -103,4 +109,68 @@ signoff/pending.
        then netgen with file-and-cell pairs and the kit's sky130A_setup.tcl.
        The miss in signoff's lvs is a 'tool:' row in signoff/pending.
      - The text-label fault of mi_prio_1, caught by ``make lvs-kit`` and
-       listed as missed by lvs.
+       listed as missed by lvs. ``make lvs-kit`` runs on all four central
+       cells in CI.
+
+Changed order of work
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A tuned footprint is first routed only after it is committed
+     - The loop widens mi_majb_1's pfets past 1.00 um, a second finger adds a
+       site and moves the li1 pins, and the loop runs no DRC and no routing,
+       so the rebuilt check and the block's pin access are first tried on a
+       committed result.
+     - high
+     - A tuned sizing lands with every view rebuilt from it, and the same CI
+       run signs off the cells and routes the block with them.
+     - Stage 4: the routed and rebuilt checks in its landing. Not built yet.
+   * - 11
+     - Per-arc weights have nowhere to go in the objective
+     - A move that shortens A to S by 10 ps and lengthens CI to CO by 5 ps
+       lowers a plain mean, so it is kept, and the 16-bit ripple gets slower.
+     - medium
+     - The delay term is a weighted mean with a weight and optionally a load
+       for each arc in the spec. The balance term stays unweighted, because
+       acceptance judges it.
+     - Stage 4: a test that a changed weight changes the objective. Not
+       built yet.
+   * - 12
+     - The svt switch breaks LVS
+     - The loop switches a pull-up group to pfet_01v8, Magic extracts that
+       model, and the .sch still holds pfet_01v8_hvt, so the model names
+       differ.
+     - high
+     - sizing.toml holds each group's model beside its width, and the publish
+       step writes W and the model into the .sch. The build never reruns
+       publish, so the misspelled-model fault still reaches LVS.
+     - Stage 4: lvs on a switched cell. Not built yet.
+   * - 13
+     - A switched group leaves an hvtp edge between close gates
+     - Two gates of one strip sit about 0.28 um apart at a shared contact,
+       less than the 0.36 um that hvtp enclosure of one and spacing to the
+       other need, so drc fails in CI.
+     - high
+     - The switch covers a whole p strip, and the PCell draws hvtp to the
+       rules with a fixed pull-back at the cell edges.
+     - Stage 4: drc and abutment on a switched cell. Not built yet.
+   * - 14
+     - The svt switch raises leakage unseen
+     - The pull-up switches to pfet_01v8 for a few ps of balance, and the
+       objective improves because leakage costs nothing in it, although the
+       cell's leakage rises by about ten times at ss.
+     - medium
+     - The objective has a leakage term, normalised like the others, and the
+       switch is one more candidate judged by it.
+     - Stage 4: the loop's log, which records the leakage of every
+       iteration. Not built yet.

@@ -61,22 +61,20 @@ def test_req_grant_bridge_is_drc_clean(tmp_path):
     assert checks["drc"]["status"] == "pass", checks["drc"]
 
 
-def test_swapped_source_and_drain_still_match(tmp_path):
-    copy = _copy(tmp_path)
-    _patch(copy, "tests/cases/majb_source_drain_swapped.patch")
-    _build(copy, "gds", "schematic")
-    netlist = (copy / "build/schematic/mi_majb_1.spice").read_text()
-    assert "XMN3 x C Y VNB" in netlist
-    checks = _signoff(copy, "lvs")
-    assert checks["lvs"]["status"] == "pass", checks["lvs"]
+# Patches that lvs must still pass
+STILL_MATCH = {
+    "source_drain_swapped": ("tests/cases/majb_source_drain_swapped.patch", "mi_majb_1", "XMN3 x C Y VNB"),
+    "req_hi_swapped": ("tests/faults/prio_req_hi_swapped.patch", "mi_prio_1", "XMN1 n1 HI VGND VNB"),
+}
 
 
-def test_req_hi_swap_still_matches(tmp_path):
+@pytest.mark.parametrize("case", sorted(STILL_MATCH))
+def test_patched_copy_still_matches(tmp_path, case):
+    patch, cell, line = STILL_MATCH[case]
     copy = _copy(tmp_path)
-    _patch(copy, "tests/faults/prio_req_hi_swapped.patch")
+    _patch(copy, patch)
     _build(copy, "gds", "schematic")
-    netlist = (copy / "build/schematic/mi_prio_1.spice").read_text()
-    assert "XMN1 n1 HI VGND VNB" in netlist
+    assert line in (copy / "build" / "schematic" / f"{cell}.spice").read_text()
     checks = _signoff(copy, "lvs")
     assert checks["lvs"]["status"] == "pass", checks["lvs"]
 
