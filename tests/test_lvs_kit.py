@@ -117,6 +117,21 @@ DEVICES = {
         MP3 GRANT HI m2 VPB
         MP4 m2 n1 VPWR VPB
         MP5 HI_OUT n1 VPWR VPB"""),
+    "mi_gp_1": (["A", "B", "VGND", "VNB", "VPB", "VPWR", "G", "P"], """
+        MN1 x A n1 VNB
+        MN2 n1 B VGND VNB
+        MN3 xn x n2 VNB
+        MN4 n2 A VGND VNB
+        MN5 n2 B VGND VNB
+        MN6 G x VGND VNB
+        MN7 P xn VGND VNB
+        MP1 x A VPWR VPB
+        MP2 x B VPWR VPB
+        MP3 xn x VPWR VPB
+        MP4 VPWR A p1 VPB
+        MP5 p1 B xn VPB
+        MP6 G x VPWR VPB
+        MP7 P xn VPWR VPB"""),
 }
 MODELS = {"MN": "sky130_fd_pr__nfet_01v8", "MP": "sky130_fd_pr__pfet_01v8_hvt"}
 
@@ -174,4 +189,4 @@ def test_main_passes(tmp_path, monkeypatch, capsys):
         build(tmp_path, cell)
     monkeypatch.chdir(tmp_path)
     assert lvs_kit.main(sorted(DEVICES)) == 0
-    assert capsys.readouterr().out.splitlines() == ["mi_majb_1: match", "mi_prio_1: match"]
+    assert capsys.readouterr().out.splitlines() == [f"{cell}: match" for cell in sorted(DEVICES)]

@@ -8,7 +8,7 @@ import pytest
 from mirrorcarrysizer import pcells, sizing
 from mirrorcarrysizer.views import schematic
 
-CELLS = ("mi_majb_1", "mi_prio_1")
+CELLS = sorted(pcells.CELLS)
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8_hvt": "sky130_fd_pr__pfet_01v8_hvt"}
 
 
@@ -137,7 +137,7 @@ def test_missing_kit_fails(project, monkeypatch):
 
 
 def test_runs_at_once(project):
-    jobs = [(cell, f"build/schematic/{index}") for index in range(3) for cell in CELLS]
+    jobs = [(cell, f"build/schematic/{index}") for index in range(2) for cell in CELLS]
     with ThreadPoolExecutor(len(jobs)) as pool:
         paths = list(pool.map(lambda job: schematic.netlist(*job), jobs))
     assert all(path.stat().st_size > 0 for path in paths)

@@ -2,11 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, sizing
+from mirrorcarrysizer import cli, pcells, sizing
 
 
 def test_cells_start_from_the_spec(project):
-    for cell in ("mi_majb_1", "mi_prio_1"):
+    for cell in sorted(pcells.CELLS):
         start, reason = sizing.starting(cell)
         assert reason
         assert sizing.current(cell) == start
