@@ -6,12 +6,23 @@ parameters are device widths. The cells sit in the 2.72 um rows of
 sky130_fd_sc_hd and abut its cells, with pins on li1, the rails on met1 and the
 wells exported as VPB and VNB for the kit's tap cells.
 
-Two of the four central cells are drawn so far.
+The four central cells are drawn, and each has a Verilog model.
 
 | cell | function | sites | nearest kit cell |
 | --- | --- | --- | --- |
 | mi_majb_1 | Y = !(A&B \| B&C \| A&C), ten-transistor mirror carry gate | 7 | sky130_fd_sc_hd__maj3_1 (8 sites) |
+| mi_incb_1 | CO = A & CI, S = A ^ CI | INCB_SITES | sky130_fd_sc_hd__ha_1 (10 sites) |
 | mi_prio_1 | GRANT = REQ & !HI, HI_OUT = HI \| REQ | 7 | sky130_fd_sc_hd__a21oi_1 (4 sites) |
+| mi_gp_1 | G = A & B, P = A ^ B | 10 | sky130_fd_sc_hd__ha_1 (10 sites) |
+
+mi_incb_1 and mi_gp_1 compute the same two functions for different pin
+timing. mi_incb_1 is a ripple bit in which CI comes last. It makes A's and
+CI's complements inside and forms S in one complex gate with CI and its
+complement on the devices next to S, and CO in a NOR of the two complements,
+so CI reaches either output through two stages. mi_gp_1 is the half adder of
+sky130_fd_sc_hd__ha_1 (a NAND shared by the G inverter and an OAI21 whose
+inverter gives P), drawn anew and with A and B taking turns at the output end
+of the two series stacks, where ha_1 puts B there in both.
 
 Everything else that the specification asks for, and every figure not met yet,
 is listed in signoff/pending with its reason.
@@ -19,11 +30,11 @@ is listed in signoff/pending with its reason.
 ## Set-up
 
 The build needs GNU make, Python 3.11 or newer, the sky130A kit under
-`$PDK_ROOT`, and these tools on PATH: magic, netgen, xschem, ngspice, klayout
-and `signoff`. `signoff` is the project's sign-off command, installed on the
-machine and configured by signoff/mirrorcarry.toml. Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is a
-row of signoff/pending.
+`$PDK_ROOT`, and these tools on PATH: magic, netgen, xschem, ngspice, klayout,
+iverilog (for the unit tests) and `signoff`. `signoff` is the project's
+sign-off command, installed on the machine and configured by
+signoff/mirrorcarry.toml. Only a run whose last line is SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that every failing item is a row of signoff/pending.
 
 On a fresh machine, two commands:
 
@@ -41,7 +52,8 @@ from this folder.
 | make gds | build/gds/CELL.gds, drawn by the PCell at the widths of cells/CELL/sizing.toml |
 | make schematic | build/schematic/CELL.spice, netlisted from cells/CELL/CELL.sch by xschem with the kit's xschemrc |
 | make lef | build/lef/CELL.lef from the GDS; `make lef-commit` copies them to lef/ |
-| make cells | all three |
+| make verilog | build/verilog/CELL.v from the function table spec/functions.toml; `make verilog-commit` copies them to verilog/ |
+| make cells | all four |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
 
@@ -50,6 +62,13 @@ does not serve. signoff takes a top-level text label as a port, and it runs
 netgen with a setup of its own. Our check extracts with `ext2spice lvs`, makes
 ports only from pin shapes, and gives netgen explicit file-and-cell pairs with
 the kit's setup file.
+
+The Verilog models list the ports in the schematic's order and, like the kit's
+own models, have the supply ports only where USE_POWER_PINS is defined, so
+that a block's netlist can instantiate the cells without them. signoff's logic
+check simulates each extracted cell against its model at tt and ss. The
+models have no specify blocks yet, because their delays are to be read from
+our Liberty.
 
 ## Times
 
@@ -65,11 +84,12 @@ d4ec46a with an empty HOME, including the creation of .venv:
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, extract.py, lvs_kit.py, cli.py |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, extract.py, lvs_kit.py, cli.py |
 | cells/CELL/ | xschem schematic and symbol, sizing.toml |
 | spec/sizing.toml | starting sizing of each cell, with its reason |
+| spec/functions.toml | the logic function of every output, in Liberty's syntax |
 | magic/extract.tcl | Magic extraction for LVS and, later, the sizing loop |
-| lef/ | committed LEF abstracts, equal to the rebuilt ones |
+| lef/, verilog/ | committed LEF abstracts and Verilog models, equal to the rebuilt ones |
 | signoff/ | mirrorcarry.toml, the locked mirrorcarry.limits.toml and pending |
 | doc/design_review.rst | the design review table |
 | tests/ | unit tests; cases/ for inputs we write, faults/ for the planted faults |
