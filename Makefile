@@ -1,6 +1,6 @@
 # mirrorcarry cell library
 
-CELLS := mi_majb_1 mi_prio_1 mi_gp_1
+CELLS := mi_majb_1 mi_incb_1 mi_prio_1 mi_gp_1
 CONFIG := signoff/mirrorcarry.toml
 
 VENV := .venv

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from . import gp, majb, prio
+from . import gp, incb, majb, prio
 from .primitives import Drawing, mos, nm
 
 LIBRARY = "mirrorcarry"
@@ -30,7 +30,7 @@ class CellDefinition:
 
 CELLS = {
     module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw)
-    for module in (majb, prio, gp)
+    for module in (majb, incb, prio, gp)
 }
 
 
