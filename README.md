@@ -73,12 +73,12 @@ our Liberty.
 ## Times
 
 Measured on two cores (`taskset -c 0,1`), each in a fresh clone of commit
-d4ec46a with an empty HOME, including the creation of .venv:
+bebe1bb with an empty HOME, including the creation of .venv:
 
 | command | time | verdict |
 | --- | --- | --- |
-| make | 42 s | SIGNOFF OPEN |
-| make test | 75 s | 137 tests passed, both cells match in make lvs-kit, SIGNOFF OPEN |
+| make | 50 s | SIGNOFF OPEN |
+| make test | 88 s | 214 tests passed, all four cells match in make lvs-kit, SIGNOFF OPEN |
 
 ## Layout
 
