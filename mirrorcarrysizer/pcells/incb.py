@@ -38,7 +38,6 @@ DEVICES = [
     ("MP4", "pfet_01v8_hvt", "an", 6),
     ("MP3", "pfet_01v8_hvt", "CI", 7),
 ]
-COLUMNS = 8
 
 # Spacings used below
 REACH = p.HALF_GATE + p.TO_GATE + p.LICON // 2   # gate centre to a contact beside it
@@ -88,19 +87,7 @@ def _riser(d, x, y0, y1):
 
 
 def draw(d: Drawing, widths):
-    n = [0] * COLUMNS
-    pw = [0] * COLUMNS
-    for name, kind, _, column in DEVICES:
-        (n if kind.startswith("nfet") else pw)[column] = widths[name]
-    left = p.EDGE + p.END_REACH + p.HALF_GATE
-    cols = [left]
-    for index, base in enumerate(PITCHES):
-        pairs = (n[index], n[index + 1]), (pw[index], pw[index + 1])
-        cols.append(cols[-1] + p.pitch(base, *pairs))
-    right = cols[-1] + p.HALF_GATE + p.END_REACH + p.EDGE
-    width = p.sites(right)
-    slack = (width - right) // 2 // 5 * 5
-    cols = [x + slack for x in cols]
+    n, pw, cols, width = p.columns(DEVICES, widths, PITCHES)
     p.row(d, width)
 
     # Diffusion and gates

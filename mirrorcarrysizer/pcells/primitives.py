@@ -155,6 +155,28 @@ def sites(width):
     return -(-width // SITE) * SITE
 
 
+def columns(devices, widths, pitches):
+    """Finger widths by column on each strip, gate centres and cell width, all in nm.
+
+    devices holds (name, type, gate net, column) rows. The gates stand at
+    the given pitches, widened where neighbouring widths differ, and are
+    centred in a whole number of sites.
+    """
+    count = len(pitches) + 1
+    n, pw = [0] * count, [0] * count
+    for name, kind, _, column in devices:
+        (n if kind.startswith("nfet") else pw)[column] = widths[name]
+    left = EDGE + END_REACH + HALF_GATE
+    centres = [left]
+    for index, base in enumerate(pitches):
+        pairs = (n[index], n[index + 1]), (pw[index], pw[index + 1])
+        centres.append(centres[-1] + pitch(base, *pairs))
+    right = centres[-1] + HALF_GATE + END_REACH + EDGE
+    width = sites(right)
+    slack = (width - right) // 2 // 5 * 5
+    return n, pw, [x + slack for x in centres], width
+
+
 # Transistor strips
 
 # Where two neighbouring gates differ in width, the diffusion steps down

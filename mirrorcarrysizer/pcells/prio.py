@@ -41,17 +41,7 @@ P1_TRACK = 1580
 
 
 def draw(d: Drawing, widths):
-    n = [widths[name] for name, kind, _, _ in DEVICES if kind.startswith("nfet")]
-    pw = [widths[name] for name, kind, _, _ in DEVICES if kind.startswith("pfet")]
-    left = p.EDGE + p.END_REACH + p.HALF_GATE
-    cols = [left]
-    for index, base in enumerate(PITCHES):
-        pairs = (n[index], n[index + 1]), (pw[index], pw[index + 1])
-        cols.append(cols[-1] + p.pitch(base, *pairs))
-    right = cols[-1] + p.HALF_GATE + p.END_REACH + p.EDGE
-    width = p.sites(right)
-    slack = (width - right) // 2 // 5 * 5
-    cols = [x + slack for x in cols]
+    n, pw, cols, width = p.columns(DEVICES, widths, PITCHES)
     p.row(d, width)
 
     # Diffusion and gates
