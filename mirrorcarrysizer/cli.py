@@ -2,32 +2,29 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import pcells, sizing, tech
 from .errors import ViewError
+from .views import gds, lef, schematic, verilog
 
 
-def _gds(args):
-    from .views import gds
-    for cell in args.cells:
-        print(gds.write(cell, args.out))
+# Views written one file a cell into build/VIEW
+VIEWS = [
+    ("gds", "draw cells into GDS", gds.write),
+    ("schematic", "netlist the xschem schematics for LVS", schematic.netlist),
+    ("verilog", "write the Verilog models from the function table", verilog.write),
+]
 
 
-def _schematic(args):
-    from .views import schematic
-    for cell in args.cells:
-        print(schematic.netlist(cell, args.out))
-
-
-def _verilog(args):
-    from .views import verilog
-    for cell in args.cells:
-        print(verilog.write(cell, args.out))
+def _view(writer):
+    def run(args):
+        for cell in args.cells:
+            print(writer(cell, args.out))
+    return run
 
 
 def _lef(args):
-    from pathlib import Path
-    from .views import lef
     for cell in args.cells:
         out = Path(args.out) / f"{cell}.lef"
         lef.write(cell, Path(args.gds) / f"{cell}.gds", out)
@@ -51,20 +48,11 @@ def main(argv=None):
     command = commands.add_parser("cells", help="list the library's cells")
     command.set_defaults(run=_cells)
 
-    command = commands.add_parser("gds", help="draw cells into GDS")
-    command.add_argument("cells", nargs="+")
-    command.add_argument("--out", default="build/gds")
-    command.set_defaults(run=_gds)
-
-    command = commands.add_parser("schematic", help="netlist the xschem schematics for LVS")
-    command.add_argument("cells", nargs="+")
-    command.add_argument("--out", default="build/schematic")
-    command.set_defaults(run=_schematic)
-
-    command = commands.add_parser("verilog", help="write the Verilog models from the function table")
-    command.add_argument("cells", nargs="+")
-    command.add_argument("--out", default="build/verilog")
-    command.set_defaults(run=_verilog)
+    for view, text, writer in VIEWS:
+        command = commands.add_parser(view, help=text)
+        command.add_argument("cells", nargs="+")
+        command.add_argument("--out", default=f"build/{view}")
+        command.set_defaults(run=_view(writer))
 
     command = commands.add_parser("lef", help="write the LEF abstracts from the GDS")
     command.add_argument("cells", nargs="+")

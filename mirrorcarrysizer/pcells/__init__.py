@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import tech
 from . import gp, incb, majb, prio
-from .primitives import Drawing, mos, nm
+from .primitives import Drawing, mos, new_layout, nm
 
 LIBRARY = "mirrorcarry"
 
@@ -133,33 +133,27 @@ def finger_widths(spec, widths):
     return result
 
 
-def draw_device(device, width):
-    """A layout holding one transistor drawn by the mos PCell, in a cell named after it."""
-    tech.check_width(device, width)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell(device)
-    library()
-    variant = layout.create_cell("mos", LIBRARY, {"device": device, "w": width})
-    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
-    top.flatten(True)
-    return layout
-
-
-def draw(cell, widths):
-    """Draw a cell at the given widths (um) and return a layout whose only cell is named cell."""
-    spec = definition(cell)
-    finger_widths(spec, widths)
-
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell(cell)
+def _flat(name, pcell, parameters):
+    """A layout whose only cell, named name, is a flattened variant of a library PCell."""
+    layout, top = new_layout(name)
     lib = library()
-    variant = layout.create_cell(cell, LIBRARY, dict(widths))
+    variant = layout.create_cell(pcell, LIBRARY, parameters)
     if variant is None:
-        raise RuntimeError(f"{cell}: the PCell library {lib.name()} did not give a variant")
+        raise RuntimeError(f"{name}: the PCell library {lib.name()} did not give a variant")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)
     for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
         layout.delete_cell(index)
     return layout
+
+
+def draw_device(device, width):
+    """A layout holding one transistor drawn by the mos PCell, in a cell named after it."""
+    tech.check_width(device, width)
+    return _flat(device, "mos", {"device": device, "w": width})
+
+
+def draw(cell, widths):
+    """Draw a cell at the given widths (um) and return a layout whose only cell is named cell."""
+    finger_widths(definition(cell), widths)
+    return _flat(cell, cell, dict(widths))

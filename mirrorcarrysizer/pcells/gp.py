@@ -34,17 +34,13 @@ DEVICES = [
     ("MP7", "pfet_01v8_hvt", "xn", 6),
 ]
 
-REACH = p.HALF_GATE + p.TO_GATE + p.LICON // 2   # gate centre to an end contact
-LI_PITCH = 2 * p.LI_HALF + p.LI_SPACE
-
 # Gate pitches. The first node is contacted on neither strip. The xn pad moves
 # left of its gate to clear the P column, and the last pitch grows to keep it
 # clear of the x bar.
 UNCONTACTED_PITCH = p.GATE + p.nm(p.R.poly_space)
-BREAK_PITCH = 2 * (p.HALF_GATE + p.END_REACH) + p.nm(p.R.diff_space)
-XN_JOG = LI_PITCH - REACH
+XN_JOG = p.LI_PITCH - p.REACH
 LAST_PITCH = p.BAR_PITCH + XN_JOG
-PITCHES = [UNCONTACTED_PITCH, BREAK_PITCH, p.CONTACTED_PITCH, p.CONTACTED_PITCH, BREAK_PITCH, LAST_PITCH]
+PITCHES = [UNCONTACTED_PITCH, p.BREAK_PITCH, p.CONTACTED_PITCH, p.CONTACTED_PITCH, p.BREAK_PITCH, LAST_PITCH]
 
 # Tracks, y of mcon and li centres
 N2_TRACK = 495
@@ -102,7 +98,7 @@ def draw(d: Drawing, widths):
     p.poly_pad(d, xn_pad, right=c6 + p.HALF_GATE)
 
     # VGND contacts
-    for x, end in ((c0 - REACH, True), (mid[2], False), (mid[5], False)):
+    for x, end in ((c0 - p.REACH, True), (mid[2], False), (mid[5], False)):
         _, y1 = n_contact(x, end=end)
         d.li_column(x, 0, y1 + p.LI_END)
 
@@ -112,7 +108,7 @@ def draw(d: Drawing, widths):
         d.li_column(x, y0 - p.LI_END, p.ROW)
 
     # G and P, straight up through the pad row
-    for name, x in (("G", c5 - REACH), ("P", c6 + REACH)):
+    for name, x in (("G", c5 - p.REACH), ("P", c6 + p.REACH)):
         bottom = n_contact(x, end=True, high=None)[0] - p.LI_END
         top = p_contact(x, pad_clear_above, end=True)[1] + p.LI_END
         d.li_column(x, bottom, top)
@@ -120,7 +116,7 @@ def draw(d: Drawing, widths):
 
     # x on li: the n end up through the pad row, along a wire above the pads
     # to the p node and the x bar
-    x_n = c1 + REACH
+    x_n = c1 + p.REACH
     bottom = n_contact(x_n, end=True, high=None)[0] - p.LI_END
     d.li_column(x_n, bottom, x_strip[1])
     d.li(x_n - p.LI_HALF, x_strip[0], x_pad + p.LI_HALF, x_strip[1])
@@ -129,18 +125,18 @@ def draw(d: Drawing, widths):
     d.li_column(x_pad, p.PAD[0], x_strip[1])
 
     # n2 on met1 over the VGND contact between its nodes
-    for x, end in ((c2 - REACH, True), (mid[3], False)):
+    for x, end in ((c2 - p.REACH, True), (mid[3], False)):
         y0, y1 = n_contact(x, end=end)
         d.li_column(x, min(y0 - p.LI_END, N2_TRACK - half), max(y1 + p.LI_END, N2_TRACK + half))
         d.mcon(x, N2_TRACK)
-    d.met1_run(c2 - REACH, mid[3], N2_TRACK)
+    d.met1_run(c2 - p.REACH, mid[3], N2_TRACK)
 
     # xn, a met1 spine at the OAI21 output with branches to the far p end and
     # the xn pad
-    xn = c4 + REACH
+    xn = c4 + p.REACH
     y0, y1 = n_contact(xn, end=True)
     d.li_column(xn, y0 - p.LI_END, max(y1 + p.LI_END, XN_LOW + half))
-    far = c0 - REACH
+    far = c0 - p.REACH
     for x in (xn, far):
         y0, y1 = p_contact(x, x_clear_above, end=True)
         d.li_column(x, min(y0 - p.LI_END, XN_HIGH - half), y1 + p.LI_END)

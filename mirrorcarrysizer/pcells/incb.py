@@ -40,17 +40,14 @@ DEVICES = [
 ]
 
 # Spacings used below
-REACH = p.HALF_GATE + p.TO_GATE + p.LICON // 2   # gate centre to a contact beside it
-LI_PITCH = 2 * p.LI_HALF + p.LI_SPACE           # two li1 columns side by side
 VIA_HALF = p.MCON // 2 + p.M1_END               # met1 pad of an mcon, along its track
 M1_HALF = p.nm(p.R.met1_width) // 2
 M1_SPACE = p.nm(p.R.met1_space)
 
 # Gate pitches. The third and sixth hold the breaks in the p strip, and the
 # sixth also lets the CO wire rise between the S via and the an pad.
-BREAK_PITCH = 2 * (p.HALF_GATE + p.END_REACH) + p.nm(p.R.diff_space)
-CO_PITCH = max(BREAK_PITCH, REACH + 2 * VIA_HALF + M1_SPACE + LI_PITCH)
-PITCHES = [p.CONTACTED_PITCH, p.BAR_PITCH, BREAK_PITCH, p.CONTACTED_PITCH,
+CO_PITCH = max(p.BREAK_PITCH, p.REACH + 2 * VIA_HALF + M1_SPACE + p.LI_PITCH)
+PITCHES = [p.CONTACTED_PITCH, p.BAR_PITCH, p.BREAK_PITCH, p.CONTACTED_PITCH,
            p.PAD_PITCH, CO_PITCH, p.CONTACTED_PITCH]
 
 # Pads beside a contacted pitch move off their gate, into a break or to the edge
@@ -100,21 +97,21 @@ def draw(d: Drawing, widths):
     # Pads and nodes
     pads = [cols[0] - PAD_SHIFT, cols[1], cols[2] + PAD_SHIFT, cols[3] - PAD_SHIFT,
             cols[4], cols[5], cols[6], cols[7] + PAD_SHIFT]
-    an_x = cols[0] - REACH
-    end_x = cols[7] + REACH
-    co_p = cols[2] + REACH
-    cin_p = cols[3] - REACH
-    s_p = cols[5] + REACH
+    an_x = cols[0] - p.REACH
+    end_x = cols[7] + p.REACH
+    co_p = cols[2] + p.REACH
+    cin_p = cols[3] - p.REACH
+    s_p = cols[5] + p.REACH
     vgnd = [(cols[0] + cols[1]) // 2, (cols[4] + cols[5]) // 2, (cols[6] + cols[7]) // 2]
-    vpwr = [(cols[0] + cols[1]) // 2, (cols[3] + cols[4]) // 2, cols[6] - REACH]
+    vpwr = [(cols[0] + cols[1]) // 2, (cols[3] + cols[4]) // 2, cols[6] - p.REACH]
 
     # Places in the breaks: the S contact clear of the cin pad and the CI via,
     # the CO contact clear of the S via and the an pad, and the cin leg between
     # the A row and the S contact
-    s_n = _middle(pads[2] + LI_PITCH, pads[3] - 2 * VIA_HALF - M1_SPACE)
-    co_n = _middle(s_p + 2 * VIA_HALF + M1_SPACE, pads[6] - LI_PITCH)
-    leg = _middle(pads[4] + LI_PITCH, s_p - LI_PITCH)
-    drop = vgnd[1] + LI_PITCH
+    s_n = _middle(pads[2] + p.LI_PITCH, pads[3] - 2 * VIA_HALF - M1_SPACE)
+    co_n = _middle(s_p + 2 * VIA_HALF + M1_SPACE, pads[6] - p.LI_PITCH)
+    leg = _middle(pads[4] + p.LI_PITCH, s_p - p.LI_PITCH)
+    drop = vgnd[1] + p.LI_PITCH
 
     n_min, p_min = min(n), min(pw)
     lowest = p.LI_RAIL + p.LI_SPACE + p.LI_END + p.LICON // 2

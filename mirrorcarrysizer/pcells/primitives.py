@@ -56,7 +56,12 @@ PAD_HALF = LICON // 2 + nm(R.poly_enclose_licon)
 CONTACTED_PITCH = GATE + 2 * TO_GATE + LICON
 PAD_PITCH = 2 * PAD_HALF + nm(R.poly_space)
 BAR_PITCH = HALF_GATE + PAD_HALF + nm(R.poly_space)
-WIRE_PITCH = 2 * (2 * LI_HALF + nm(R.li_space))
+LI_PITCH = 2 * LI_HALF + LI_SPACE
+WIRE_PITCH = 2 * LI_PITCH
+# Gate pitch across a break in the diffusion, both ends contacted
+BREAK_PITCH = 2 * (HALF_GATE + END_REACH) + nm(R.diff_space)
+# Gate centre to the centre of a contact beside it
+REACH = HALF_GATE + TO_GATE + LICON // 2
 # Edge margin that keeps diffusion apart from any abutting cell
 EDGE = nm(R.diff_space) // 2
 
@@ -155,28 +160,6 @@ def sites(width):
     return -(-width // SITE) * SITE
 
 
-def columns(devices, widths, pitches):
-    """Finger widths by column on each strip, gate centres and cell width, all in nm.
-
-    devices holds (name, type, gate net, column) rows. The gates stand at
-    the given pitches, widened where neighbouring widths differ, and are
-    centred in a whole number of sites.
-    """
-    count = len(pitches) + 1
-    n, pw = [0] * count, [0] * count
-    for name, kind, _, column in devices:
-        (n if kind.startswith("nfet") else pw)[column] = widths[name]
-    left = EDGE + END_REACH + HALF_GATE
-    centres = [left]
-    for index, base in enumerate(pitches):
-        pairs = (n[index], n[index + 1]), (pw[index], pw[index + 1])
-        centres.append(centres[-1] + pitch(base, *pairs))
-    right = centres[-1] + HALF_GATE + END_REACH + EDGE
-    width = sites(right)
-    slack = (width - right) // 2 // 5 * 5
-    return n, pw, [x + slack for x in centres], width
-
-
 # Transistor strips
 
 # Where two neighbouring gates differ in width, the diffusion steps down
@@ -204,6 +187,28 @@ def step(left, w_left, right, w_right):
     if w_left > w_right:
         return left + HALF_GATE + SD_LENGTH
     return right - HALF_GATE - SD_LENGTH
+
+def columns(devices, widths, pitches):
+    """Finger widths by column on each strip, gate centres and cell width, all in nm.
+
+    devices holds (name, type, gate net, column) rows. The gates stand at
+    the given pitches, widened where neighbouring widths differ, and are
+    centred in a whole number of sites.
+    """
+    count = len(pitches) + 1
+    n, pw = [0] * count, [0] * count
+    for name, kind, _, column in devices:
+        (n if kind.startswith("nfet") else pw)[column] = widths[name]
+    left = EDGE + END_REACH + HALF_GATE
+    centres = [left]
+    for index, base in enumerate(pitches):
+        pairs = (n[index], n[index + 1]), (pw[index], pw[index + 1])
+        centres.append(centres[-1] + pitch(base, *pairs))
+    right = centres[-1] + HALF_GATE + END_REACH + EDGE
+    width = sites(right)
+    slack = (width - right) // 2 // 5 * 5
+    return n, pw, [x + slack for x in centres], width
+
 
 class Strip:
     """One diffusion strip of a polarity, made of islands of gates.

@@ -30,8 +30,7 @@ DEVICES = [
 ]
 
 # The third pitch holds the break in the p strip
-BREAK_PITCH = 2 * (p.HALF_GATE + p.END_REACH) + p.nm(p.R.diff_space)
-PITCHES = [p.CONTACTED_PITCH, p.CONTACTED_PITCH, BREAK_PITCH, p.CONTACTED_PITCH]
+PITCHES = [p.CONTACTED_PITCH, p.CONTACTED_PITCH, p.BREAK_PITCH, p.CONTACTED_PITCH]
 
 # The REQ pad moves right to clear the n1 wire beside it
 REQ_JOG = 130
@@ -49,12 +48,11 @@ def draw(d: Drawing, widths):
     Strip("p").island(zip(cols[:3], pw[:3])).island(zip(cols[3:], pw[3:])).draw(d)
     for x in cols:
         p.gate_column(d, x)
-    reach = p.HALF_GATE + p.TO_GATE + p.LICON // 2
-    node = [cols[0] - reach]
+    node = [cols[0] - p.REACH]
     node += [(a + b) // 2 for a, b in zip(cols, cols[1:])]
-    node.append(cols[-1] + reach)
-    grant_p = cols[2] + reach
-    n1_p = cols[3] - reach
+    node.append(cols[-1] + p.REACH)
+    grant_p = cols[2] + p.REACH
+    n1_p = cols[3] - p.REACH
 
     low_li = p.LI_RAIL + p.LI_SPACE
     high_li = p.ROW - p.LI_RAIL - p.LI_SPACE
