@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before work on it started: the first plan, and
-later the changed order of work (stage 2 split in two, the block before the
-sizing loop, mi_incb_1 and mi_gp_1 as different circuits, the svt pfet allowed
-in the search). Each finding was shown with a failing case, and the plan was
-fixed. The last column names the test or run that covers the fix, or the stage
-of the order of work that will add it. A stage that has not landed yet is also
-listed in signoff/pending.
+The first plan was reviewed before work started, and the changed order of work
+was reviewed after stage 1, before work on it started (stage 2 split in two,
+the block before the sizing loop, mi_incb_1 and mi_gp_1 as different circuits,
+the svt pfet allowed in the search). Each finding was shown with a failing
+case, and the plan was fixed. The last column names the test or run that
+covers the fix, or the stage of the order of work that will add it. A stage
+that has not landed yet is also listed in signoff/pending.
 
 First plan
 ----------
