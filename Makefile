@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit verilog verilog-commit lvs-kit unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit lvs-kit unit test signoff clean
 
 all: cells signoff
 
@@ -25,7 +25,7 @@ $(PYTHON): pyproject.toml
 	touch $@
 
 # Views of every cell
-cells: gds schematic lef verilog
+cells: gds schematic lef lib verilog
 
 gds: $(PYTHON)
 	$(RUN) gds $(CELLS)
@@ -39,7 +39,19 @@ lef: gds
 lef-commit: lef
 	cp $(LEFS) lef/
 
-# Verilog models from spec/functions.toml
+# Netlists with wiring capacitance, the ones that signoff simulates
+extract: gds
+	signoff extract $(CONFIG) $(CELLS) --out build/extract
+
+# Liberty at tt and ss from our own ngspice runs; `make lib-commit` copies them to lib/
+lib: extract
+	$(RUN) characterise $(CELLS) --corner tt --corner ss
+
+lib-commit: lib
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+
+# Verilog models from spec/functions.toml, with delays from the committed tt Liberty
 verilog: $(PYTHON)
 	$(RUN) verilog $(CELLS)
 

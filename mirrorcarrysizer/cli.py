@@ -36,6 +36,13 @@ def _lvs_kit(args):
     return lvs_kit.main(args.cells)
 
 
+def _characterise(args):
+    from . import characterise
+    for path in characterise.characterise(args.cells, args.corner or ["tt", "ss"], args.jobs,
+                                          out=args.out, lib_dir=args.lib):
+        print(path)
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -63,6 +70,14 @@ def main(argv=None):
     command = commands.add_parser("lvs-kit", help="LVS with Magic's ports and the kit's netgen setup")
     command.add_argument("cells", nargs="+")
     command.set_defaults(run=_lvs_kit)
+
+    command = commands.add_parser("characterise", help="characterise cells into Liberty with ngspice")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", action="append", help="a corner of the limits (default: tt and ss)")
+    command.add_argument("-j", "--jobs", type=int, help="ngspice sessions at once (default: the cores)")
+    command.add_argument("--out", default="build/char", help="run folders")
+    command.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
+    command.set_defaults(run=_characterise)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,152 @@
+"""Characterisation of the cells into Liberty, by ngspice on the netlists from signoff extract."""
+
+import os
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from pathlib import Path
+
+from .. import extract, functions, pcells
+from ..views import liberty
+from . import arcs, session, tables
+from .settings import CharacteriseError, load
+
+EXTRACTED = Path("build/extracted")
+DRIVE_CORNER = "tt"
+MARGIN = 0.2                      # ns added to every settling estimate
+
+
+def _netlist(cell, root):
+    path = (Path(root) / EXTRACTED / f"{cell}.spice").resolve()
+    if not path.is_file():
+        raise CharacteriseError(f"{cell}: no extracted netlist {path}; run signoff extract first")
+    ports = extract.subcircuit_ports(path).get(cell)
+    if ports is None:
+        raise CharacteriseError(f"{cell}: {path} holds no subcircuit {cell}")
+    return path, ports
+
+
+def _session(cell, corner, name, root, out):
+    netlist, ports = _netlist(cell, root)
+    spec = pcells.definition(cell)
+    outputs = {f.output: f for f in functions.table(cell, root)}
+    missing = sorted((set(spec.inputs()) | set(outputs)) - set(ports))
+    if missing:
+        raise CharacteriseError(f"{cell}: the extracted netlist lacks port {', '.join(missing)}")
+    folder = Path(out) / cell / corner.name / name
+    return session.Session(cell, corner, name, netlist, ports, spec.inputs(), outputs, folder)
+
+
+def _states(cell_session, pin):
+    """Side states of pin that switch at least one output."""
+    found = []
+    for state in arcs.side_states(cell_session.inputs, pin):
+        probe = session.Transient("probe", pin, state, 1, {}, 0, 0, 0)
+        if cell_session.levels(probe, 0) != cell_session.levels(probe, 1):
+            found.append(state)
+    return found
+
+
+def _step(ramp, transition):
+    return min(max(min(ramp, transition) / 20, 0.0005), 0.05)
+
+
+def drive_session(cell, settings, root, out):
+    """All pins at the largest slew over the ladder of loads, at the typical corner."""
+    corner = settings.corners[DRIVE_CORNER]
+    run = _session(cell, corner, "drive", root, out)
+    slew = settings.slews[-1]
+    for pin in run.inputs:
+        for number, state in enumerate(_states(run, pin)):
+            for k, load in enumerate(settings.ladder):
+                # about 100 ns a pF allows for a weak x1 output
+                wait_ns = slew / 0.6 + 100 * load + 2
+                run.transients.append(session.Transient(
+                    f"{pin}_{number}_{k}", pin, state, slew, {o: load for o in run.outputs},
+                    hold=wait_ns, settle=wait_ns, step=_step(slew / 0.6, 1.0)))
+    return run
+
+
+def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
+    run = _session(cell, corner, pin, root, out)
+    if leakage:
+        for number, bits in enumerate(functions.truth_table(cell, root)):
+            run.leakage_states.append((f"leakage_{number}", tuple(zip(run.inputs, bits[0]))))
+    for number, state in enumerate(_states(run, pin)):
+        for i, slew in enumerate(settings.slews):
+            ramp = slew / 0.6
+            for j in range(7):
+                loads = {o: index[o][j] for o in run.outputs}
+                longest = max(tables.interpolate(settle[o], loads[o]) for o in run.outputs)
+                # ss is slower than the typical corner of the drive run
+                wait_ns = ramp + 3 * longest * (1.5 if corner.name != DRIVE_CORNER else 1) + MARGIN
+                run.transients.append(session.Transient(
+                    f"{pin}_{number}_{i}{j}", pin, state, slew, loads, hold=wait_ns, settle=wait_ns,
+                    step=_step(ramp, longest / 4), loads_index=j))
+    return run
+
+
+def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib_dir="build/lib"):
+    """Characterise cells at the named corners and write one Liberty file a corner."""
+    settings = load(root)
+    unknown = [name for name in corner_names if name not in settings.corners]
+    if unknown:
+        raise CharacteriseError(f"no corner {', '.join(unknown)} in the limits "
+                                f"(corners: {', '.join(settings.corners)})")
+    if DRIVE_CORNER not in settings.corners:
+        raise CharacteriseError(f"the limits have no {DRIVE_CORNER} corner for the drive runs")
+    corners = [settings.corners[name] for name in corner_names]
+    libraries = [Path(lib_dir) / f"{corner.library}.lib" for corner in corners]
+    for path in libraries:
+        path.unlink(missing_ok=True)
+    for cell in cells:
+        pcells.definition(cell)
+        _netlist(cell, root)
+    jobs = jobs or len(os.sched_getaffinity(0))
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        pending = {pool.submit(session.run, drive_session(cell, settings, root, out), settings.models):
+                   ("drive", cell, None, None) for cell in cells}
+        index, settle = {}, {}
+        try:
+            while pending:
+                done, _ = wait(pending, return_when=FIRST_EXCEPTION)
+                for future in done:
+                    kind, cell, corner, pin = pending.pop(future)
+                    leakage, found = future.result()
+                    if kind == "drive":
+                        ladder = settings.ladder
+                        outputs = [f.output for f in functions.table(cell, root)]
+                        limits, settle[cell] = tables.drive(found, outputs, ladder, settings.max_transition, cell)
+                        index[cell] = {o: tables.load_index(settings.light_loads, settings.reference_load,
+                                                            limits[o]) for o in outputs}
+                        for corner in corners:
+                            for number, pin in enumerate(pcells.definition(cell).inputs()):
+                                run = pin_session(cell, corner, pin, settings, index[cell], settle[cell],
+                                                  root, out, leakage=number == 0)
+                                pending[pool.submit(session.run, run, settings.models)] = ("pin", cell, corner, pin)
+                    else:
+                        results[cell, corner.name, pin] = (leakage, found)
+        except BaseException:
+            for future in pending:
+                future.cancel()
+            raise
+
+    written = []
+    for corner, path in zip(corners, libraries):
+        cell_tables = []
+        for cell in cells:
+            found = [r for (c, k, _), (_, rs) in results.items() if (c, k) == (cell, corner.name) for r in rs]
+            leakage = {}
+            for (c, k, _), (states, _) in results.items():
+                if (c, k) == (cell, corner.name):
+                    leakage.update(states)
+            made = tables.CellTables(cell, corner, settings.slews, index[cell], leakage=leakage)
+            reference = (settings.reference_slew, settings.light_loads.index(settings.reference_load))
+            tables.assemble(made, arcs.arcs(cell, root), found, reference)
+            tables.max_capacitance(made, settings.max_transition)
+            cell_tables.append(made)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        text = liberty.text(corner, settings, cell_tables, root)
+        path.write_text(text)
+        written.append(path)
+    return written

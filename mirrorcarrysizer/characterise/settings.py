@@ -1,0 +1,108 @@
+"""Corners and table conventions of the characterisation."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import tech
+from ..errors import ViewError
+
+SETTINGS = Path("spec/characterise.toml")
+LIMITS = Path("signoff/mirrorcarry.limits.toml")
+
+
+class CharacteriseError(ViewError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def condition(self):
+        """The kit's name for the operating point, such as tt_025C_1v80."""
+        volts = f"{self.vdd:.2f}".replace(".", "v")
+        return f"{self.process}_{round(self.temp):03d}C_{volts}"
+
+    @property
+    def library(self):
+        return f"mirrorcarry__{self.condition}"
+
+
+@dataclass(frozen=True)
+class Settings:
+    kit: str
+    models: Path
+    corners: dict
+    slews: tuple
+    light_loads: tuple
+    max_transition: float
+    reference_slew: float
+    reference_load: float
+    ladder: tuple
+
+
+def _toml(path):
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"{path} is not readable as TOML ({error})") from None
+
+
+def _numbers(data, path, section, key):
+    value = data.get(section, {}).get(key)
+    values = value if isinstance(value, list) else [value]
+    if not values or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0
+                              for v in values):
+        raise CharacteriseError(f"{path} [{section}] {key} must be positive numbers")
+    return tuple(float(v) for v in values)
+
+
+def _rising(values, path, what):
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CharacteriseError(f"{path} {what} must rise from one value to the next")
+    return values
+
+
+def load(root="."):
+    root = Path(root)
+    path = root / SETTINGS
+    data = _toml(path)
+
+    kit = data.get("kit")
+    if not isinstance(kit, str) or not kit:
+        raise CharacteriseError(f"{path} names no kit")
+    try:
+        models = tech.kit_file(*Path(data.get("models", "")).parts, kit=kit)
+    except tech.MissingKit as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+
+    slews = _rising(_numbers(data, path, "table", "slews"), path, "[table] slews")
+    light = _rising(_numbers(data, path, "table", "light_loads"), path, "[table] light_loads")
+    if len(slews) != 7 or len(light) != 4:
+        raise CharacteriseError(f"{path} needs seven slews and four light loads, as the kit's tables")
+    (max_transition,) = _numbers(data, path, "table", "max_transition")
+    (slew,) = _numbers(data, path, "reference", "slew")
+    (load_pf,) = _numbers(data, path, "reference", "load")
+    if slew not in slews or load_pf not in light:
+        raise CharacteriseError(f"{path} [reference] must be a slew of the table and one of its light loads")
+    ladder = _rising(_numbers(data, path, "drive", "ladder"), path, "[drive] ladder")
+
+    limits = _toml(root / LIMITS)
+    corners = {}
+    for entry in limits.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{root / LIMITS}: a [[corner]] lacks name, process, vdd or temp") from None
+        corners[corner.name] = corner
+    if not corners:
+        raise CharacteriseError(f"{root / LIMITS} defines no corner")
+
+    return Settings(kit, models, corners, slews, light, max_transition, slew, load_pf, ladder)
