@@ -39,7 +39,7 @@ lef: gds
 lef-commit: lef
 	cp $(LEFS) lef/
 
-# Verilog models from spec/functions.toml
+# Verilog models from spec/functions.toml and the tt Liberty in lib/
 verilog: $(PYTHON)
 	$(RUN) verilog $(CELLS)
 

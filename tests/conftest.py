@@ -13,3 +13,15 @@ def project(tmp_path, monkeypatch):
         shutil.copytree(ROOT / name, tmp_path / name)
     monkeypatch.chdir(tmp_path)
     return tmp_path
+
+
+LIBERTY_CASES = ROOT / "tests" / "cases" / "liberty"
+
+
+@pytest.fixture
+def liberty_project(project):
+    """The project copy with the test Liberty and its reference point in place of the characterised ones."""
+    (project / "lib").mkdir(exist_ok=True)
+    shutil.copy(LIBERTY_CASES / "mirrorcarry__tt_025C_1v80.lib", project / "lib")
+    shutil.copy(LIBERTY_CASES / "characterise.toml", project / "spec")
+    return project

@@ -1,21 +1,178 @@
-"""Verilog model of a cell, written from the function table."""
+"""Verilog model of a cell, written from the function table and the tt Liberty."""
 
+import itertools
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
-from .. import functions, pcells
+from .. import functions, liberty, pcells
+from ..errors import ViewError
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+LIBERTY = Path("lib/mirrorcarry__tt_025C_1v80.lib")
+SETTINGS = Path("spec/characterise.toml")
+SENSES = {"positive_unate": "+", "negative_unate": "-"}
+
+
+class SpecifyError(ViewError):
+    pass
+
+
+def reference(cell, root="."):
+    """Input slew (ns) and load (pF) of the specify delays."""
+    path = Path(root) / SETTINGS
+    if not path.is_file():
+        raise SpecifyError(f"{cell}: {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecifyError(f"{cell}: {path} is not readable as TOML ({error})") from None
+    point = data.get("reference")
+    values = [point.get(key) if isinstance(point, dict) else None for key in ("slew", "load")]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+               for value in values):
+        raise SpecifyError(f"{cell}: {path} [reference] needs a positive slew and load")
+    return float(values[0]), float(values[1])
+
+
+# Arcs of the function
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str
+    state: tuple        # (input, bit) of every other input, in port order
+
+    @property
+    def condition(self):
+        return "&".join(name if bit else f"!{name}" for name, bit in self.state)
+
+    def describe(self):
+        text = f"{self.pin} to {self.output} ({self.sense})"
+        return f"{text} at {self.condition}" if self.state else text
+
+
+def arcs(function, inputs):
+    """Every side state that lets an input move the output, with the sense it gives there."""
+    found = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            values = dict(zip(others, bits))
+            low = functions.evaluate(function.tree, {**values, pin: 0})
+            high = functions.evaluate(function.tree, {**values, pin: 1})
+            if high != low:
+                sense = "positive_unate" if high > low else "negative_unate"
+                found.append(Arc(pin, function.output, sense, tuple(zip(others, bits))))
+    return found
+
+
+# Timing groups of the Liberty
+
+@dataclass(frozen=True)
+class Timing:
+    group: object
+    pin: str
+    sense: str
+    when: tuple | None
+
+    def allows(self, arc):
+        if arc.pin != self.pin or arc.sense != self.sense:
+            return False
+        return self.when is None or functions.evaluate(self.when, dict(arc.state)) == 1
+
+
+def _timings(cell, output, pin_group, inputs):
+    timings = []
+    for group in pin_group.find_all("timing"):
+        where = f"{cell}: {output} timing at {group.where}"
+        pin = group.attributes.get("related_pin")
+        if pin not in inputs:
+            raise SpecifyError(f"{where}: related_pin {pin!r} is not an input of the cell")
+        sense = group.attributes.get("timing_sense")
+        if sense not in SENSES:
+            raise SpecifyError(f"{where}: timing_sense {sense!r} is neither positive_unate nor negative_unate")
+        kind = group.attributes.get("timing_type", "combinational")
+        if kind != "combinational":
+            raise SpecifyError(f"{where}: timing_type {kind!r} is not combinational")
+        when = group.attributes.get("when")
+        if when is not None:
+            try:
+                when = functions.parse(when)
+            except (TypeError, ValueError) as error:
+                raise SpecifyError(f"{where}: when {when!r}: {error}") from None
+            others = set(inputs) - {pin}
+            stray = sorted(functions.pins(when) - others)
+            if stray:
+                raise SpecifyError(f"{where}: when names {', '.join(stray)}, "
+                                   f"which is not another input of the cell")
+        timings.append(Timing(group, pin, sense, when))
+    return timings
+
+
+def _delay(cell, timing, table, point):
+    group = timing.group.find(table)
+    if group is None:
+        raise SpecifyError(f"{cell}: timing group at {timing.group.where} has no {table}")
+    try:
+        return liberty.entry(group, *point)[0]
+    except liberty.LibertyError as error:
+        raise SpecifyError(f"{cell}: {error}") from None
+
+
+def specify(cell, table, inputs, root="."):
+    """The path lines of a cell, each with the cell_rise and cell_fall of its timing group."""
+    point = reference(cell, root)
+    path = Path(root) / LIBERTY
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise SpecifyError(f"{cell}: {error}") from None
+    cell_group = library.find("cell", cell)
+    if cell_group is None:
+        raise SpecifyError(f"{cell}: not a cell of {path}")
+
+    lines = []
+    for function in table:
+        pin_group = cell_group.find("pin", function.output)
+        if pin_group is None:
+            raise SpecifyError(f"{cell}: output {function.output} is not a pin of the cell in {path}")
+        timings = _timings(cell, function.output, pin_group, inputs)
+
+        used = set()
+        for arc in arcs(function, inputs):
+            matches = [index for index, timing in enumerate(timings) if timing.allows(arc)]
+            if not matches:
+                raise SpecifyError(f"{cell}: {path} has no timing group for {arc.describe()}")
+            if len(matches) > 1:
+                places = ", ".join(timings[index].group.where for index in matches)
+                raise SpecifyError(f"{cell}: {arc.describe()} has more than one timing group ({places})")
+            used.add(matches[0])
+            timing = timings[matches[0]]
+            rise = _delay(cell, timing, "cell_rise", point)
+            fall = _delay(cell, timing, "cell_fall", point)
+            condition = f"if ({arc.condition}) " if arc.state else ""
+            lines.append(f"{condition}({arc.pin} {SENSES[arc.sense]}=> {arc.output}) = ({rise}, {fall});")
+
+        for index, timing in enumerate(timings):
+            if index not in used:
+                raise SpecifyError(f"{cell}: timing group at {timing.group.where} is {timing.sense} from "
+                                   f"{timing.pin} to {function.output}, which no side state gives")
+    return lines
 
 
 def text(cell, root="."):
     spec = pcells.definition(cell)
     table = functions.table(cell, root)
     inputs, outputs = spec.inputs(), spec.outputs()
+    paths = specify(cell, table, inputs, root)
     supplies = [port for port in spec.ports if port in SUPPLIES]
     width = max(len(port) for port in outputs)
 
     lines = [
-        f"// Generated by mirrorcarrysizer verilog from {functions.TABLE}; edit the table, not this file",
+        f"// Generated by mirrorcarrysizer verilog from {functions.TABLE} and {LIBERTY}; "
+        f"edit those, not this file",
         "`timescale 1ns / 1ps",
         "`default_nettype none",
         "",
@@ -46,12 +203,16 @@ def text(cell, root="."):
     for function in table:
         lines.append(f"    assign {function.output.ljust(width)} = {functions.verilog(function.tree)};")
 
+    lines += ["", "    specify"]
+    lines += [f"        {path}" for path in paths]
+    lines.append("    endspecify")
+
     lines += ["", "endmodule", "`endcelldefine", "", "`default_nettype wire", ""]
     return "\n".join(lines)
 
 
 def write(cell, out_dir="build/verilog", root="."):
-    """Write out_dir/CELL.v; nothing is left there when the table or the cell is wrong."""
+    """Write out_dir/CELL.v; nothing is left there when the table, the Liberty or the cell is wrong."""
     out = Path(out_dir)
     path = out / f"{cell}.v"
     path.unlink(missing_ok=True)
