@@ -52,7 +52,7 @@ from this folder.
 | make gds | build/gds/CELL.gds, drawn by the PCell at the widths of cells/CELL/sizing.toml |
 | make schematic | build/schematic/CELL.spice, netlisted from cells/CELL/CELL.sch by xschem with the kit's xschemrc |
 | make lef | build/lef/CELL.lef from the GDS; `make lef-commit` copies them to lef/ |
-| make verilog | build/verilog/CELL.v from the function table spec/functions.toml; `make verilog-commit` copies them to verilog/ |
+| make verilog | build/verilog/CELL.v from the function table spec/functions.toml and the tt Liberty; `make verilog-commit` copies them to verilog/ |
 | make cells | all four |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
@@ -66,9 +66,25 @@ the kit's setup file.
 The Verilog models list the ports in the schematic's order and, like the kit's
 own models, have the supply ports only where USE_POWER_PINS is defined, so
 that a block's netlist can instantiate the cells without them. signoff's logic
-check simulates each extracted cell against its model at tt and ss. The
-models have no specify blocks yet, because their delays are to be read from
-our Liberty.
+check simulates each extracted cell against its model at tt and ss.
+
+Each model has a specify block in the kit's style, with one state-dependent
+path for every side state in which an input moves an output. The sense comes
+from the function table, and the delays are the cell_rise and cell_fall
+entries of the matching timing group in lib/mirrorcarry__tt_025C_1v80.lib at
+the reference point of spec/characterise.toml, copied digit for digit. For
+mi_incb_1 the XOR output gives two paths from A:
+
+    if (!CI) (A +=> S) = (rise, fall);
+    if (CI) (A -=> S) = (rise, fall);
+
+The generator refuses a cell, and leaves no file, when the Liberty or the
+cell is missing, when an arc of the function has no timing group or a timing
+group has a sense that no side state gives, or when the reference point is
+not on the table grid. It therefore needs the characterised tt Liberty, and
+the committed models in verilog/ have no specify blocks until that file is
+committed and `make verilog-commit` is run. Until then the test that compares
+them with the generated ones is reported as xfailed.
 
 ## Times
 
@@ -84,7 +100,7 @@ bebe1bb with an empty HOME, including the creation of .venv:
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, extract.py, lvs_kit.py, cli.py |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, extract.py, lvs_kit.py, cli.py |
 | cells/CELL/ | xschem schematic and symbol, sizing.toml |
 | spec/sizing.toml | starting sizing of each cell, with its reason |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
