@@ -51,7 +51,7 @@ lib-commit: lib
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 
-# Verilog models from spec/functions.toml, with delays from the committed tt Liberty
+# Verilog models from spec/functions.toml and the tt Liberty in lib/
 verilog: $(PYTHON)
 	$(RUN) verilog $(CELLS)
 
