@@ -1,0 +1,6 @@
+* mi_majb_1 with an unclosed parenthesis in a device line
+.subckt mi_majb_1 A B C VGND VNB VPB VPWR Y
+X0 VGND A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=(0.65 l=0.15
+R0 Y VGND 1k
+.ends
