@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit lvs-kit unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit unit test signoff clean
 
 all: cells signoff
 
@@ -58,6 +58,10 @@ verilog: $(PYTHON)
 verilog-commit: verilog
 	mkdir -p verilog
 	cp $(VERILOGS) verilog/
+
+# The central cells beside their nearest kit cells, from the Liberty in lib/ and the kit's
+compare: $(PYTHON)
+	$(RUN) compare
 
 # LVS with the kit's netgen setup and Magic's own ports
 lvs-kit: gds schematic

@@ -43,6 +43,11 @@ def _characterise(args):
         print(path)
 
 
+def _compare(args):
+    from . import compare
+    print(compare.write(out=args.out))
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -78,6 +83,10 @@ def main(argv=None):
     command.add_argument("--out", default="build/char", help="run folders")
     command.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("compare", help="set the central cells beside their nearest kit cells")
+    command.add_argument("--out", default="doc/kit_comparison.rst", help="the generated table")
+    command.set_defaults(run=_compare)
 
     args = parser.parse_args(argv)
     try:

@@ -54,6 +54,7 @@ from this folder.
 | make lef | build/lef/CELL.lef from the GDS; `make lef-commit` copies them to lef/ |
 | make verilog | build/verilog/CELL.v from the function table spec/functions.toml and the tt Liberty; `make verilog-commit` copies them to verilog/ |
 | make cells | all four |
+| make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
 
@@ -100,13 +101,14 @@ bebe1bb with an empty HOME, including the creation of .venv:
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, extract.py, lvs_kit.py, cli.py |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, cli.py |
 | cells/CELL/ | xschem schematic and symbol, sizing.toml |
 | spec/sizing.toml | starting sizing of each cell, with its reason |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
 | magic/extract.tcl | Magic extraction for LVS and, later, the sizing loop |
 | lef/, verilog/ | committed LEF abstracts and Verilog models, equal to the rebuilt ones |
 | signoff/ | mirrorcarry.toml, the locked mirrorcarry.limits.toml and pending |
+| doc/library.rst, doc/kit_comparison.rst | the library guide, and the kit comparison that it includes, written by make compare |
 | doc/design_review.rst | the design review table |
 | tests/ | unit tests; cases/ for inputs we write, faults/ for the planted faults |
 
