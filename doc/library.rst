@@ -1,0 +1,268 @@
+The mirrorcarry library
+=======================
+
+mirrorcarry adds carry-chain, incrementer and priority cells to the SKY130
+high-density standard cells (sky130_fd_sc_hd). Every cell is drawn by a PCell
+of mirrorcarrysizer from a table of device widths, placed in the kit's rows and
+abutted to the kit's cells. We characterise the cells ourselves, with
+ngspice on their extracted netlists, into Liberty files in the kit's
+conventions, so that a block can be timed with our cells and the kit's side by
+side.
+
+Row template
+------------
+
+Our cells sit in the rows of sky130_fd_sc_hd. A row is 2.72 um high and a
+cell is a whole number of unithd sites, each 0.46 um wide. Every LEF abstract
+is of class CORE with the kit's symmetry (X Y R90), so the placer flips and
+abuts our cells like the kit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Layer
+     - Where
+   * - VPWR rail
+     - met1
+     - 0.48 um wide on the top edge, over a 0.17 um li1 rail
+   * - VGND rail
+     - met1
+     - 0.48 um wide on the bottom edge, over a 0.17 um li1 rail
+   * - Signal pins
+     - li1
+     - inside the cell; a pin whose li1 pieces are joined on met1 (B of
+       mi_gp_1, for example) has that met1 in its LEF port as well
+   * - VPB
+     - nwell
+     - from 1.305 um up to 0.19 um past the top and side edges, as in the
+       kit's cells
+   * - VNB
+     - pwell
+     - a 0.17 um square on the bottom edge, near the left end
+
+The cells hold no well or substrate taps. The wells are exported as VPB and VNB
+so that the kit's tap cells in the row (sky130_fd_sc_hd__tapvpwrvgnd_1, for
+example) bias them, and a row of our cells needs taps at the kit's spacing like
+any other row.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Outputs
+     - Function
+     - Sites
+     - Area (um2)
+     - Nearest kit cell
+   * - mi_majb_1
+     - A, B, C
+     - Y
+     - Y = !((A&B) \| (B&C) \| (A&C))
+     - 7
+     - 8.7584
+     - sky130_fd_sc_hd__maj3_1
+   * - mi_incb_1
+     - A, CI
+     - CO, S
+     - CO = A&CI, S = A^CI
+     - 11
+     - 13.7632
+     - sky130_fd_sc_hd__ha_1
+   * - mi_prio_1
+     - REQ, HI
+     - GRANT, HI_OUT
+     - GRANT = REQ&!HI, HI_OUT = HI \| REQ
+     - 7
+     - 8.7584
+     - sky130_fd_sc_hd__a21oi_1
+   * - mi_gp_1
+     - A, B
+     - G, P
+     - G = A&B, P = A^B
+     - 10
+     - 12.5120
+     - sky130_fd_sc_hd__ha_1
+
+mi_majb_1 is the inverting majority gate of a mirror adder's carry, in ten
+transistors. mi_incb_1 is an incrementer bit in which the carry in (CI)
+arrives last and reaches both outputs through two stages. mi_prio_1 is one
+stage of a priority chain, in which HI marks a request of higher priority
+further up. GRANT is REQ without HI, and HI_OUT passes HI or REQ on to the
+next stage. mi_gp_1 gives the generate and propagate of a bit pair, the same
+functions as mi_incb_1, with A and B taking turns at the output end of its
+series stacks. The functions are kept in spec/functions.toml, in Liberty's
+syntax, and the Verilog models and the timing arcs are both made from there.
+
+Liberty
+-------
+
+The Liberty files are lib/mirrorcarry__tt_025C_1v80.lib and
+lib/mirrorcarry__ss_100C_1v60.lib, one a corner of the limits file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+   * - tt
+     - sky130.lib.spice, section tt
+     - 1.80 V
+     - 25 C
+   * - ss
+     - sky130.lib.spice, section ss
+     - 1.60 V
+     - 100 C
+
+How a cell is measured
+~~~~~~~~~~~~~~~~~~~~~~
+
+The characteriser runs one ngspice session for each cell, corner and input
+pin. In a session, every transient has one input slew and one load. The pin
+rises and then falls with the other inputs held at one side state, and every
+output is observed on both edges. Loads are placed on all outputs at once,
+each taken from the same column of that output's load index. A transient stops when
+every output is back on its rail and the supply current has died away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Convention
+   * - Input slews (index_1)
+     - 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743 and 1.5 ns,
+       as in the kit's tables
+   * - Loads (index_2)
+     - the kit's four lightest loads, 0.0005, 0.00130421, 0.00340191 and
+       0.00887357 pF, then three loads in equal ratios up to the output's
+       max_capacitance at tt. The ss tables use the tt index.
+   * - Input waveform
+     - a straight ramp whose 20% to 80% time is the table's slew
+   * - Delay
+     - 50% of the input to 50% of the output
+   * - Output slew
+     - 20% to 80% of the swing
+   * - Timing groups
+     - one for each output, input and sense, without ``when``. At each grid
+       point a group holds the side state with the largest delay. An XOR output
+       has a positive_unate and a negative_unate group for each input, as the
+       SUM output of sky130_fd_sc_hd__ha_1
+   * - Reference point
+     - 0.0531329 ns input slew and 0.00887357 pF load
+   * - max_transition
+     - 1.5 ns on every pin, and as default_max_transition, the kit's default
+
+The last load of each output's index comes from a drive run at tt. Every
+input, in every side state that switches an output, is driven with the
+largest slew (1.5 ns) into each load of a ladder from 0.01 to 0.32 pF. For
+each output, the slowest of its edges is taken at each load, and the load at
+which that slew reaches max_transition (1.5 ns) is found by straight lines
+between the ladder's loads. An output that stays under 1.5 ns up to 0.32 pF
+stops the run.
+
+max_capacitance is the same rule read from the finished tables. At each
+corner, for each load of the index, we take the largest rise_transition or
+fall_transition at 1.5 ns input slew over every timing group of the output,
+and max_capacitance is the load where that value reaches 1.5 ns, by straight
+lines between the loads. Where it stays under 1.5 ns, max_capacitance is the
+last load. At tt that load is the drive run's result, so the tt figure is
+the last load or a little under it. At ss the outputs are slower, and the
+figure falls inside the table.
+
+The other figures of the Liberty are defined as follows.
+
+internal_power
+    The energy drawn from VPWR and VPB over one edge of the pin, less the
+    leakage of the state reached over the same time and less C\ :sub:`load`
+    V\ :sup:`2` for each output that rises. The rest is shared equally
+    between the outputs that the edge switches, and the table holds the
+    largest share over the side states (pJ).
+
+Leakage
+    The supply current of VPWR and VPB times the supply voltage, at an
+    operating point of every input state. Each state has a leakage_power
+    group with its ``when``, and cell_leakage_power is their mean (nW).
+
+Pin capacitance
+    The charge drawn through the input over its edge, divided by the swing,
+    at the reference point. rise_capacitance is taken on the rising edge and
+    fall_capacitance on the falling one, each the largest over the side
+    states, and capacitance is their mean (pF).
+
+Inputs and run folders
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Read for
+   * - build/extracted/CELL.spice
+     - the netlist that is simulated, written by ``signoff extract`` with
+       wiring capacitance
+   * - spec/characterise.toml
+     - the kit and model file, slews, light loads, max_transition, the
+       reference point and the drive ladder
+   * - signoff/mirrorcarry.limits.toml
+     - the corners (process, supply and temperature)
+   * - spec/functions.toml
+     - the function of each output, and from it the arcs, side states and
+       senses
+   * - lef/CELL.lef
+     - the area
+   * - $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+     - the device models
+
+Each session runs in its own folder, build/char/CELL/CORNER/PIN, and the
+drive run in build/char/CELL/tt/drive. A folder keeps the deck (session.sp)
+and the ngspice log, and keeps the waveform files only where the session
+failed, so a failing transient can be plotted from there.
+
+Commands
+~~~~~~~~
+
+``make lib`` extracts the four cells with ``signoff extract`` and
+characterises them at tt and ss into build/lib/. ``make lib-commit`` does the
+same and copies both files to lib/, where the Verilog models and the kit
+comparison read them.
+
+The command behind ``make lib`` can be run by hand for some of the cells,
+as ``.venv/bin/python -m mirrorcarrysizer`` from the top folder::
+
+    mirrorcarrysizer characterise CELL... --corner tt --corner ss -j N
+
+``-j`` sets the number of ngspice sessions at once (the default is one a
+core). For example, ``mirrorcarrysizer characterise mi_prio_1 --corner ss -j
+2`` redoes mi_prio_1 at ss on two cores. Such a run writes a Liberty file that
+holds only the cells it was given, so lib/ is only refreshed from a run of all
+four cells.
+
+Comparison with the kit
+-----------------------
+
+The table below was written by ``make compare`` from lib/ at commit fde24ac,
+characterised by make lib, and from the kit's Liberty files.
+
+.. include:: kit_comparison.rst
+
+At tt, mi_incb_1 and mi_gp_1 are faster than ha_1 on both edges, with worst
+rise delays of 295.9 and 261.4 ps against 312.4 ps and worst fall delays of
+193.8 and 237.5 ps against 325.8 ps. mi_majb_1 falls much faster than maj3_1
+(104.1 against 391.5 ps) but rises more slowly (254.4 against 198.9 ps), and
+mi_prio_1 is slower than a21oi_1 on both edges (252.0 and 240.8 ps against
+225.0 and 93.1 ps). At ss the order is the same, with the worst rise of
+mi_majb_1 within 5 ps of maj3_1 (366.1 against 362.0 ps). Our cells have the
+smaller \|rise - fall\| at both corners, except mi_incb_1 at tt (162.1 against
+161.9 ps), and mi_gp_1 has the smallest of all (67.1 ps at tt, 86.9 ps at ss).
+Every one of our cells has the larger input capacitance, 4.01 to 5.62 fF at tt
+against 2.35 to 3.05 fF. mi_majb_1 is smaller than maj3_1 and mi_gp_1 is the
+size of ha_1, while mi_incb_1 and mi_prio_1 are larger than their kit cells.
+Our leakage is 3.4 to 10.6 times the kit's at tt but far below it at ss, as
+ours grows by a factor of 1.3 to 1.6 from tt to ss and the kit's by a factor
+of about 1200 to 1800.
