@@ -179,8 +179,6 @@ def test_load_index_keeps_the_light_loads_and_steps_in_equal_ratios():
     assert index[4:] == pytest.approx((2 * REFERENCE_LOAD, 4 * REFERENCE_LOAD, 8 * REFERENCE_LOAD))
 
 
-@pytest.mark.xfail(strict=True, reason="load_index assumes the reference is the last light load; "
-                                       "a lighter one gives an index that falls back")
 def test_load_index_rises_or_is_refused_for_a_lighter_reference():
     """With the lightest load as reference, the index still rises, or the call is refused."""
     try:
@@ -340,7 +338,6 @@ def test_corner_names_are_the_kit_library_names(char_project):
         assert (kit_lib / f"sky130_fd_sc_hd__{corner.condition}.lib").is_file(), corner.condition
 
 
-@pytest.mark.xfail(strict=True, reason="Corner.condition writes -40C where the kit's names use n40C")
 def test_corner_name_below_zero():
     """A corner below 0 C is named as the kit names it."""
     assert Corner("ss", "ss", 1.6, -40).condition == "ss_n40C_1v60"
@@ -396,8 +393,6 @@ def test_netlist_without_the_output_port_names_it(char_project):
     assert not stale.exists()
 
 
-@pytest.mark.xfail(strict=True, reason="characterise refuses an unknown corner before it deletes the "
-                                       "Liberty files of the known ones")
 def test_unknown_corner_leaves_no_liberty_file(char_project):
     """A corner missing from the limits stops the run with the stale Liberty file gone."""
     stale = _stale(char_project)
@@ -424,8 +419,6 @@ def test_ngspice_failure_names_cell_corner_and_run(char_project):
     assert not stale.exists()
 
 
-@pytest.mark.xfail(strict=True, reason="session.run passes a deck in which ngspice ignored a netlist line "
-                                       "with a warning")
 def test_line_that_ngspice_ignores_fails_the_session(char_project):
     """A netlist line that ngspice drops with a warning is a failed session, not a quiet pass."""
     _case(char_project, "mi_majb_1_ignored_line.spice")

@@ -12,6 +12,7 @@ from .settings import CharacteriseError, load
 EXTRACTED = Path("build/extracted")
 DRIVE_CORNER = "tt"
 MARGIN = 0.2                      # ns added to every settling estimate
+LIBRARIES = "mirrorcarry__*.lib"
 
 
 def _netlist(cell, root):
@@ -86,6 +87,11 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
 
 def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib_dir="build/lib"):
     """Characterise cells at the named corners and write one Liberty file a corner."""
+
+    # a failed run leaves no Liberty behind, old or partial
+    for path in Path(lib_dir).glob(LIBRARIES):
+        path.unlink()
+
     settings = load(root)
     unknown = [name for name in corner_names if name not in settings.corners]
     if unknown:
@@ -95,8 +101,6 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
         raise CharacteriseError(f"the limits have no {DRIVE_CORNER} corner for the drive runs")
     corners = [settings.corners[name] for name in corner_names]
     libraries = [Path(lib_dir) / f"{corner.library}.lib" for corner in corners]
-    for path in libraries:
-        path.unlink(missing_ok=True)
     for cell in cells:
         pcells.definition(cell)
         _netlist(cell, root)
@@ -131,8 +135,8 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
                 future.cancel()
             raise
 
-    written = []
-    for corner, path in zip(corners, libraries):
+    texts = []
+    for corner in corners:
         cell_tables = []
         for cell in cells:
             found = [r for (c, k, _), (_, rs) in results.items() if (c, k) == (cell, corner.name) for r in rs]
@@ -145,8 +149,9 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
             tables.assemble(made, arcs.arcs(cell, root), found, reference)
             tables.max_capacitance(made, settings.max_transition)
             cell_tables.append(made)
+        texts.append(liberty.text(corner, settings, cell_tables, root))
+
+    for path, text in zip(libraries, texts):
         path.parent.mkdir(parents=True, exist_ok=True)
-        text = liberty.text(corner, settings, cell_tables, root)
         path.write_text(text)
-        written.append(path)
-    return written
+    return libraries

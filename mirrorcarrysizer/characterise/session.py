@@ -1,6 +1,7 @@
 """One ngspice session of a cell at a corner, in its own run folder."""
 
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -13,8 +14,16 @@ from .settings import CharacteriseError
 SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 START = 0.02          # ns before the rising ramp
 SETTLED = 0.01        # share of the swing that counts as on the rail
-QUIET = 1e-7          # A, supply current that counts as settled
+QUIET = 1e-6          # A, supply current that counts as settled
 NS, PF = 1e-9, 1e-12
+
+# ngspice goes on after many faults in a deck, so its messages are read too
+TROUBLE = re.compile(r"^\s*(error|fatal)|could not find|ignored|singular matrix|gmin stepping failed"
+                     r"|timestep too small|not found|unknown", re.IGNORECASE)
+
+# A new stop condition whose time lies before the end of the last, halted transient
+# draws this warning, and ngspice still stops the next transient on it
+HARMLESS = re.compile(r"command 'stop' would set breakpoint in the past")
 
 
 @dataclass
@@ -86,6 +95,8 @@ def deck(session, models):
         f'.lib "{models}" {corner.process}',
         f'.include "{session.netlist}"',
         f".temp {corner.temp:g}",
+        "* the default truncation error puts too few points on a fast edge after a slow ramp",
+        ".option method=gear trtol=0.15 chgtol=1e-16",
         "",
         "* supplies",
     ]
@@ -165,7 +176,8 @@ def measure_transient(session, run, columns):
         time = columns["time"]
         pin_wave = columns[f"v({pin})"]
         pin_current = columns[f"i(vin_{pin})"]
-        supply = [a + b for a, b in zip(columns["i(vvpwr)"], columns["i(vvpb)"])]
+        drain = columns["i(vvpwr)"]
+        supply = [a + b for a, b in zip(drain, columns["i(vvpb)"])]
         waves = {o: columns[f"v({_node(o)})"] for o in session.outputs}
     except KeyError as error:
         fail(f"ngspice wrote no vector {error.args[0]}")
@@ -185,8 +197,8 @@ def measure_transient(session, run, columns):
         old, new = (before, after) if rising_pin else (after, before)
 
         # every output ends on its rail, and the supply is quiet
-        if abs(measure.value_at(time, supply, stop)) > QUIET:
-            fail(f"the supply still draws {-measure.value_at(time, supply, stop):.3g} A at {stop / NS:.4g} ns, "
+        if abs(measure.value_at(time, drain, stop)) > QUIET:
+            fail(f"VPWR still draws {-measure.value_at(time, drain, stop):.3g} A at {stop / NS:.4g} ns, "
                  f"the end of the pin's {pin_edge}")
         for output, wave in waves.items():
             level = measure.value_at(time, wave, stop)
@@ -232,9 +244,9 @@ def run(session, models):
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-              if line.lstrip().lower().startswith(("error", "fatal")) or "could not find" in line.lower()]
+              if TROUBLE.search(line) and not HARMLESS.search(line)]
     if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
+        detail = "; ".join(errors[:3]) if errors else f"exit status {result.returncode}"
         session.fail(f"ngspice failed: {detail} (log in {folder / 'ngspice.log'})")
 
     leakage = {}

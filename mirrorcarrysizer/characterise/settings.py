@@ -26,7 +26,9 @@ class Corner:
     def condition(self):
         """The kit's name for the operating point, such as tt_025C_1v80."""
         volts = f"{self.vdd:.2f}".replace(".", "v")
-        return f"{self.process}_{round(self.temp):03d}C_{volts}"
+        degrees = round(self.temp)
+        temp = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
+        return f"{self.process}_{temp}C_{volts}"
 
     @property
     def library(self):
@@ -90,8 +92,8 @@ def load(root="."):
     (max_transition,) = _numbers(data, path, "table", "max_transition")
     (slew,) = _numbers(data, path, "reference", "slew")
     (load_pf,) = _numbers(data, path, "reference", "load")
-    if slew not in slews or load_pf not in light:
-        raise CharacteriseError(f"{path} [reference] must be a slew of the table and one of its light loads")
+    if slew not in slews or load_pf != light[-1]:
+        raise CharacteriseError(f"{path} [reference] must be a slew of the table and its last light load")
     ladder = _rising(_numbers(data, path, "drive", "ladder"), path, "[drive] ladder")
 
     limits = _toml(root / LIMITS)
@@ -101,6 +103,8 @@ def load(root="."):
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except (KeyError, TypeError, ValueError):
             raise CharacteriseError(f"{root / LIMITS}: a [[corner]] lacks name, process, vdd or temp") from None
+        if corner.name in corners:
+            raise CharacteriseError(f"{root / LIMITS} defines corner {corner.name} twice")
         corners[corner.name] = corner
     if not corners:
         raise CharacteriseError(f"{root / LIMITS} defines no corner")

@@ -37,6 +37,8 @@ def load_index(light, reference, max_load):
     if max_load <= 2 * reference:
         raise CharacteriseError(f"a max_capacitance of {max_load:.4g} pF leaves no room above "
                                 f"the reference load of {reference:g} pF")
+    if tuple(light)[-1] != reference or any(b <= a for a, b in zip(light, light[1:])):
+        raise CharacteriseError("the light loads must rise to the reference load")
     ratio = (max_load / reference) ** (1 / 3)
     upper = [round(reference * ratio, 8), round(reference * ratio * ratio, 8), round(max_load, 8)]
     return tuple(light) + tuple(upper)
@@ -84,6 +86,8 @@ def assemble(tables, arc_list, results, reference):
     grid = {}
     for result in results:
         run = result.run
+        if run.slew not in tables.slews or not 0 <= run.loads_index < 7:
+            raise CharacteriseError(f"{tables.cell}: transient {run.tag} is off the table's grid")
         key = (run.pin, run.state, tables.slews.index(run.slew), run.loads_index)
         if key in grid:
             raise CharacteriseError(f"{tables.cell}: two transients for {key}")
