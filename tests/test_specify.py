@@ -84,6 +84,13 @@ def check_specify(liberty_path, verilog_text, slew=SLEW, load=LOAD):
     assert set(paths) == expected, f"{cell}: paths for no arc: {sorted(set(paths) - expected)}"
 
 
+# The committed models against the committed tt Liberty
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_specify_delays_are_the_committed_liberty_entries(cell):
+    check_specify(ROOT / verilog.LIBERTY, (ROOT / "verilog" / f"{cell}.v").read_text())
+
+
 # The generator against the test Liberty
 
 @pytest.mark.parametrize("cell", CELLS)

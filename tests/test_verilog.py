@@ -74,13 +74,6 @@ def test_generated_file_names_its_generator_first(liberty_project, cell):
         assert line in text.splitlines()
 
 
-# The committed models can only be rebuilt once the characterised tt Liberty is committed.
-# Until then the generator must refuse for want of it, and the test is reported as xfailed.
-LIBERTY_PENDING = not (ROOT / verilog.LIBERTY).is_file()
-
-
-@pytest.mark.xfail(LIBERTY_PENDING, raises=verilog.SpecifyError, strict=True,
-                   reason=f"{verilog.LIBERTY} is not committed yet")
 @pytest.mark.parametrize("cell", CELLS)
 def test_committed_model_is_the_generated_one(cell):
     assert (ROOT / "verilog" / f"{cell}.v").read_text() == verilog.text(cell, ROOT)

@@ -6,7 +6,9 @@ parameters are device widths. The cells sit in the 2.72 um rows of
 sky130_fd_sc_hd and abut its cells, with pins on li1, the rails on met1 and the
 wells exported as VPB and VNB for the kit's tap cells.
 
-The four central cells are drawn, and each has a Verilog model.
+The four central cells are drawn, with Liberty at tt and ss from our own
+ngspice runs and Verilog models whose delays come from it. doc/library.rst is
+the library guide.
 
 | cell | function | sites | nearest kit cell |
 | --- | --- | --- | --- |
@@ -52,8 +54,10 @@ from this folder.
 | make gds | build/gds/CELL.gds, drawn by the PCell at the widths of cells/CELL/sizing.toml |
 | make schematic | build/schematic/CELL.spice, netlisted from cells/CELL/CELL.sch by xschem with the kit's xschemrc |
 | make lef | build/lef/CELL.lef from the GDS; `make lef-commit` copies them to lef/ |
-| make verilog | build/verilog/CELL.v from the function table spec/functions.toml and the tt Liberty; `make verilog-commit` copies them to verilog/ |
-| make cells | all four |
+| make extract | build/extracted/CELL.spice, the netlists with wiring capacitance that `signoff extract` writes and signoff simulates |
+| make lib | build/lib/mirrorcarry__tt_025C_1v80.lib and mirrorcarry__ss_100C_1v60.lib from our own ngspice runs on those netlists; `make lib-commit` copies them to lib/ |
+| make verilog | build/verilog/CELL.v from the function table spec/functions.toml and the tt Liberty in lib/; `make verilog-commit` copies them to verilog/ |
+| make cells | all of these |
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
@@ -82,10 +86,9 @@ mi_incb_1 the XOR output gives two paths from A:
 The generator refuses a cell, and leaves no file, when the Liberty or the
 cell is missing, when an arc of the function has no timing group or a timing
 group has a sense that no side state gives, or when the reference point is
-not on the table grid. It therefore needs the characterised tt Liberty, and
-the committed models in verilog/ have no specify blocks until that file is
-committed and `make verilog-commit` is run. Until then the test that compares
-them with the generated ones is reported as xfailed.
+not on the table grid. It reads the committed Liberty, not the rebuilt one,
+so a rebuild on another machine that moves a delay within the rebuilt check's
+tolerance leaves the models unchanged.
 
 ## Times
 
@@ -106,7 +109,8 @@ bebe1bb with an empty HOME, including the creation of .venv:
 | spec/sizing.toml | starting sizing of each cell, with its reason |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
 | magic/extract.tcl | Magic extraction for LVS and, later, the sizing loop |
-| lef/, verilog/ | committed LEF abstracts and Verilog models, equal to the rebuilt ones |
+| spec/characterise.toml | the kit, model file, table grid, reference point and drive ladder of the characterisation |
+| lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models, equal to the rebuilt ones |
 | signoff/ | mirrorcarry.toml, the locked mirrorcarry.limits.toml and pending |
 | doc/library.rst, doc/kit_comparison.rst | the library guide, and the kit comparison that it includes, written by make compare |
 | doc/design_review.rst | the design review table |
