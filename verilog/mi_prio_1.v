@@ -31,10 +31,10 @@ module mi_prio_1 (
     assign HI_OUT = HI | REQ;
 
     specify
-        if (!HI) (REQ +=> GRANT) = (0.2519324301, 0.2407735484);
-        if (REQ) (HI -=> GRANT) = (0.1943787740, 0.0587880630);
-        if (!HI) (REQ +=> HI_OUT) = (0.1465287469, 0.2306874982);
-        if (!REQ) (HI +=> HI_OUT) = (0.1422572078, 0.2159325704);
+        if (!HI) (REQ +=> GRANT) = (0.2519489562, 0.2407816191);
+        if (REQ) (HI -=> GRANT) = (0.1945825939, 0.0587878871);
+        if (!HI) (REQ +=> HI_OUT) = (0.1465878484, 0.2307026670);
+        if (!REQ) (HI +=> HI_OUT) = (0.1422890153, 0.2159456144);
     endspecify
 
 endmodule

@@ -46,8 +46,10 @@ def _states(cell_session, pin):
     return found
 
 
-def _step(ramp, transition):
-    return min(max(min(ramp, transition) / 20, 0.0005), 0.05)
+def _step(ramp):
+    """Largest time step: half the input ramp, so the ramp's corners and the output edge are
+    resolved by ngspice's own error control, and the quiet hold takes few points."""
+    return min(max(ramp / 2, 0.002), 0.1)
 
 
 def drive_session(cell, settings, root, out):
@@ -62,7 +64,7 @@ def drive_session(cell, settings, root, out):
                 wait_ns = slew / 0.6 + 100 * load + 2
                 run.transients.append(session.Transient(
                     f"{pin}_{number}_{k}", pin, state, slew, {o: load for o in run.outputs},
-                    hold=wait_ns, settle=wait_ns, step=_step(slew / 0.6, 1.0)))
+                    hold=wait_ns, settle=wait_ns, step=_step(slew / 0.6)))
     return run
 
 
@@ -81,7 +83,7 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
                 wait_ns = ramp + 3 * longest * (1.5 if corner.name != DRIVE_CORNER else 1) + MARGIN
                 run.transients.append(session.Transient(
                     f"{pin}_{number}_{i}{j}", pin, state, slew, loads, hold=wait_ns, settle=wait_ns,
-                    step=_step(ramp, longest / 4), loads_index=j))
+                    step=_step(ramp), loads_index=j))
     return run
 
 
