@@ -251,18 +251,17 @@ characterised by make lib, and from the kit's Liberty files.
 
 .. include:: kit_comparison.rst
 
-At tt, mi_incb_1 and mi_gp_1 are faster than ha_1 on both edges, with worst
-rise delays of 295.9 and 261.4 ps against 312.4 ps and worst fall delays of
-193.8 and 237.5 ps against 325.8 ps. mi_majb_1 falls much faster than maj3_1
-(104.1 against 391.5 ps) but rises more slowly (254.4 against 198.9 ps), and
-mi_prio_1 is slower than a21oi_1 on both edges (252.0 and 240.8 ps against
-225.0 and 93.1 ps). At ss the order is the same, with the worst rise of
-mi_majb_1 within 5 ps of maj3_1 (366.1 against 362.0 ps). Our cells have the
-smaller \|rise - fall\| at both corners, except mi_incb_1 at tt (162.1 against
-161.9 ps), and mi_gp_1 has the smallest of all (67.1 ps at tt, 86.9 ps at ss).
-Every one of our cells has the larger input capacitance, 4.01 to 5.62 fF at tt
-against 2.35 to 3.05 fF. mi_majb_1 is smaller than maj3_1 and mi_gp_1 is the
+At tt, mi_incb_1 and mi_gp_1 are faster than ha_1 on both edges (worst rise
+295.9 and 261.3 ps against 312.4 ps, worst fall 193.9 and 237.6 ps against
+325.8 ps). mi_majb_1 falls much faster than maj3_1 (104.1 against 391.5 ps)
+but rises more slowly (254.4 against 198.9 ps), and mi_prio_1 is slower than
+a21oi_1 on both edges. At ss the order is the same, with the worst rise of
+mi_majb_1 within 5 ps of maj3_1. The worst \|rise - fall\| of our cells is
+below the kit cell's at both corners except for mi_incb_1 at tt, where the two
+are within 0.2 ps, and mi_gp_1 has the smallest of all (67.0 ps at tt).
+Every one of our cells has the larger input capacitance (4.04 to 5.63 fF at tt
+against 2.35 to 3.05 fF). mi_majb_1 is smaller than maj3_1 and mi_gp_1 is the
 size of ha_1, while mi_incb_1 and mi_prio_1 are larger than their kit cells.
-Our leakage is 3.4 to 10.6 times the kit's at tt but far below it at ss, as
-ours grows by a factor of 1.3 to 1.6 from tt to ss and the kit's by a factor
-of about 1200 to 1800.
+Our leakage is 3.4 to 10.6 times the kit's at tt but far below it at ss. Ours
+grows by a factor of 1.3 to 1.6 from tt to ss, as the combined models give it,
+and the kit's tables grow by a factor of about 1200 to 1800.
