@@ -40,7 +40,7 @@ lef-commit: lef
 	cp $(LEFS) lef/
 
 # Netlists with wiring capacitance, the ones that signoff simulates
-extract: gds
+extract: gds schematic
 	signoff extract $(CONFIG) $(CELLS) --out build/extract
 
 # Liberty at tt and ss from our own ngspice runs; `make lib-commit` copies them to lib/
