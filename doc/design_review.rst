@@ -1,11 +1,14 @@
 Design review
 =============
 
-The first plan was reviewed before work started, and the changed order of work
+The first plan was reviewed before work started, the changed order of work
 was reviewed after stage 1, before work on it started (stage 2 split in two,
 the block before the sizing loop, mi_incb_1 and mi_gp_1 as different circuits,
-the svt pfet allowed in the search). Each finding was shown with a failing
-case, and the plan was fixed. The last column names the test or run that
+the svt pfet allowed in the search), and the characterisation as built in
+stage 2b was reviewed from a written plan of it (a drive run that sets each
+output's load index and max_capacitance, the stop rule, the step, and the
+energy split). Each finding was shown with a failing case, and the plan was
+fixed. The last column names the test or run that
 covers the fix, or the stage of the order of work that will add it. A stage
 that has not landed yet is also listed in signoff/pending.
 
@@ -174,3 +177,40 @@ Changed order of work
        switch is one more candidate judged by it.
      - Stage 4: the loop's log, which records the leakage of every
        iteration. Not built yet.
+
+Characterisation
+----------------
+
+The review worked the plan through with ngspice on a ten-transistor
+majority gate drawn up for it and on kit cells, because it saw only the
+specification and the plan. It found the stop rule, the settling windows at
+ss, the solver settings against a finer trap run (0.1 ps at the fastest grid
+points), the slowest-state rule and the energy split sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The drive ladder stops short of the stronger cells
+     - The kit's inv_4 driven with a 1.5 ns ramp into 0.32 pF, the ladder's
+       last load, gives only 0.92 ns of output slew, so the drive run of
+       mi_inv_4 would stop with "not reached". buf_2, maj3_2 and ha_2 cross
+       1.5 ns near 0.28 pF, inside the ladder by 12%.
+     - medium
+     - The ladder goes on in the same steps to 1.28 pF (15 loads).
+     - spec/characterise.toml, and the drive runs of make lib. Stage 5 runs
+       it on mi_inv_4 and the x2 cells.
+   * - 16
+     - The plan's transient count is wrong
+     - mi_prio_1 moves an output from REQ only with HI low, so its REQ
+       sessions hold 49 transients, not 66 to 98.
+     - low
+     - The count reads 49 to 98. The time budget only shrinks.
+     - The characterisation time in the README.

@@ -160,11 +160,11 @@ every output is back on its rail and the supply current has died away.
 
 The last load of each output's index comes from a drive run at tt. Every
 input, in every side state that switches an output, is driven with the
-largest slew (1.5 ns) into each load of a ladder from 0.01 to 0.32 pF. For
-each output, the slowest of its edges is taken at each load, and the load at
-which that slew reaches max_transition (1.5 ns) is found by straight lines
-between the ladder's loads. An output that stays under 1.5 ns up to 0.32 pF
-stops the run.
+largest slew (1.5 ns) into each load of a ladder from 0.01 to 1.28 pF, in
+steps of about the square root of two. For each output, the slowest of its
+edges is taken at each load, and the load at which that slew reaches
+max_transition (1.5 ns) is found by straight lines between the ladder's loads.
+An output that stays under 1.5 ns up to 1.28 pF stops the run.
 
 max_capacitance is the same rule read from the finished tables. At each
 corner, for each load of the index, we take the largest rise_transition or
@@ -181,8 +181,19 @@ internal_power
     The energy drawn from VPWR and VPB over one edge of the pin, less the
     leakage of the state reached over the same time and less C\ :sub:`load`
     V\ :sup:`2` for each output that rises. The rest is shared equally
-    between the outputs that the edge switches, and the table holds the
-    largest share over the side states (pJ).
+    between the outputs that the edge switches. Each output has one
+    internal_power group for each related pin and side state, with that
+    state as its ``when``, so the groups of one event add up to its energy
+    (pJ). mi_gp_1 shows why: A rising with B high moves G up and P down and
+    draws about 18 fJ, while A falling with B low moves P alone and draws
+    about 23 fJ.
+
+Input pin internal_power
+    An input edge that moves no output still moves charge through the
+    supply. A of mi_majb_1 with B and C equal gives back about 7 fJ when it
+    rises and draws as much when it falls. This energy is given on the input pin,
+    one group for each such side state with its ``when``, as a table over the
+    input slew at the lightest loads (pJ).
 
 Leakage
     The supply current of VPWR and VPB times the supply voltage, at an

@@ -226,20 +226,22 @@ def hand_energy(elements, nets, volts):
 def liberty_energy(library, cell, event, outputs):
     """The Liberty's energy of an event, pJ, and each switching output's share of it at the first grid point.
 
-    The Liberty keeps, for each output and direction, the largest share over side states and both edges
-    of the pin, so an entry can hold another event's energy; the smallest share is this event's.
+    Each output holds one internal_power group for each related pin and side state, with its `when`, and
+    the shares of the outputs that one event switches add up to the event's energy.
     """
+    condition = "&".join(name if level else f"!{name}" for name, level in event.state)
     shares = {}
     for output, change in moves(event, outputs).items():
         groups = [g for g in output_pin(library, cell, output).find_all("internal_power")
-                  if g.attributes.get("related_pin") == event.pin]
-        assert len(groups) == 1, f"{cell} {output}: {len(groups)} internal_power groups for {event.pin}"
+                  if g.attributes.get("related_pin") == event.pin and g.attributes.get("when") == condition]
+        assert len(groups) == 1, \
+            f"{cell} {output}: {len(groups)} internal_power groups for {event.pin} when {condition}"
         name = "rise_power" if change > 0 else "fall_power"
         table = groups[0].find(name)
-        assert table is not None, f"{cell} {output}: no {name} for {event.pin}"
+        assert table is not None, f"{cell} {output}: no {name} for {event.pin} when {condition}"
         shares[output] = liberty.entry(table, SLEW, LOAD)[1]
     assert shares, f"{cell}: the {event.pin} {event.edge} switches no output"
-    return len(shares) * min(shares.values()), shares
+    return sum(shares.values()), shares
 
 
 @pytest.fixture(scope="module")
@@ -256,7 +258,7 @@ def kit():
 
 
 def energies(kit, cell, events):
-    """Hand and Liberty energy of events that differ only in side state, the largest over them as the Liberty keeps."""
+    """Hand and Liberty energy of events that differ only in side state, the largest over them of each."""
     where, library, devices = kit
     subcircuit = netlist(cell)
     outputs = functions()[cell]
@@ -267,9 +269,8 @@ def energies(kit, cell, events):
         assert placed == moves(event, outputs), \
             f"{cell}: the {event.pin} {event.edge} places outputs against their functions"
     hand = max(hand_energy(elements, levels(subcircuit, event, inputs), where.vdd) for event in events)
-    figures = {liberty_energy(library, cell, event, outputs)[0] for event in events}
-    assert len(figures) == 1, f"{cell}: the side states of the {events[0].pin} {events[0].edge} read different entries"
-    return hand, figures.pop()
+    figure = max(liberty_energy(library, cell, event, outputs)[0] for event in events)
+    return hand, figure
 
 
 @pytest.mark.parametrize("cell", sorted(EVENTS))

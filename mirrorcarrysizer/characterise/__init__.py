@@ -36,12 +36,12 @@ def _session(cell, corner, name, root, out):
     return session.Session(cell, corner, name, netlist, ports, spec.inputs(), outputs, folder)
 
 
-def _states(cell_session, pin):
-    """Side states of pin that switch at least one output."""
+def _states(cell_session, pin, switching=True):
+    """Side states of pin that switch at least one output, or that switch none."""
     found = []
     for state in arcs.side_states(cell_session.inputs, pin):
         probe = session.Transient("probe", pin, state, 1, {}, 0, 0, 0)
-        if cell_session.levels(probe, 0) != cell_session.levels(probe, 1):
+        if (cell_session.levels(probe, 0) != cell_session.levels(probe, 1)) == switching:
             found.append(state)
     return found
 
@@ -84,6 +84,16 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
                 run.transients.append(session.Transient(
                     f"{pin}_{number}_{i}{j}", pin, state, slew, loads, hold=wait_ns, settle=wait_ns,
                     step=_step(ramp), loads_index=j))
+
+    # states that move no output give the pin's own energy, at the lightest loads only
+    for number, state in enumerate(_states(run, pin, switching=False)):
+        for slew in settings.slews:
+            ramp = slew / 0.6
+            loads = {o: index[o][0] for o in run.outputs}
+            wait_ns = ramp + 1 + MARGIN
+            run.transients.append(session.Transient(
+                f"{pin}_quiet{number}_{settings.slews.index(slew)}", pin, state, slew, loads,
+                hold=wait_ns, settle=wait_ns, step=_step(ramp), loads_index=0))
     return run
 
 

@@ -13,7 +13,8 @@ class CellTables:
     slews: tuple
     loads: dict                                       # output -> seven loads, pF
     timing: dict = field(default_factory=dict)        # (output, pin, sense) -> table name -> rows
-    power: dict = field(default_factory=dict)         # (output, pin) -> rise_power / fall_power -> rows
+    power: dict = field(default_factory=dict)         # (output, pin, state) -> rise_power / fall_power -> rows
+    input_power: dict = field(default_factory=dict)   # (pin, state) -> rise_power / fall_power -> one row
     capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall), pF
     leakage: dict = field(default_factory=dict)       # input state -> nW
     max_capacitance: dict = field(default_factory=dict)
@@ -117,29 +118,33 @@ def assemble(tables, arc_list, results, reference):
                     _, group[delay][i][j], group[transition][i][j] = pick_slowest(candidates)
         tables.timing[arc.output, arc.pin, arc.sense] = group
 
-    # energy of an event shared among the outputs it switches
-    for output, pin in {(arc.output, arc.pin) for arc in arc_list}:
-        group = {"rise_power": rows(count_slews, count_loads), "fall_power": rows(count_slews, count_loads)}
-        for i in range(count_slews):
-            for j in range(count_loads):
-                for (grid_pin, _, gi, gj), found in grid.items():
-                    if (grid_pin, gi, gj) != (pin, i, j):
-                        continue
+    # energy of an event shared among the outputs it switches, one table a side state
+    for arc in arc_list:
+        for state in arc.states:
+            group = {"rise_power": rows(count_slews, count_loads), "fall_power": rows(count_slews, count_loads)}
+            for i in range(count_slews):
+                for j in range(count_loads):
+                    found = result(arc.pin, state, i, j)
                     for pin_edge, moving in found.switching.items():
-                        if output not in moving:
-                            continue
-                        name = "rise_power" if moving[output] > 0 else "fall_power"
-                        share = found.energy[pin_edge] / len(moving)
-                        old = group[name][i][j]
-                        group[name][i][j] = share if old is None else max(old, share)
-        if any(value is None for table in group.values() for row in table for value in row):
-            raise CharacteriseError(f"{tables.cell}: no energy for every point of {pin} to {output}")
-        tables.power[output, pin] = group
+                        if arc.output in moving:
+                            name = "rise_power" if moving[arc.output] > 0 else "fall_power"
+                            group[name][i][j] = found.energy[pin_edge] / len(moving)
+            tables.power[arc.output, arc.pin, state] = group
 
-    # pin capacitance at the reference point, the largest over the side states
+    # energy of an input edge that moves no output
+    switching_states = {(arc.pin, state) for arc in arc_list for state in arc.states}
+    for pin in {arc.pin for arc in arc_list}:
+        quiet = sorted({state for (p, state, _, _) in grid if p == pin} - {s for p, s in switching_states if p == pin})
+        for state in quiet:
+            tables.input_power[pin, state] = {
+                f"{edge}_power": [result(pin, state, i, 0).energy[edge] for i in range(count_slews)]
+                for edge in ("rise", "fall")}
+
+    # pin capacitance at the reference point, the largest over the side states that move an output
     i, j = tables.slews.index(reference[0]), reference[1]
     for pin in sorted({arc.pin for arc in arc_list}):
-        found = [r for (p, _, gi, gj), r in grid.items() if (p, gi, gj) == (pin, i, j)]
+        found = [r for (p, state, gi, gj), r in grid.items()
+                 if (p, gi, gj) == (pin, i, j) and (pin, state) in switching_states]
         if not found:
             raise CharacteriseError(f"{tables.cell}: no transient of {pin} at the reference point")
         tables.capacitance[pin] = (max(r.charge["rise"] for r in found), max(r.charge["fall"] for r in found))

@@ -81,6 +81,18 @@ def _cell(lines, tables, root):
         lines.append(f"            max_transition : {_number(tables.max_transition)};")
         lines.append('            related_power_pin : "VPWR";')
         lines.append('            related_ground_pin : "VGND";')
+        for (name, state), group in sorted(tables.input_power.items()):
+            if name != pin:
+                continue
+            lines.append("            internal_power () {")
+            if state:
+                lines.append(f'                when : "{condition(state)}";')
+            for table in ("rise_power", "fall_power"):
+                lines.append(f'                {table} ("power_inputs_1") {{')
+                lines.append(f'                    index_1 ("{_list(tables.slews)}");')
+                lines.append(f'                    values ("{_list(group[table])}");')
+                lines.append("                }")
+            lines.append("            }")
         lines.append("        }")
 
     # outputs
@@ -104,11 +116,13 @@ def _cell(lines, tables, root):
             for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 _table(lines, table, "del_1_7_7", tables.slews, loads, group[table], 16)
             lines.append("            }")
-        for (name, pin), group in sorted(tables.power.items()):
+        for (name, pin, state), group in sorted(tables.power.items()):
             if name != output:
                 continue
             lines.append("            internal_power () {")
             lines.append(f'                related_pin : "{pin}";')
+            if state:
+                lines.append(f'                when : "{condition(state)}";')
             for table in ("rise_power", "fall_power"):
                 _table(lines, table, "power_outputs_1", tables.slews, loads, group[table], 16)
             lines.append("            }")
@@ -159,6 +173,10 @@ def text(corner, settings, cell_tables, root="."):
         f'    voltage_map ("VPB", {vdd});',
         '    voltage_map ("VGND", 0.0000);',
         '    voltage_map ("VNB", 0.0000);',
+        '    power_lut_template ("power_inputs_1") {',
+        '        variable_1 : "input_transition_time";',
+        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        "    }",
         '    lu_table_template ("del_1_7_7") {',
         '        variable_1 : "input_net_transition";',
         '        variable_2 : "total_output_net_capacitance";',
