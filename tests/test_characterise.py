@@ -91,11 +91,16 @@ def _edge(slow, i, j):
     return session.Edge(0.30 + step, 0.10) if slow else session.Edge(0.20 + step, 0.40 + step)
 
 
-def _majb_results(slow_state):
-    """One result for every pin, sensitising state and grid point of mi_majb_1."""
+def _majb_results(slow_state, quiet=()):
+    """One result for every pin, sensitising state and grid point of mi_majb_1.
+
+    The slow state draws more energy and charge than the other, and each state in quiet is
+    added at the lightest load as a state that moves no output.
+    """
     results = []
     for arc in arcs.arcs("mi_majb_1", ROOT):
         for state in arc.states:
+            more = 0.001 if state == slow_state else 0.0
             for i, slew in enumerate(SLEWS):
                 for j, load in enumerate(LOADS):
                     run = session.Transient(f"{arc.pin}_{i}{j}", arc.pin, state, slew, {"Y": load},
@@ -103,8 +108,15 @@ def _majb_results(slow_state):
                     edge = _edge(state == slow_state, i, j)
                     results.append(session.Result(
                         run, edges={("Y", "rise"): edge, ("Y", "fall"): edge},
-                        energy={"rise": 0.002, "fall": 0.001}, switching={"rise": {"Y": -1}, "fall": {"Y": 1}},
-                        charge={"rise": 0.0017, "fall": 0.0016}))
+                        energy={"rise": 0.002 + more, "fall": 0.001 + more},
+                        switching={"rise": {"Y": -1}, "fall": {"Y": 1}},
+                        charge={"rise": 0.0017 + more, "fall": 0.0016 + more}))
+    for pin, state in quiet:
+        for i, slew in enumerate(SLEWS):
+            run = session.Transient(f"{pin}_quiet_{i}", pin, state, slew, {"Y": LOADS[0]},
+                                    hold=1, settle=1, step=0.01, loads_index=0)
+            results.append(session.Result(run, edges={}, energy={"rise": -0.007 - i * 1e-4, "fall": 0.007},
+                                          switching={"rise": {}, "fall": {}}, charge={"rise": 0.001, "fall": 0.001}))
     return results
 
 
@@ -123,6 +135,34 @@ def test_assemble_keeps_the_slower_side_state(slow_state):
             assert group["rise_transition"][i][j] == slow.transition
             assert group["cell_fall"][i][j] == slow.delay
             assert group["fall_transition"][i][j] == slow.transition
+
+
+@pytest.mark.parametrize("slow_state", [SLOW[0], FAST[0]], ids=["first_state_slow", "second_state_slow"])
+def test_assemble_keeps_each_state_energy_and_the_larger_charge(slow_state):
+    """Each side state keeps its own energy table, and the pin capacitance is the larger state's charge."""
+    made = tables.CellTables("mi_majb_1", TT, SLEWS, {"Y": LOADS})
+    reference = (REFERENCE_SLEW, LIGHT.index(REFERENCE_LOAD))
+    tables.assemble(made, arcs.arcs("mi_majb_1", ROOT), _majb_results(slow_state), reference)
+
+    assert made.capacitance["A"] == (0.0027, 0.0026)
+    for state in (SLOW[0], FAST[0]):
+        more = 0.001 if state == slow_state else 0.0
+        group = made.power["Y", "A", state]
+        assert group["rise_power"][3][4] == 0.001 + more
+        assert group["fall_power"][3][4] == 0.002 + more
+
+
+def test_assemble_gives_a_quiet_state_to_the_input_pin():
+    """A state in which A moves no output becomes input energy of A over the slews, with no timing."""
+    quiet = (("B", 0), ("C", 0))
+    made = tables.CellTables("mi_majb_1", TT, SLEWS, {"Y": LOADS})
+    reference = (REFERENCE_SLEW, LIGHT.index(REFERENCE_LOAD))
+    tables.assemble(made, arcs.arcs("mi_majb_1", ROOT), _majb_results(SLOW[0], [("A", quiet)]), reference)
+
+    assert made.input_power["A", quiet]["rise_power"] == [-0.007 - i * 1e-4 for i in range(7)]
+    assert made.input_power["A", quiet]["fall_power"] == [0.007] * 7
+    assert ("Y", "A", quiet) not in made.power
+    assert made.capacitance["A"] == (0.0027, 0.0026)
 
 
 # Limits
