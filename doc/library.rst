@@ -184,9 +184,9 @@ internal_power
     between the outputs that the edge switches. Each output has one
     internal_power group for each related pin and side state, with that
     state as its ``when``, so the groups of one event add up to its energy
-    (pJ). mi_gp_1 shows why: A rising with B high moves G up and P down and
-    draws about 18 fJ, while A falling with B low moves P alone and draws
-    about 23 fJ.
+    (pJ). mi_gp_1 shows why. At the first grid point of lib/ at commit
+    c3af888, A rising with B high moves G up and P down and draws about
+    18 fJ, while A falling with B low moves P alone and draws about 23 fJ.
 
 Input pin internal_power
     An input edge that moves no output still moves charge through the
@@ -257,7 +257,7 @@ four cells.
 Comparison with the kit
 -----------------------
 
-The table below was written by ``make compare`` from lib/ at commit fde24ac,
+The table below was written by ``make compare`` from lib/ at commit c3af888,
 characterised by make lib, and from the kit's Liberty files.
 
 .. include:: kit_comparison.rst

@@ -92,13 +92,19 @@ tolerance leaves the models unchanged.
 
 ## Times
 
-Measured on two cores (`taskset -c 0,1`), each in a fresh clone of commit
-bebe1bb with an empty HOME, including the creation of .venv:
+Measured on two cores (`taskset -c 0,1`) in fresh clones of commit 950d0d7
+with an empty HOME:
 
-| command | time | verdict |
+| command | time | result |
 | --- | --- | --- |
-| make | 50 s | SIGNOFF OPEN |
-| make test | 88 s | 214 tests passed, all four cells match in make lvs-kit, SIGNOFF OPEN |
+| .ci/run (make test, with .venv made anew) | 4 min 49 s | 369 tests passed, all four cells match in make lvs-kit, SIGNOFF OPEN |
+| mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 2 min 24 s | both Liberty files byte-equal to lib/ |
+
+The characterisation is 22 ngspice sessions (a drive run a cell and a
+session a cell, corner and input) with 2019 transients in all. Loading the
+combined models costs about 7 s a session, so about 150 of its 267
+core-seconds go to model loads and the rest to the transients. Eleven cells
+should take about three times as long.
 
 ## Layout
 
