@@ -53,8 +53,8 @@ First plan
      - One transient for each input, side state, slew and load, with its
        length and step from the expected edge and ``stop when`` after the last
        crossing. Sessions are split by cell, corner and input.
-     - Stage 2b: the characterisation time on two cores in the README. Not
-       built yet.
+     - The characterisation time in the README: 2 min 24 s for the four
+       cells at tt and ss on two cores, commit 950d0d7.
    * - 4
      - nfet totals from 0.66 to 0.83 um cannot be drawn
      - A group at 0.65 um tries 0.66 um, which becomes two 0.33 um fingers
@@ -82,8 +82,9 @@ First plan
      - high
      - One session loads ss and reaches tt with ``alterparam corner_factor=0``
        and ``reset``.
-     - Stages 2b and 4: a test that compares one arc with a tt-only deck. Not
-       built yet.
+     - The characteriser of stage 2b loads one section a session, so the
+       hazard is the sizing loop's. Stage 4: a test that compares one arc with
+       a tt-only deck. Not built yet.
    * - 7
      - Sizing at 0.01 um steps takes hours a cell
      - Moving a pfet from 0.42 to 1.0 um in 0.01 um steps takes 58 iterations,
