@@ -340,6 +340,8 @@ BROKEN_SETTINGS = {
     "garbled toml": (SPEC, r"^\[table\]$", "[table", "not readable as TOML"),
     "six slews": (SPEC, r", 1\.5\]$", "]", "seven slews"),
     "reference slew off the grid": (SPEC, r"^slew = .*$", "slew = 0.05", r"\[reference\]"),
+    "two reference slews": (SPEC, r"^slew = .*$", "slew = [0.0531329, 0.122474]",
+                            r"\[reference\] slew must be one number"),
     "limits without corners": (str(settings.LIMITS), r"(^\[\[corner\]\]\n(?:.+\n)+\n?){2}", "",
                                "defines no corner"),
 }

@@ -266,7 +266,7 @@ def test_missing_liberty_writes_no_file(liberty_project):
 @pytest.mark.parametrize("old, new, message", [
     ("load = 0.00887357", "load = 0.006", r"mi_majb_1: .*lib:\d+: \(0\.0531329, 0\.006\) is not a point of the grid"),
     ("slew = 0.0531329", "slew = 0.04", r"mi_majb_1: .*lib:\d+: \(0\.04, 0\.00887357\) is not a point of the grid"),
-    ("[reference]", "[nearby]", r"mi_majb_1: .*characterise\.toml \[reference\] needs"),
+    ("[reference]", "[nearby]", r"mi_majb_1: .*characterise\.toml \[reference\] slew must be"),
 ])
 def test_reference_off_the_grid_writes_no_file(liberty_project, old, new, message):
     stale = verilog.write("mi_majb_1", "build/verilog")

@@ -40,8 +40,7 @@ def _states(cell_session, pin, switching=True):
     """Side states of pin that switch at least one output, or that switch none."""
     found = []
     for state in arcs.side_states(cell_session.inputs, pin):
-        probe = session.Transient("probe", pin, state, 1, {}, 0, 0, 0)
-        if (cell_session.levels(probe, 0) != cell_session.levels(probe, 1)) == switching:
+        if (cell_session.levels(pin, state, 0) != cell_session.levels(pin, state, 1)) == switching:
             found.append(state)
     return found
 
@@ -61,10 +60,10 @@ def drive_session(cell, settings, root, out):
         for number, state in enumerate(_states(run, pin)):
             for k, load in enumerate(settings.ladder):
                 # about 100 ns a pF allows for a weak x1 output
-                wait_ns = slew / 0.6 + 100 * load + 2
+                wait_ns = session.full_ramp(slew) + 100 * load + 2
                 run.transients.append(session.Transient(
                     f"{pin}_{number}_{k}", pin, state, slew, {o: load for o in run.outputs},
-                    hold=wait_ns, settle=wait_ns, step=_step(slew / 0.6)))
+                    hold=wait_ns, settle=wait_ns, step=_step(session.full_ramp(slew))))
     return run
 
 
@@ -75,7 +74,7 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
             run.leakage_states.append((f"leakage_{number}", tuple(zip(run.inputs, bits[0]))))
     for number, state in enumerate(_states(run, pin)):
         for i, slew in enumerate(settings.slews):
-            ramp = slew / 0.6
+            ramp = session.full_ramp(slew)
             for j in range(7):
                 loads = {o: index[o][j] for o in run.outputs}
                 longest = max(tables.interpolate(settle[o], loads[o]) for o in run.outputs)
@@ -87,12 +86,12 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
 
     # states that move no output give the pin's own energy, at the lightest loads only
     for number, state in enumerate(_states(run, pin, switching=False)):
-        for slew in settings.slews:
-            ramp = slew / 0.6
+        for i, slew in enumerate(settings.slews):
+            ramp = session.full_ramp(slew)
             loads = {o: index[o][0] for o in run.outputs}
             wait_ns = ramp + 1 + MARGIN
             run.transients.append(session.Transient(
-                f"{pin}_quiet{number}_{settings.slews.index(slew)}", pin, state, slew, loads,
+                f"{pin}_quiet{number}_{i}", pin, state, slew, loads,
                 hold=wait_ns, settle=wait_ns, step=_step(ramp), loads_index=0))
     return run
 

@@ -16,6 +16,12 @@ START = 0.02          # ns before the rising ramp
 SETTLED = 0.01        # share of the swing that counts as on the rail
 QUIET = 1e-6          # A, supply current that counts as settled
 NS, PF = 1e-9, 1e-12
+SLEW_SHARE = 0.6      # of the swing, between the 20% and 80% points of a slew
+
+
+def full_ramp(slew):
+    """Time of a straight ramp from rail to rail whose 20% to 80% time is slew."""
+    return slew / SLEW_SHARE
 
 # ngspice goes on after many faults in a deck, so its messages are read too
 TROUBLE = re.compile(r"^\s*(error|fatal)|could not find|ignored|singular matrix|gmin stepping failed"
@@ -41,7 +47,7 @@ class Transient:
 
     @property
     def ramp(self):
-        return self.slew / 0.6
+        return full_ramp(self.slew)
 
     @property
     def fall_start(self):
@@ -74,8 +80,8 @@ class Session:
     def fail(self, message, run=None):
         raise CharacteriseError(f"{self.where(run)}: {message}")
 
-    def levels(self, run, level):
-        values = {**dict(run.state), run.pin: level}
+    def levels(self, pin, state, level):
+        values = {**dict(state), pin: level}
         return {output: functions.evaluate(function.tree, values)
                 for output, function in self.outputs.items()}
 
@@ -135,7 +141,7 @@ def deck(session, models):
         for output, load in run.loads.items():
             lines.append(f"alter cload_{_node(output)} = {_number(load, 'p')}")
         conditions = [f"when time > {_number(run.fall_start + run.ramp, 'n')}"]
-        for output, level in session.levels(run, 0).items():
+        for output, level in session.levels(run.pin, run.state, 0).items():
             rail = level * vdd
             conditions.append(f"when v({_node(output)}) > {rail - SETTLED * vdd:.6g}")
             conditions.append(f"when v({_node(output)}) < {rail + SETTLED * vdd:.6g}")
@@ -186,8 +192,8 @@ def measure_transient(session, run, columns):
         fail(f"the transient ends at {end / NS:.4g} ns, before the falling ramp")
 
     windows = {"rise": (START * NS, run.fall_start * NS), "fall": (run.fall_start * NS, end)}
-    before = session.levels(run, 0)
-    after = session.levels(run, 1)
+    before = session.levels(run.pin, run.state, 0)
+    after = session.levels(run.pin, run.state, 1)
     edges, energy, switching, charge = {}, {}, {}, {}
     for pin_edge, (start, stop) in windows.items():
         rising_pin = pin_edge == "rise"
@@ -251,7 +257,10 @@ def run(session, models):
 
     leakage = {}
     for tag, state in session.leakage_states:
-        columns = measure.read_columns(folder / f"{tag}.txt")
+        try:
+            columns = measure.read_columns(folder / f"{tag}.txt")
+        except CharacteriseError as error:
+            session.fail(str(error))
         try:
             current = columns["i(vvpwr)"][0] + columns["i(vvpb)"][0]
         except (KeyError, IndexError):

@@ -66,10 +66,24 @@ def _numbers(data, path, section, key):
     return tuple(float(v) for v in values)
 
 
+def _number(data, path, section, key):
+    values = _numbers(data, path, section, key)
+    if len(values) != 1:
+        raise CharacteriseError(f"{path} [{section}] {key} must be one number")
+    return values[0]
+
+
 def _rising(values, path, what):
     if any(b <= a for a, b in zip(values, values[1:])):
         raise CharacteriseError(f"{path} {what} must rise from one value to the next")
     return values
+
+
+def reference(root="."):
+    """Input slew (ns) and load (pF) of the specify delays and the kit comparison."""
+    path = Path(root) / SETTINGS
+    data = _toml(path)
+    return _number(data, path, "reference", "slew"), _number(data, path, "reference", "load")
 
 
 def load(root="."):
@@ -89,9 +103,8 @@ def load(root="."):
     light = _rising(_numbers(data, path, "table", "light_loads"), path, "[table] light_loads")
     if len(slews) != 7 or len(light) != 4:
         raise CharacteriseError(f"{path} needs seven slews and four light loads, as the kit's tables")
-    (max_transition,) = _numbers(data, path, "table", "max_transition")
-    (slew,) = _numbers(data, path, "reference", "slew")
-    (load_pf,) = _numbers(data, path, "reference", "load")
+    max_transition = _number(data, path, "table", "max_transition")
+    slew, load_pf = reference(root)
     if slew not in slews or load_pf != light[-1]:
         raise CharacteriseError(f"{path} [reference] must be a slew of the table and its last light load")
     ladder = _rising(_numbers(data, path, "drive", "ladder"), path, "[drive] ladder")

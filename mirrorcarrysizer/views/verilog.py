@@ -1,16 +1,15 @@
 """Verilog model of a cell, written from the function table and the tt Liberty."""
 
-import itertools
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import functions, liberty, pcells
+from ..characterise import arcs as side
+from ..characterise import settings
 from ..errors import ViewError
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 LIBERTY = Path("lib/mirrorcarry__tt_025C_1v80.lib")
-SETTINGS = Path("spec/characterise.toml")
 SENSES = {"positive_unate": "+", "negative_unate": "-"}
 
 
@@ -20,19 +19,10 @@ class SpecifyError(ViewError):
 
 def reference(cell, root="."):
     """Input slew (ns) and load (pF) of the specify delays."""
-    path = Path(root) / SETTINGS
-    if not path.is_file():
-        raise SpecifyError(f"{cell}: {path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecifyError(f"{cell}: {path} is not readable as TOML ({error})") from None
-    point = data.get("reference")
-    values = [point.get(key) if isinstance(point, dict) else None for key in ("slew", "load")]
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
-               for value in values):
-        raise SpecifyError(f"{cell}: {path} [reference] needs a positive slew and load")
-    return float(values[0]), float(values[1])
+        return settings.reference(root)
+    except settings.CharacteriseError as error:
+        raise SpecifyError(f"{cell}: {error}") from None
 
 
 # Arcs of the function
@@ -46,7 +36,7 @@ class Arc:
 
     @property
     def condition(self):
-        return "&".join(name if bit else f"!{name}" for name, bit in self.state)
+        return side.condition(self.state)
 
     def describe(self):
         text = f"{self.pin} to {self.output} ({self.sense})"
@@ -57,14 +47,10 @@ def arcs(function, inputs):
     """Every side state that lets an input move the output, with the sense it gives there."""
     found = []
     for pin in inputs:
-        others = [name for name in inputs if name != pin]
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            values = dict(zip(others, bits))
-            low = functions.evaluate(function.tree, {**values, pin: 0})
-            high = functions.evaluate(function.tree, {**values, pin: 1})
-            if high != low:
-                sense = "positive_unate" if high > low else "negative_unate"
-                found.append(Arc(pin, function.output, sense, tuple(zip(others, bits))))
+        for state in side.side_states(inputs, pin):
+            step = side.response(function, pin, state)
+            if step:
+                found.append(Arc(pin, function.output, side.POSITIVE if step > 0 else side.NEGATIVE, state))
     return found
 
 
