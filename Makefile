@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block unit test signoff clean
 
 all: cells signoff
 
@@ -66,6 +66,14 @@ compare: $(PYTHON)
 # LVS with the kit's netgen setup and Magic's own ports
 lvs-kit: gds schematic
 	$(RUN) lvs-kit $(CELLS)
+
+# The routed block, placed and routed by OpenROAD-flow-scripts in build/block/
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := $(CURDIR)/build/block
+BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK)
+
+block: gds
+	$(BLOCK_FLOW)
 
 # Checks
 unit: $(PYTHON)
