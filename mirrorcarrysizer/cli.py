@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import pcells, sizing, tech
+from .block import census
 from .errors import ViewError
 from .views import gds, lef, schematic, verilog
 
@@ -48,6 +49,15 @@ def _compare(args):
     print(compare.write(out=args.out))
 
 
+def _census(args):
+    counts = census.count(args.netlist)
+    width = max([len("cell"), *map(len, counts)])
+    print(f"{'cell':<{width}}  count")
+    for cell in sorted(counts):
+        print(f"{cell:<{width}}  {counts[cell]:>5}")
+    print(f"{'total':<{width}}  {sum(counts.values()):>5}")
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -87,6 +97,11 @@ def main(argv=None):
     command = commands.add_parser("compare", help="set the central cells beside their nearest kit cells")
     command.add_argument("--out", default="doc/kit_comparison.rst", help="the generated table")
     command.set_defaults(run=_compare)
+
+    command = commands.add_parser("census", help="count the instances of each cell in a Verilog netlist")
+    command.add_argument("netlist", nargs="?", default=str(census.ROUTED),
+                         help="the netlist (default: the routed block)")
+    command.set_defaults(run=_census)
 
     args = parser.parse_args(argv)
     try:
