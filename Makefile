@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block readback unit test signoff clean
 
 all: cells signoff
 
@@ -74,6 +74,11 @@ BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/con
 
 block: gds
 	$(BLOCK_FLOW)
+
+# The routed DEF read back into KLayout through block/sky130hd_def.map. It does
+# not depend on the block, so that a patched copy checks the DEF already routed.
+readback: $(PYTHON)
+	$(RUN) readback
 
 # Checks
 unit: $(PYTHON)

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import pcells, sizing, tech
+from .block import readback
 from .errors import ViewError
 from .views import gds, lef, schematic, verilog
 
@@ -48,6 +49,16 @@ def _compare(args):
     print(compare.write(out=args.out))
 
 
+def _readback(args):
+    report = readback.check(args.def_file, args.map, args.lef)
+    print(report.table())
+    if report.problems:
+        for problem in report.problems:
+            print(f"readback: {problem}", file=sys.stderr)
+        raise readback.ReadbackError("readback: fail")
+    print("readback: pass")
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -88,11 +99,18 @@ def main(argv=None):
     command.add_argument("--out", default="doc/kit_comparison.rst", help="the generated table")
     command.set_defaults(run=_compare)
 
+    command = commands.add_parser("readback", help="read the routed DEF back into KLayout and check the die and pins")
+    command.add_argument("--def", dest="def_file", default=str(readback.DEF), help="the routed DEF")
+    command.add_argument("--map", default=str(readback.MAP), help="KLayout's LEF/DEF layer map")
+    command.add_argument("--lef", action="append",
+                         help="a LEF to read, repeatable (default: the platform's tech and merged LEF and lef/mi_*.lef)")
+    command.set_defaults(run=_readback)
+
     args = parser.parse_args(argv)
     try:
         status = args.run(args)
     except (pcells.UnknownCell, sizing.SizingError, tech.IllegalWidth, tech.MissingKit,
-            ViewError) as error:
+            ViewError, readback.ReadbackError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"mirrorcarrysizer: {message}", file=sys.stderr)
         return 1
