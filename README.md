@@ -60,6 +60,7 @@ from this folder.
 | make cells | all of these |
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
+| make readback | no file. It reads the routed DEF of build/block/ back into KLayout through block/sky130hd_def.map and checks the die outline, the pins and the placed instances |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
 
 `make lvs-kit` stands in for two points of our LVS setup that signoff's lvs
@@ -67,6 +68,17 @@ does not serve. signoff takes a top-level text label as a port, and it runs
 netgen with a setup of its own. Our check extracts with `ext2spice lvs`, makes
 ports only from pin shapes, and gives netgen explicit file-and-cell pairs with
 the kit's setup file.
+
+`make readback` reads build/block/results/sky130hd/mi_incprio16/base/6_final.def
+with the platform's tech and merged LEF and lef/mi_*.lef. It passes when one
+polygon covers the whole die and lies on 235/4, when every pin of the DEF and
+every pin of each placed macro lies on datatype 16 of its own layer and on no
+via layer, when every placed instance is in the layout, and when the reader
+prints nothing. The body pins VPB and VNB go to the kit's well pin layers
+64/16 and 122/16. The klayout module writes its warnings straight to the
+process's stdout, so the reading runs in a child process and every line it
+prints fails the check. The LEF pins are checked once in the cell of each
+macro, since every instance places that same cell.
 
 The Verilog models list the ports in the schematic's order and, like the kit's
 own models, have the supply ports only where USE_POWER_PINS is defined, so
