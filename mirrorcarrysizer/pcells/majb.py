@@ -32,10 +32,13 @@ DEVICES = [
 # between the B and C pads, then the C and B pads side by side
 PITCHES = [p.CONTACTED_PITCH, p.BAR_PITCH, p.WIRE_PITCH, p.PAD_PITCH]
 
-# Tracks, y of mcon centres
+# Tracks, y of mcon centres. The B strap sits one met1 space above the X
+# run, so that the band above it is free for the router's vias on A, C and Y.
 X_TRACK = 495
-B_TRACK = 1530
+B_TRACK = 865
 Z_TRACK = 2225
+# Top of C's li1, high enough for a via on the 1.53 um met1 track
+C_TOP = 1615
 
 
 def draw(d: Drawing, widths):
@@ -57,34 +60,34 @@ def draw(d: Drawing, widths):
     high_li = p.ROW - p.LI_RAIL - p.LI_SPACE    # li clear of the VPWR rail
     pad_clear_below = p.PAD[0] - p.LI_SPACE
     pad_clear_above = p.PAD[1] + p.LI_SPACE
-    b_clear_above = B_TRACK + p.MCON // 2 + p.LI_SPACE
+    b_bottom = B_TRACK - p.MCON // 2
+    b_clear_below = b_bottom - p.LI_SPACE
+    c_clear_above = C_TOP + p.LI_SPACE
 
     # VGND contacts, d1 and d5
-    for x, end in ((node[1], False), (node[5], True)):
-        lo, hi = p.contact_window("n", min(n), high=pad_clear_below - p.LI_END - p.LICON // 2, end=end)
+    for x, ceiling, end in ((node[1], pad_clear_below, False), (node[5], b_clear_below, True)):
+        lo, hi = p.contact_window("n", min(n), high=ceiling - p.LI_END - p.LICON // 2, end=end)
         _, y1 = p.contacts(d, x, lo, hi)
         d.li_column(x, 0, y1 + p.LI_END)
 
     # VPWR contacts, d1 and d5
-    for x, floor, end in ((node[1], pad_clear_above, False), (node[5], b_clear_above, True)):
+    for x, floor, end in ((node[1], pad_clear_above, False), (node[5], pad_clear_above, True)):
         lo, hi = p.contact_window("p", min(pw), low=floor + p.LI_END + p.LICON // 2, end=end)
         y0, _ = p.contacts(d, x, lo, hi, from_top=True)
         d.li_column(x, y0 - p.LI_END, p.ROW)
 
     # X, the n side of the carry node, d0 and d4 joined on met1
-    x_top = 0
-    for x, end in ((node[0], True), (node[4], False)):
+    for x, ceiling, end in ((node[0], pad_clear_below, True), (node[4], b_clear_below, False)):
         lo, hi = p.contact_window("n", min(n), low=low_li + p.LI_END + p.LICON // 2,
-                                  high=pad_clear_below - p.LI_END - p.LICON // 2, end=end)
+                                  high=ceiling - p.LI_END - p.LICON // 2, end=end)
         y0, y1 = p.contacts(d, x, lo, hi)
         top = max(y1 + p.LI_END, X_TRACK + p.MCON // 2)
         d.li_column(x, y0 - p.LI_END, top)
         d.mcon(x, X_TRACK)
-        x_top = max(x_top, top)
     d.met1_run(node[0], node[4], X_TRACK)
 
     # Z, the p side of the carry node, d0 and d4 joined on met1
-    for x, floor, end in ((node[0], pad_clear_above, True), (node[4], b_clear_above, False)):
+    for x, floor, end in ((node[0], pad_clear_above, True), (node[4], c_clear_above, False)):
         lo, hi = p.contact_window("p", min(pw), low=floor + p.LI_END + p.LICON // 2,
                                   high=high_li - p.LI_END - p.LICON // 2, end=end)
         y0, y1 = p.contacts(d, x, lo, hi, from_top=True)
@@ -107,19 +110,17 @@ def draw(d: Drawing, widths):
     p.poly_pad(d, node[1], left=cols[0] - p.HALF_GATE, right=cols[1] + p.HALF_GATE)
     d.li_pin("A", node[1] - p.LI_HALF, p.PAD[0], node[1] + p.LI_HALF, p.PAD[1])
 
-    # B, pads on the third and fifth gates joined on met1
-    b_top = B_TRACK + p.MCON // 2
+    # B, pads on the third and fifth gates joined on met1 below them
     for x in (cols[2], cols[4]):
         p.poly_pad(d, x)
-        d.li_column(x, p.PAD[0], b_top)
+        d.li_column(x, b_bottom, p.PAD[1])
         d.mcon(x, B_TRACK)
-        d.li_pin("B", x - p.LI_HALF, p.PAD[0], x + p.LI_HALF, b_top)
+        d.li_pin("B", x - p.LI_HALF, b_bottom, x + p.LI_HALF, p.PAD[1])
     d.met1_run(cols[2], cols[4], B_TRACK)
 
-    # C, a pad on the fourth gate, stretched down for access
+    # C, a pad on the fourth gate, stretched up for access
     x = cols[3]
     p.poly_pad(d, x)
-    c_bottom = x_top + p.LI_SPACE
-    d.li_column(x, c_bottom, p.PAD[1])
-    d.li_pin("C", x - p.LI_HALF, c_bottom, x + p.LI_HALF, p.PAD[1])
+    d.li_column(x, p.PAD[0], C_TOP)
+    d.li_pin("C", x - p.LI_HALF, p.PAD[0], x + p.LI_HALF, C_TOP)
     return width
