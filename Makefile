@@ -14,7 +14,7 @@ VERILOGS := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block readback unit test signoff clean
 
-all: cells signoff
+all: cells block signoff
 
 # Python environment. It holds the dependencies only, so that every command
 # runs the package from this folder, patched copies included.
@@ -72,7 +72,9 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK_WORK := $(CURDIR)/build/block
 BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK)
 
+# The flow runs from the start each time, because it does not track our views
 block: gds
+	rm -rf $(BLOCK_WORK)
 	$(BLOCK_FLOW)
 
 # The routed DEF read back into KLayout through block/sky130hd_def.map. It does
@@ -84,10 +86,10 @@ readback: $(PYTHON)
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells block
 	signoff run $(CONFIG)
 
-test: cells unit lvs-kit signoff
+test: cells block unit readback lvs-kit signoff
 
 clean:
 	rm -rf build

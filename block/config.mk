@@ -26,5 +26,10 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 
+# The resizer can't buffer a port whose only load is dont_touch, so port
+# buffers would land on the two kit inverters' inputs alone. The block keeps
+# its ports as written instead.
+export DONT_BUFFER_PORTS = 1
+
 # The only seed of the flow, fixed so that two runs route alike
 export OR_SEED = 1

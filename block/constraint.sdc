@@ -2,9 +2,10 @@
 # around it, so that every path from an input to an output is timed.
 current_design mi_incprio16
 
-# 5 ns leaves room for the 16-bit carry ripple and the 16-bit priority chain
-# in series (inc to grant[15]) at tt
-set clock_period 5.0
+# The carry of a + inc ripples through sixteen mi_incb_1 at about 0.25 ns a
+# bit at tt, and bit 15's sum then feeds its mi_prio_1, so a[0] to grant[15]
+# takes about 4.3 ns. 8 ns leaves that path some slack after the I/O delays.
+set clock_period 8.0
 create_clock -name vclk -period $clock_period
 
 # A fifth of the period goes to the launching and the capturing register

@@ -32,8 +32,11 @@ First plan
        removed and the routed check cannot see every cell.
      - high
      - Every mi\_ instance is set dont_touch by a flow hook before placement.
-     - Stage 3a: the routed check and a test that counts each cell in the
-       routed netlist. Not built yet.
+     - block/dont_touch.tcl runs before the floorplan, whose remove_buffers
+       comes before global placement's. The routed check passes with every
+       row cell used, and tests/test_census.py holds the count of each mi\_
+       cell in the routed netlist to block/mi_incprio16.v. The block has no
+       mi_buf_2 until stage 5, so the buffer case itself is not run yet.
    * - 2
      - A hard balance bound hides the flipped-sign fault
      - With a start of 40 ps and a bound of 10 ps, the true and the flipped
@@ -73,8 +76,11 @@ First plan
      - medium
      - The map uses ``DIEAREA ALL 235 4``, maps PIN and LEFPIN, keeps labels
        with NAME entries, and the check fails on any "No mapping for" warning.
-     - Stage 3a: readback tests with a clean map and with the DIEAREA line
-       removed, and the outline fault. Not built yet.
+     - tests/test_readback.py, with a clean map and with the DIEAREA line
+       removed, on a small DEF of tests/cases/readback/. The outline fault
+       (tests/faults/def_map_no_diearea.patch) in signoff's faults, and
+       ``make readback`` on the routed block, which counts every DEF pin and
+       the LEF pins of every placed macro, the kit's included.
    * - 6
      - Two .lib sections in one deck give ss twice
      - ngspice keeps the first subcircuit and the last .param, so the "tt"
@@ -101,8 +107,9 @@ First plan
      - medium
      - The block grows with the library, starting from the central cells with
        the kit's inv_1 and buf_2.
-     - Stages 3a and 5: the routed check. Not built yet. The four central
-       cells it needs are drawn and signed off through logic since stage 2a.
+     - Stage 3a: the routed check passes on the block of the four central
+       cells with the kit's inv_1 and buf_2. Stage 5 swaps the kit cells for
+       ours and runs it again.
    * - 9
      - signoff's lvs takes a text label as a port
      - The kit's inv_1 with its 67/16 shape under A removed passes

@@ -60,6 +60,7 @@ from this folder.
 | make cells | all of these |
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
+| make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/ |
 | make readback | no file. It reads the routed DEF of build/block/ back into KLayout through block/sky130hd_def.map and checks the die outline, the pins and the placed instances |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
 
@@ -101,6 +102,66 @@ group has a sense that no side state gives, or when the reference point is
 not on the table grid. It reads the committed Liberty, not the rebuilt one,
 so a rebuild on another machine that moves a delay within the rebuilt check's
 tolerance leaves the models unchanged.
+
+## Block
+
+The block mi_incprio16 shows the central cells placed and routed on the
+kit's platform. block/mi_incprio16.v instantiates them by name: a 16-bit
+incrementer rippling through mi_incb_1 feeds a 16-request chain of mi_prio_1
+in which bit 0 wins, and a 4-bit mirror-carry adder slice takes its carries
+from mi_majb_1, its propagates from mi_gp_1 and its sums from mi_incb_1. The
+kit's inv_1 gives the slice's odd bits their inverted operands, and its buf_2
+drives ci, which has two loads. block/mi_incprio16_model.v is a behavioural
+model of the same function, and tests/test_block_logic.py holds the netlist
+to it in Icarus Verilog, over all 512 vectors of the slice and 26 fixed words
+of the incrementer at both values of inc.
+
+| port | direction | meaning |
+| --- | --- | --- |
+| a[15:0], inc | in | word to be incremented, carry into bit 0 |
+| grant[15:0] | out | one-hot grant to the lowest set bit of a + inc |
+| any, cout | out | some bit of a + inc is set, carry out of bit 15 |
+| x[3:0], y[3:0], ci | in | operands of the adder slice |
+| s[3:0], co | out | sum and carry of the adder slice |
+
+`make block` runs $FLOW_HOME/Makefile with block/config.mk, whose settings
+that differ from the platform's are commented there. The SDC,
+block/constraint.sdc, times every path against a virtual clock of 8 ns with a
+fifth of the period at each end. block/dont_touch.tcl marks every mi_
+instance dont_touch before the floorplan, so that remove_buffers and the
+repair steps keep our cells. OpenROAD's global_connect skips a dont_touch
+instance, which would leave the rails of our cells open, so
+block/pdn_connect.tcl lifts the mark for the power grid step and
+dont_touch.tcl sets it again after it.
+
+signoff's routed check reads the final ODB and GDS: every row cell is used as
+now drawn, Magic's and KLayout's DRC find nothing, and LVS matches 608
+devices. tests/test_census.py counts each mi_ cell of the routed netlist
+against block/mi_incprio16.v. `make readback` then reads the routed DEF back
+into KLayout, as below.
+
+The first route of the block failed in pin access (DRT-0085) on every
+mi_majb_1. Its B strap on met1 ran at 1.53 um across the Y column, and the
+band left for vias on Y and C, which stand one met1 pitch apart, was too short
+to stagger them. The strap now runs one met1 space above the X run, below the
+poly pads, and C's li1 reaches up to the 1.53 um track.
+
+Figures of the block, from `make block` in the CI run on a clean clone of
+BLOCKRUN (two cores):
+
+| figure | value |
+| --- | --- |
+| instances | 20 mi_incb_1, 16 mi_prio_1, 4 mi_majb_1, 4 mi_gp_1, 4 inv_1, 1 buf_2, 1 conb_1 (tie-low for the chain's bit 0), 15 tapvpwrvgnd_1, and 131 fill cells |
+| die, core | 40.2 um by 40.2 um, core 35.88 um by 35.36 um (1268.7 um2) |
+| utilisation | 543 um2 of standard cells, 43% of the core |
+| worst path at tt | a[0] to grant[15], 4.30 ns from the input to the output port, slack 0.50 ns at 8 ns; 16 carry stages of mi_incb_1 at 0.22 to 0.28 ns each, then mi_prio_1 REQ to GRANT in 0.30 ns |
+| make block time | BLOCKTIME |
+
+The worst path is OpenSTA's, inside OpenROAD's final report
+(build/block/reports/sky130hd/mi_incprio16/base/6_finish.rpt), with the
+SPEF that OpenROAD extracts, our tt Liberty for our cells and the kit's for
+the others. The flow's own antenna check found no violation. signoff notes
+that it checks neither the block's timing nor its antennas nor its density.
 
 ## Times
 
