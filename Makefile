@@ -76,6 +76,7 @@ BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/con
 block: gds
 	rm -rf $(BLOCK_WORK)
 	$(BLOCK_FLOW)
+	FLOW_HOME=$(FLOW_HOME) sta -exit block/worst_path.tcl > $(BLOCK_WORK)/worst_path.rpt
 
 # The routed DEF read back into KLayout through block/sky130hd_def.map. It does
 # not depend on the block, so that a patched copy checks the DEF already routed.

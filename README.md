@@ -60,7 +60,7 @@ from this folder.
 | make cells | all of these |
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
-| make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/ |
+| make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/, and its worst path in build/block/worst_path.rpt |
 | make readback | no file. It reads the routed DEF of build/block/ back into KLayout through block/sky130hd_def.map and checks the die outline, the pins and the placed instances |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
 
@@ -157,10 +157,15 @@ BLOCKRUN (two cores):
 | worst path at tt | a[0] to grant[15], 4.30 ns from the input to the output port, slack 0.50 ns at 8 ns; 16 carry stages of mi_incb_1 at 0.22 to 0.28 ns each, then mi_prio_1 REQ to GRANT in 0.30 ns |
 | make block time | BLOCKTIME |
 
-The worst path is OpenSTA's, inside OpenROAD's final report
-(build/block/reports/sky130hd/mi_incprio16/base/6_finish.rpt), with the
-SPEF that OpenROAD extracts, our tt Liberty for our cells and the kit's for
-the others. The flow's own antenna check found no violation. signoff notes
+The worst path is the one that OpenSTA reports in build/block/worst_path.rpt,
+which block/worst_path.tcl writes at the end of `make block` from the routed
+netlist, the SPEF that OpenROAD extracts, our tt Liberty for our cells and the
+kit's for the others. OpenROAD's final report gives the same path and slack.
+tests/test_block_figures.py looks up every stage of that path in our Liberty
+tables at its reported slew and load, and the delays agree within 0.3%. It
+also adds up the LEF areas of the placed cells, taps included and fill left
+out, which gives the flow's design area, and divides by the rows' area for the
+utilisation. The flow's own antenna check found no violation. signoff notes
 that it checks neither the block's timing nor its antennas nor its density.
 
 ## Times
@@ -183,13 +188,14 @@ should take about three times as long.
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, cli.py |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census and readback), cli.py |
 | cells/CELL/ | xschem schematic and symbol, sizing.toml |
 | spec/sizing.toml | starting sizing of each cell, with its reason |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
 | magic/extract.tcl | Magic extraction for LVS and, later, the sizing loop |
 | spec/characterise.toml | the kit, model file, table grid, reference point and drive ladder of the characterisation |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models, equal to the rebuilt ones |
+| block/ | the block's structural Verilog and behavioural model, flow config, SDC, flow hooks, OpenSTA script and the DEF layer map |
 | signoff/ | mirrorcarry.toml, the locked mirrorcarry.limits.toml and pending |
 | doc/library.rst, doc/kit_comparison.rst | the library guide, and the kit comparison that it includes, written by make compare |
 | doc/design_review.rst | the design review table |
