@@ -10,6 +10,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tech
+
 DEF = Path("build/block/results/sky130hd/mi_incprio16/base/6_final.def")
 MAP = Path("block/sky130hd_def.map")
 OUR_LEFS = "lef/mi_*.lef"
@@ -17,24 +19,10 @@ PLATFORM_LEFS = ("sky130_fd_sc_hd.tlef", "sky130_fd_sc_hd_merged.lef")
 FLOW_HOME = "/opt/orfs/flow"
 
 # Kit GDS layers as (layer, datatype)
-OUTLINE = (235, 4)
-PIN_LAYERS = {
-    "li1": (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
-    "met4": (71, 16),
-    "met5": (72, 16),
-    "nwell": (64, 16),
-    "pwell": (122, 16),
-}
-VIA_LAYERS = {
-    "mcon": (67, 44),
-    "via": (68, 44),
-    "via2": (69, 44),
-    "via3": (70, 44),
-    "via4": (71, 44),
-}
+OUTLINE = tech.LAYERS["prBoundary.boundary"]
+PIN_LAYERS = {name: tech.LAYERS[f"{name}.pin"]
+              for name in ("li1", "met1", "met2", "met3", "met4", "met5", "nwell", "pwell")}
+VIA_LAYERS = {name: tech.LAYERS[f"{name}.drawing"] for name in ("mcon", "via", "via2", "via3", "via4")}
 
 # Map file purposes as KLayout's LEF/DEF reader knows them
 PURPOSES = {"LEFPIN", "PIN", "LEFPINNAME", "PINNAME", "FILL", "FILLOPC", "LEFOBS",

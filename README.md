@@ -138,7 +138,7 @@ signoff's routed check reads the final ODB and GDS: every row cell is used as
 now drawn, Magic's and KLayout's DRC find nothing, and LVS matches 608
 devices. tests/test_census.py counts each mi_ cell of the routed netlist
 against block/mi_incprio16.v. `make readback` then reads the routed DEF back
-into KLayout, as below.
+into KLayout, as described under Flow.
 
 The first route of the block failed in pin access (DRT-0085) on every
 mi_majb_1. Its B strap on met1 ran at 1.53 um across the Y column, and the
@@ -147,36 +147,38 @@ to stagger them. The strap now runs one met1 space above the X run, below the
 poly pads, and C's li1 reaches up to the 1.53 um track.
 
 Figures of the block, from `make block` in the CI run on a clean clone of
-BLOCKRUN (two cores):
+8db78e7 (two cores):
 
 | figure | value |
 | --- | --- |
 | instances | 20 mi_incb_1, 16 mi_prio_1, 4 mi_majb_1, 4 mi_gp_1, 4 inv_1, 1 buf_2, 1 conb_1 (tie-low for the chain's bit 0), 15 tapvpwrvgnd_1, and 131 fill cells |
 | die, core | 40.2 um by 40.2 um, core 35.88 um by 35.36 um (1268.7 um2) |
 | utilisation | 543 um2 of standard cells, 43% of the core |
-| worst path at tt | a[0] to grant[15], 4.30 ns from the input to the output port, slack 0.50 ns at 8 ns; 16 carry stages of mi_incb_1 at 0.22 to 0.28 ns each, then mi_prio_1 REQ to GRANT in 0.30 ns |
-| make block time | BLOCKTIME |
+| worst path at tt | a[0] to grant[15], 4.30 ns from input port to output port, slack 0.50 ns at 8 ns. The carry ripples through the CO of inc0 to inc14 (0.22 to 0.28 ns each), then come the S of inc15 (0.22 ns) and the GRANT of prio15 (0.30 ns) |
+| make block time | 1 min 6 s with `taskset -c 0,1`, GDS of the cells included, run again in the same clone after CI |
 
 The worst path is the one that OpenSTA reports in build/block/worst_path.rpt,
 which block/worst_path.tcl writes at the end of `make block` from the routed
 netlist, the SPEF that OpenROAD extracts, our tt Liberty for our cells and the
 kit's for the others. OpenROAD's final report gives the same path and slack.
 tests/test_block_figures.py looks up every stage of that path in our Liberty
-tables at its reported slew and load, and the delays agree within 0.3%. It
-also adds up the LEF areas of the placed cells, taps included and fill left
-out, which gives the flow's design area, and divides by the rows' area for the
-utilisation. The flow's own antenna check found no violation. signoff notes
-that it checks neither the block's timing nor its antennas nor its density.
+tables at its reported slew and load. In the timed run of the table the 17
+stages agreed within 0.33%, and the test allows 3%. It also adds up the LEF
+areas of the placed cells, taps included and fill left out, which gives the
+flow's design area, and divides by the rows' area for the utilisation. The
+flow's own antenna checks after global and detailed routing found no
+violation in that run. signoff notes that it checks neither the block's
+timing nor its antennas nor its density.
 
 ## Times
 
-Measured on two cores (`taskset -c 0,1`) in fresh clones of commit 950d0d7
-with an empty HOME:
+Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 
-| command | time | result |
-| --- | --- | --- |
-| .ci/run (make test, with .venv made anew) | 4 min 49 s | 369 tests passed, all four cells match in make lvs-kit, SIGNOFF OPEN |
-| mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 2 min 24 s | both Liberty files byte-equal to lib/ |
+| command | commit | time | result |
+| --- | --- | --- | --- |
+| .ci/run (make test, with .venv made anew) | 8db78e7 | 5 min 47 s | 421 tests passed, readback passes, all four cells match in make lvs-kit, SIGNOFF OPEN |
+| make block | 8db78e7 | 1 min 6 s | routed with no DRC violation left by the router, worst slack 0.50 ns |
+| mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 950d0d7 | 2 min 24 s | both Liberty files byte-equal to lib/ |
 
 The characterisation is 22 ngspice sessions (a drive run a cell and a
 session a cell, corner and input) with 2019 transients in all. Loading the
