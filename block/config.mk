@@ -20,10 +20,10 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)dont_touch.tcl
 export PRE_PDN_TCL       = $(BLOCK_DIR)pdn_connect.tcl
 export POST_PDN_TCL      = $(BLOCK_DIR)dont_touch.tcl
 
-# The block holds about fifty cells, so the core is set by utilisation and kept
-# square; 40% leaves the router room around the li1 pins.
+# The core is sized from the cells at the flow's gcd example's 40%, with a
+# 2 um ring between core and die for the I/O pins. The margin has no default
+# and must be given with CORE_UTILIZATION.
 export CORE_UTILIZATION = 40
-export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 
 # The resizer can't buffer a port whose only load is dont_touch, so port

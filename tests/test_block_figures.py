@@ -6,12 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import liberty
-from mirrorcarrysizer.block import readback
+from mirrorcarrysizer import liberty, tech
+from mirrorcarrysizer.block import RESULTS, readback
 from mirrorcarrysizer.characterise.tables import lookup
 
 REPO = Path(__file__).resolve().parents[1]
-RESULTS = REPO / "build/block/results/sky130hd/mi_incprio16/base"
+ROUTED = REPO / RESULTS
 REPORT_LOG = REPO / "build/block/logs/sky130hd/mi_incprio16/base/6_report.log"
 WORST_PATH = REPO / "build/block/worst_path.rpt"
 LIBERTY = REPO / "lib/mirrorcarry__tt_025C_1v80.lib"
@@ -49,7 +49,7 @@ def core_area(def_path):
                       r"\s+STEP\s+(\d+)\s+(\d+)", text, re.M)
     if not rows:
         raise ValueError(f"{def_path}: no ROW statements")
-    site_height = 2720
+    site_height = round(tech.ROW_HEIGHT * scale)
     x0 = min(int(x) for _, x, *_ in rows)
     y0 = min(int(y) for _, _, y, *_ in rows)
     x1 = max(int(x) + int(nx) * int(sx) for _, x, _, nx, _, sx, _ in rows)
@@ -62,13 +62,13 @@ def test_design_area_and_utilisation_by_hand():
     assert found, f"{REPORT_LOG}: no 'Design area' line"
     area, utilisation = float(found.group(1)), int(found.group(2))
 
-    design = readback.read_def(_built(RESULTS / "6_final.def"))
+    design = readback.read_def(_built(ROUTED / "6_final.def"))
     sizes = macro_sizes([PLATFORM_LEF, *sorted(REPO.glob("lef/mi_*.lef"))])
     cells = [macro for macro in design.components.values() if "__fill_" not in macro]
     by_hand = sum(sizes[macro] for macro in cells)
 
     assert abs(by_hand - area) <= 0.5, f"the flow reports {area} um2, the LEF sizes add up to {by_hand:.2f} um2"
-    assert abs(100 * by_hand / core_area(RESULTS / "6_final.def") - utilisation) <= 0.5
+    assert abs(100 * by_hand / core_area(ROUTED / "6_final.def") - utilisation) <= 0.5
 
 
 # Worst path

@@ -6,8 +6,9 @@ from collections import Counter
 from pathlib import Path
 
 from ..errors import ViewError
+from . import RESULTS
 
-ROUTED = Path("build/block/results/sky130hd/mi_incprio16/base/6_final.v")
+ROUTED = RESULTS / "6_final.v"
 REFERENCE = Path("block/mi_incprio16.v")
 CONFIG = Path("signoff/mirrorcarry.toml")
 

@@ -11,8 +11,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tech
+from . import RESULTS
 
-DEF = Path("build/block/results/sky130hd/mi_incprio16/base/6_final.def")
+DEF = RESULTS / "6_final.def"
 MAP = Path("block/sky130hd_def.map")
 OUR_LEFS = "lef/mi_*.lef"
 PLATFORM_LEFS = ("sky130_fd_sc_hd.tlef", "sky130_fd_sc_hd_merged.lef")

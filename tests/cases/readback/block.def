@@ -1,3 +1,4 @@
+# A small routed DEF for the readback tests, written as a test case and not by the flow
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
