@@ -5,6 +5,7 @@ CONFIG := signoff/mirrorcarry.toml
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+PYTHON_READY := $(VENV)/installed
 RUN := $(PYTHON) -m mirrorcarrysizer
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -17,8 +18,10 @@ VERILOGS := $(CELLS:%=build/verilog/%.v)
 all: cells block signoff
 
 # Python environment. It holds the dependencies only, so that every command
-# runs the package from this folder, patched copies included.
-$(PYTHON): pyproject.toml
+# runs the package from this folder, patched copies included. The stamp is a
+# file of its own because bin/python is a link to the system's interpreter,
+# and touching the link would touch that.
+$(PYTHON_READY): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet $$(python3 tools/requirements.py pyproject.toml)
@@ -27,10 +30,10 @@ $(PYTHON): pyproject.toml
 # Views of every cell
 cells: gds schematic lef lib verilog
 
-gds: $(PYTHON)
+gds: $(PYTHON_READY)
 	$(RUN) gds $(CELLS)
 
-schematic: $(PYTHON)
+schematic: $(PYTHON_READY)
 	$(RUN) schematic $(CELLS)
 
 lef: gds
@@ -52,7 +55,7 @@ lib-commit: lib
 	cp build/lib/*.lib lib/
 
 # Verilog models from spec/functions.toml and the tt Liberty in lib/
-verilog: $(PYTHON)
+verilog: $(PYTHON_READY)
 	$(RUN) verilog $(CELLS)
 
 verilog-commit: verilog
@@ -60,7 +63,7 @@ verilog-commit: verilog
 	cp $(VERILOGS) verilog/
 
 # The central cells beside their nearest kit cells, from the Liberty in lib/ and the kit's
-compare: $(PYTHON)
+compare: $(PYTHON_READY)
 	$(RUN) compare
 
 # LVS with the kit's netgen setup and Magic's own ports
@@ -80,11 +83,11 @@ block: gds
 
 # The routed DEF read back into KLayout through block/sky130hd_def.map. It does
 # not depend on the block, so that a patched copy checks the DEF already routed.
-readback: $(PYTHON)
+readback: $(PYTHON_READY)
 	$(RUN) readback
 
 # Checks
-unit: $(PYTHON)
+unit: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells block
