@@ -13,7 +13,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block readback unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block readback msb-carry unit test signoff clean
 
 all: cells block signoff
 
@@ -85,6 +85,12 @@ block: gds
 # not depend on the block, so that a patched copy checks the DEF already routed.
 readback: $(PYTHON_READY)
 	$(RUN) readback
+
+# inc to cout of the routed block by OpenSTA and by ngspice, as signoff's
+# msb_carry bench runs it, with our cells from make extract
+msb-carry: $(PYTHON_READY)
+	$(RUN) msb-carry --corner tt
+	$(RUN) msb-carry --corner ss
 
 # Checks
 unit: $(PYTHON_READY)

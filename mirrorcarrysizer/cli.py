@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import pcells, sizing, tech
-from .block import census, readback
+from .block import census, msb_carry, readback
 from .errors import ViewError
 from .views import gds, lef, schematic, verilog
 
@@ -68,6 +68,22 @@ def _readback(args):
     print("readback: pass")
 
 
+def _msb_carry(args):
+    out = Path(args.out or f"build/msb_carry/{args.design}_{args.corner}")
+    if args.sta_only:
+        sta = msb_carry.sta_only(args.corner, out, args.results, args.design)
+        print(f"sta_rise_ns = {sta.rise:.4f}")
+        print(f"sta_fall_ns = {sta.fall:.4f}")
+        return
+    sta, spice, error = msb_carry.compare(args.corner, out, args.header, args.cells, args.results, args.design)
+    print(f"sta_rise_ns = {sta.rise:.4f}")
+    print(f"sta_fall_ns = {sta.fall:.4f}")
+    print(f"spice_rise_ns = {spice.rise:.4f}")
+    print(f"spice_fall_ns = {spice.fall:.4f}")
+    print(f"rise_error_pct = {error['rise']:.3f}")
+    print(f"fall_error_pct = {error['fall']:.3f}")
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -119,6 +135,17 @@ def main(argv=None):
     command.add_argument("--lef", action="append",
                          help="a LEF to read, repeatable (default: the platform's tech and merged LEF and lef/mi_*.lef)")
     command.set_defaults(run=_readback)
+
+    command = commands.add_parser("msb-carry", help="inc to cout of a routed block by OpenSTA and by ngspice")
+    command.add_argument("--corner", required=True, help="a corner of the limits")
+    command.add_argument("--results", default=str(msb_carry.RESULTS), help="the flow's results folder")
+    command.add_argument("--design", default="mi_incprio16", help="the block's top module")
+    command.add_argument("--header", help="models, temperature and vdd (default: written from the corner)")
+    command.add_argument("--cells", action="append",
+                         help="our cells' extracted netlist, repeatable (default: build/extracted/mi_*.spice)")
+    command.add_argument("--out", help="run folder (default: build/msb_carry/DESIGN_CORNER)")
+    command.add_argument("--sta-only", action="store_true", help="OpenSTA's arrivals alone")
+    command.set_defaults(run=_msb_carry)
 
     args = parser.parse_args(argv)
     try:
