@@ -13,7 +13,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block readback unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block block-twin block-synth readback unit test signoff clean
 
 all: cells block signoff
 
@@ -81,6 +81,26 @@ block: gds
 	$(BLOCK_FLOW)
 	FLOW_HOME=$(FLOW_HOME) sta -exit block/worst_path.tcl > $(BLOCK_WORK)/worst_path.rpt
 
+# Two blocks of kit cells alone beside ours, routed alike: the kit twin of
+# block/mi_incprio16.v in build/block_twin/, and block/mi_incprio16_model.v as
+# Yosys maps it onto the kit in build/block_synth/. Neither reads our views.
+KIT_LIBERTY := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+TWIN_WORK := $(CURDIR)/build/block_twin
+SYNTH_WORK := $(CURDIR)/build/block_synth
+KIT_RESULTS = $(1)/results/sky130hd/$(2)/base
+
+block-twin:
+	rm -rf $(TWIN_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/twin/config.mk WORK_HOME=$(TWIN_WORK)
+	WORST_PATH_RESULTS=$(call KIT_RESULTS,$(TWIN_WORK),mi_incprio16) WORST_PATH_DESIGN=mi_incprio16 \
+	  WORST_PATH_LIBS=$(KIT_LIBERTY) FLOW_HOME=$(FLOW_HOME) sta -exit block/worst_path.tcl > $(TWIN_WORK)/worst_path.rpt
+
+block-synth:
+	rm -rf $(SYNTH_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/synth/config.mk WORK_HOME=$(SYNTH_WORK)
+	WORST_PATH_RESULTS=$(call KIT_RESULTS,$(SYNTH_WORK),mi_incprio16_model) WORST_PATH_DESIGN=mi_incprio16_model \
+	  WORST_PATH_LIBS=$(KIT_LIBERTY) FLOW_HOME=$(FLOW_HOME) sta -exit block/worst_path.tcl > $(SYNTH_WORK)/worst_path.rpt
+
 # The routed DEF read back into KLayout through block/sky130hd_def.map. It does
 # not depend on the block, so that a patched copy checks the DEF already routed.
 readback: $(PYTHON_READY)
@@ -93,7 +113,7 @@ unit: $(PYTHON_READY)
 signoff: cells block
 	signoff run $(CONFIG)
 
-test: cells block unit readback lvs-kit signoff
+test: cells block block-twin block-synth unit readback lvs-kit signoff
 
 clean:
 	rm -rf build

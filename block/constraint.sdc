@@ -1,6 +1,8 @@
 # mi_incprio16 is combinational. A virtual clock stands for the registers
 # around it, so that every path from an input to an output is timed.
-current_design mi_incprio16
+# The kit blocks share these constraints, and the synthesised one keeps the
+# model's module name, so the design is the one that the flow is building.
+current_design $::env(DESIGN_NAME)
 
 # The carry of a + inc ripples through sixteen mi_incb_1 at about 0.25 ns a
 # bit at tt, and bit 15's sum then feeds its mi_prio_1, so a[0] to grant[15]

@@ -1,4 +1,4 @@
-"""The routed block's figures in the README, worked out again from the DEF, the LEFs and our Liberty."""
+"""The routed blocks' figures in the README, worked out again from the DEF, the LEFs and our Liberty."""
 
 import os
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from mirrorcarrysizer import liberty, tech
-from mirrorcarrysizer.block import RESULTS, readback
+from mirrorcarrysizer.block import RESULTS, SYNTH_RESULTS, TWIN_RESULTS, readback
 from mirrorcarrysizer.characterise.tables import lookup
 
 REPO = Path(__file__).resolve().parents[1]
@@ -21,9 +21,9 @@ PLATFORM_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/
 TOLERANCE = 0.03
 
 
-def _built(path):
+def _built(path, target="block"):
     if not path.exists():
-        pytest.fail(f"{path} is missing, run `make block` first")
+        pytest.fail(f"{path} is missing, run `make {target}` first")
     return path
 
 
@@ -57,18 +57,30 @@ def core_area(def_path):
     return (x1 - x0) * (y1 - y0) / scale ** 2
 
 
-def test_design_area_and_utilisation_by_hand():
-    found = re.search(r"Design area (\S+) um\^2 (\d+)% utilization", _built(REPORT_LOG).read_text())
-    assert found, f"{REPORT_LOG}: no 'Design area' line"
+# Ours with our LEFs, and the two kit blocks with the kit's alone
+BLOCKS = {
+    "ours": ("block", ROUTED, REPORT_LOG, True),
+    "kit twin": ("block-twin", REPO / TWIN_RESULTS,
+                 REPO / "build/block_twin/logs/sky130hd/mi_incprio16/base/6_report.log", False),
+    "synthesised": ("block-synth", REPO / SYNTH_RESULTS,
+                    REPO / "build/block_synth/logs/sky130hd/mi_incprio16_model/base/6_report.log", False),
+}
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_design_area_and_utilisation_by_hand(block):
+    target, routed, report_log, ours = BLOCKS[block]
+    found = re.search(r"Design area (\S+) um\^2 (\d+)% utilization", _built(report_log, target).read_text())
+    assert found, f"{report_log}: no 'Design area' line"
     area, utilisation = float(found.group(1)), int(found.group(2))
 
-    design = readback.read_def(_built(ROUTED / "6_final.def"))
-    sizes = macro_sizes([PLATFORM_LEF, *sorted(REPO.glob("lef/mi_*.lef"))])
+    design = readback.read_def(_built(routed / "6_final.def", target))
+    sizes = macro_sizes([PLATFORM_LEF, *(sorted(REPO.glob("lef/mi_*.lef")) if ours else [])])
     cells = [macro for macro in design.components.values() if "__fill_" not in macro]
     by_hand = sum(sizes[macro] for macro in cells)
 
     assert abs(by_hand - area) <= 0.5, f"the flow reports {area} um2, the LEF sizes add up to {by_hand:.2f} um2"
-    assert abs(100 * by_hand / core_area(ROUTED / "6_final.def") - utilisation) <= 0.5
+    assert abs(100 * by_hand / core_area(routed / "6_final.def") - utilisation) <= 0.5
 
 
 # Worst path

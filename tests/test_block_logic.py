@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases" / "block"
 BENCH = CASES / "mi_incprio16_tb.v"
 MODEL = ROOT / "block" / "mi_incprio16_model.v"
 NETLIST = ROOT / "block" / "mi_incprio16.v"
+TWIN = ROOT / "block" / "twin" / "mi_incprio16.v"
 CELLS = ["mi_majb_1", "mi_incb_1", "mi_prio_1", "mi_gp_1"]
 
 # 512 slice vectors, then 26 words at inc = 0 and 1
@@ -27,12 +28,13 @@ def _kit_models():
     return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
 
 
-def compare(netlist, run):
-    """The bench's final line on `netlist` against the model, as (verdict, vectors, mismatches)."""
+def compare(netlist, run, cells=CELLS):
+    """The bench's final line on `netlist` against the model, as (verdict, vectors, mismatches).
+    Of our cells' models only those of `cells` are compiled with it."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     if iverilog is None or vvp is None:
         pytest.fail("iverilog and vvp must be on PATH")
-    sources = [BENCH, MODEL, netlist, *(ROOT / "verilog" / f"{cell}.v" for cell in CELLS), *_kit_models()]
+    sources = [BENCH, MODEL, netlist, *(ROOT / "verilog" / f"{cell}.v" for cell in cells), *_kit_models()]
     for source in sources:
         if not source.is_file():
             pytest.fail(f"{source} is missing")
@@ -60,14 +62,32 @@ def test_netlist_matches_the_model(tmp_path):
     assert (verdict, vectors, mismatches) == ("PASS", VECTORS, 0), output
 
 
-def test_comparison_sees_a_wrong_netlist(tmp_path):
+def patched(netlist, patch, run):
+    """A copy of `netlist` under `run` with the deliberate bug of `patch` applied."""
     if shutil.which("patch") is None:
         pytest.fail("patch must be on PATH")
-    (tmp_path / "block").mkdir()
-    shutil.copy(NETLIST, tmp_path / "block")
-    patched = subprocess.run(["patch", "-p1", "-i", str(CASES / "maj1_true_operand.patch")],
-                             capture_output=True, text=True, cwd=tmp_path)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    relative = netlist.relative_to(ROOT)
+    (run / relative.parent).mkdir(parents=True)
+    shutil.copy(netlist, run / relative)
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], capture_output=True, text=True, cwd=run)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return run / relative
 
-    verdict, vectors, mismatches, output = compare(tmp_path / "block" / "mi_incprio16.v", tmp_path)
+
+def test_comparison_sees_a_wrong_netlist(tmp_path):
+    wrong = patched(NETLIST, CASES / "maj1_true_operand.patch", tmp_path)
+    verdict, vectors, mismatches, output = compare(wrong, tmp_path)
+    assert verdict == "FAIL" and vectors == VECTORS and mismatches > 0, output
+
+
+# Kit twin, compiled without our cells' models so that an mi_ instance cannot link
+
+def test_twin_matches_the_model(tmp_path):
+    verdict, vectors, mismatches, output = compare(TWIN, tmp_path, cells=[])
+    assert (verdict, vectors, mismatches) == ("PASS", VECTORS, 0), output
+
+
+def test_comparison_sees_a_wrong_twin(tmp_path):
+    wrong = patched(TWIN, CASES / "twin_maj1_without_inverter.patch", tmp_path)
+    verdict, vectors, mismatches, output = compare(wrong, tmp_path, cells=[])
     assert verdict == "FAIL" and vectors == VECTORS and mismatches > 0, output

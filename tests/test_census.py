@@ -151,3 +151,89 @@ def test_routed_block_census():
     if not routed.is_file():
         pytest.fail(f"{routed} is missing, run `make block` first")
     census.check(routed, ROOT / census.REFERENCE, CONFIG)
+
+
+# Kit blocks
+
+KIT_REFERENCE = CASES / "kit_reference.v"
+KIT_ROUTED = CASES / "kit_routed.v"
+KIT_WITH_MAJB = CASES / "kit_with_majb.v"
+
+
+def test_census_of_the_twin_source():
+    assert census.count(ROOT / census.TWIN_REFERENCE) == {
+        "sky130_fd_sc_hd__ha_1": 24, "sky130_fd_sc_hd__and2b_1": 16, "sky130_fd_sc_hd__or2_1": 16,
+        "sky130_fd_sc_hd__maj3_1": 4, "sky130_fd_sc_hd__inv_1": 8, "sky130_fd_sc_hd__buf_2": 1,
+    }
+
+
+def test_clean_kit_netlist_passes():
+    counts = census.check_kit(KIT_ROUTED, KIT_REFERENCE)
+    assert counts["sky130_fd_sc_hd__ha_1"] == 4
+    assert counts["sky130_fd_sc_hd__conb_1"] == 1
+
+
+@pytest.mark.parametrize("reference", [None, KIT_REFERENCE], ids=["alone", "with its source"])
+def test_kit_netlist_with_our_cell_fails(reference):
+    with pytest.raises(census.CensusError, match="kit_with_majb.v: our cell mi_majb_1 has 1 instance"):
+        census.check_kit(KIT_WITH_MAJB, reference)
+
+
+KIT_UNEQUAL = {
+    "one half adder fewer": (lambda routed: _without(routed, "inc1"),
+                             "sky130_fd_sc_hd__ha_1 has 3 instances where .*kit_reference.v has 4"),
+    "one or2 more": (lambda routed: routed.replace("endmodule", " sky130_fd_sc_hd__or2_1 spare0 (.A(x),\n    .B(y));\nendmodule"),
+                     "sky130_fd_sc_hd__or2_1 has 3 instances where .*kit_reference.v has 2"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(KIT_UNEQUAL))
+def test_kit_netlist_unlike_its_source_fails(tmp_path, case):
+    edit, message = KIT_UNEQUAL[case]
+    routed = tmp_path / "routed.v"
+    routed.write_text(edit(KIT_ROUTED.read_text()))
+    census.check_kit(routed)
+    with pytest.raises(census.CensusError, match=message):
+        census.check_kit(routed, KIT_REFERENCE)
+
+
+KIT_GARBLED = {
+    "no module statement": (lambda text: "// placed, not yet routed\n", "no module statement"),
+    "instance without a name": (lambda text: text.replace("or2_1 prio0_higher (", "or2_1 ("),
+                                "unparsed instance line 'sky130_fd_sc_hd__or2_1 \\(.A"),
+    "no instance": (lambda text: text.split(" sky130_fd_sc_hd__conb_1")[0] + "endmodule\n", "routed.v: no instance"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(KIT_GARBLED))
+def test_garbled_kit_netlist_fails(tmp_path, case):
+    edit, message = KIT_GARBLED[case]
+    routed = tmp_path / "routed.v"
+    routed.write_text(edit(KIT_ROUTED.read_text()))
+    with pytest.raises(census.CensusError, match=message):
+        census.check_kit(routed)
+
+
+def test_missing_kit_netlist_fails(tmp_path):
+    with pytest.raises(census.CensusError, match="6_final.v is missing"):
+        census.check_kit(tmp_path / "6_final.v")
+    with pytest.raises(census.CensusError, match="kit_reference.v is missing"):
+        census.check_kit(KIT_ROUTED, tmp_path / "kit_reference.v")
+
+
+# The routed kit blocks themselves
+
+def _routed(relative, target):
+    routed = ROOT / relative
+    if not routed.is_file():
+        pytest.fail(f"{routed} is missing, run `make {target}` first")
+    return routed
+
+
+def test_routed_kit_twin_census():
+    counts = census.check_kit(_routed(census.TWIN_ROUTED, "block-twin"), ROOT / census.TWIN_REFERENCE)
+    assert counts["sky130_fd_sc_hd__maj3_1"] == 4
+
+
+def test_routed_synthesised_block_census():
+    census.check_kit(_routed(census.SYNTH_ROUTED, "block-synth"))

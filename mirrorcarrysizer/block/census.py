@@ -1,4 +1,4 @@
-"""Cell census of a block's Verilog netlist, and its check against the block's source."""
+"""Cell census of a block's Verilog netlist, and its checks against the block's source."""
 
 import re
 import tomllib
@@ -6,10 +6,13 @@ from collections import Counter
 from pathlib import Path
 
 from ..errors import ViewError
-from . import RESULTS
+from . import RESULTS, SYNTH_RESULTS, TWIN_RESULTS
 
 ROUTED = RESULTS / "6_final.v"
 REFERENCE = Path("block/mi_incprio16.v")
+TWIN_ROUTED = TWIN_RESULTS / "6_final.v"
+TWIN_REFERENCE = Path("block/twin/mi_incprio16.v")
+SYNTH_ROUTED = SYNTH_RESULTS / "6_final.v"
 CONFIG = Path("signoff/mirrorcarry.toml")
 
 # Our library's cells, as dont_touch.tcl finds them
@@ -196,6 +199,27 @@ def check(routed=ROUTED, reference=REFERENCE, config=CONFIG):
     for cell in ours:
         if routed_counts[cell] != reference_counts[cell]:
             problems.append(f"{cell} has {routed_counts[cell]} instances where {reference} has {reference_counts[cell]}")
+    if problems:
+        raise CensusError(f"{routed}: " + ", ".join(problems))
+    return routed_counts
+
+
+def check_kit(routed, reference=None):
+    """The census of a routed kit block, once it holds none of our cells and, given the
+    block's source, as many instances of each of its cells as the source has."""
+    routed_counts = count(routed)
+    problems = []
+    if not routed_counts:
+        problems.append("no instance")
+    for cell in sorted(routed_counts):
+        if cell.startswith(PREFIX):
+            instances = "1 instance" if routed_counts[cell] == 1 else f"{routed_counts[cell]} instances"
+            problems.append(f"our cell {cell} has {instances}")
+    if reference is not None:
+        reference_counts = count(reference)
+        for cell in sorted(reference_counts):
+            if routed_counts[cell] != reference_counts[cell]:
+                problems.append(f"{cell} has {routed_counts[cell]} instances where {reference} has {reference_counts[cell]}")
     if problems:
         raise CensusError(f"{routed}: " + ", ".join(problems))
     return routed_counts
