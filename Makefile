@@ -1,6 +1,7 @@
 # mirrorcarry cell library
 
 CELLS := mi_majb_1 mi_incb_1 mi_prio_1 mi_gp_1
+KIT_CELLS := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__a21oi_1
 CONFIG := signoff/mirrorcarry.toml
 
 VENV := .venv
@@ -62,8 +63,10 @@ verilog-commit: verilog
 	mkdir -p verilog
 	cp $(VERILOGS) verilog/
 
-# The central cells beside their nearest kit cells, from the Liberty in lib/ and the kit's
+# The central cells beside their nearest kit cells, from the Liberty in lib/ and the kit's,
+# with the kit cells' leakage simulated as ours on their extracted netlists
 compare: $(PYTHON_READY)
+	signoff extract $(CONFIG) $(KIT_CELLS) -j 1 --out build/extract-kit
 	$(RUN) compare
 
 # LVS with the kit's netgen setup and Magic's own ports

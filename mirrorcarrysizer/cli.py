@@ -46,7 +46,7 @@ def _characterise(args):
 
 def _compare(args):
     from . import compare
-    print(compare.write(out=args.out))
+    print(compare.write(out=args.out, jobs=args.jobs))
 
 
 def _census(args):
@@ -106,6 +106,7 @@ def main(argv=None):
 
     command = commands.add_parser("compare", help="set the central cells beside their nearest kit cells")
     command.add_argument("--out", default="doc/kit_comparison.rst", help="the generated table")
+    command.add_argument("-j", "--jobs", type=int, help="ngspice leakage runs at once (default: the cores)")
     command.set_defaults(run=_compare)
 
     command = commands.add_parser("census", help="count the instances of each cell in a Verilog netlist")

@@ -1,5 +1,6 @@
 """Characterisation of the cells into Liberty, by ngspice on the netlists from signoff extract."""
 
+import itertools
 import os
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
@@ -15,7 +16,7 @@ MARGIN = 0.2                      # ns added to every settling estimate
 LIBRARIES = "mirrorcarry__*.lib"
 
 
-def _netlist(cell, root):
+def extracted(cell, root):
     path = (Path(root) / EXTRACTED / f"{cell}.spice").resolve()
     if not path.is_file():
         raise CharacteriseError(f"{cell}: no extracted netlist {path}; run signoff extract first")
@@ -26,7 +27,7 @@ def _netlist(cell, root):
 
 
 def _session(cell, corner, name, root, out):
-    netlist, ports = _netlist(cell, root)
+    netlist, ports = extracted(cell, root)
     spec = pcells.definition(cell)
     outputs = {f.output: f for f in functions.table(cell, root)}
     missing = sorted((set(spec.inputs()) | set(outputs)) - set(ports))
@@ -43,6 +44,29 @@ def _states(cell_session, pin, switching=True):
         if (cell_session.levels(pin, state, 0) != cell_session.levels(pin, state, 1)) == switching:
             found.append(state)
     return found
+
+
+def leakage_states(inputs):
+    """Every state of the inputs, in counting order with the last input fastest, each with its tag."""
+    states = itertools.product((0, 1), repeat=len(inputs))
+    return [(f"leakage_{number}", tuple(zip(inputs, bits))) for number, bits in enumerate(states)]
+
+
+def simulate_leakage(cell, corner, inputs, settings, root=".", out="build/leakage"):
+    """Leakage of an extracted cell at a corner in nW, the mean over every input state as in our
+    Liberty, and the leakage of each state."""
+    netlist, ports = extracted(cell, root)
+    missing = [pin for pin in list(inputs) + list(session.SUPPLIES) if pin not in ports]
+    if missing:
+        raise CharacteriseError(f"{cell}: the extracted netlist {netlist} lacks port {', '.join(missing)}")
+
+    # outputs need no function, because the run holds no transient
+    outputs = {port: None for port in ports if port not in inputs and port not in session.SUPPLIES}
+    run = session.Session(cell, corner, "leakage", netlist, ports, list(inputs), outputs,
+                          Path(out) / cell / corner.name)
+    run.leakage_states = leakage_states(run.inputs)
+    states, _ = session.run(run, settings.models)
+    return sum(states.values()) / len(states), states
 
 
 def _step(ramp):
@@ -70,8 +94,7 @@ def drive_session(cell, settings, root, out):
 def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
     run = _session(cell, corner, pin, root, out)
     if leakage:
-        for number, bits in enumerate(functions.truth_table(cell, root)):
-            run.leakage_states.append((f"leakage_{number}", tuple(zip(run.inputs, bits[0]))))
+        run.leakage_states = leakage_states(run.inputs)
     for number, state in enumerate(_states(run, pin)):
         for i, slew in enumerate(settings.slews):
             ramp = session.full_ramp(slew)
@@ -114,7 +137,7 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
     libraries = [Path(lib_dir) / f"{corner.library}.lib" for corner in corners]
     for cell in cells:
         pcells.definition(cell)
-        _netlist(cell, root)
+        extracted(cell, root)
     jobs = jobs or len(os.sched_getaffinity(0))
 
     results = {}

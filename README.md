@@ -58,7 +58,7 @@ from this folder.
 | make lib | build/lib/mirrorcarry__tt_025C_1v80.lib and mirrorcarry__ss_100C_1v60.lib from our own ngspice runs on those netlists; `make lib-commit` copies them to lib/ |
 | make verilog | build/verilog/CELL.v from the function table spec/functions.toml and the tt Liberty in lib/; `make verilog-commit` copies them to verilog/ |
 | make cells | all of these |
-| make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty |
+| make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty, with the kit cells' leakage simulated as ours on their netlists from `signoff extract` (build/extract-kit, build/extracted, build/compare/leakage/CELL/CORNER) |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/, and its worst path in build/block/worst_path.rpt |
 | make readback | no file. It reads the routed DEF of build/block/ back into KLayout through block/sky130hd_def.map and checks the die outline, the pins and the placed instances |
