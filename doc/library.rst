@@ -264,7 +264,7 @@ characterised by make lib, and from the kit's Liberty files. The same command
 extracts maj3_1, ha_1 and a21oi_1 with ``signoff extract`` into
 build/extracted and runs our characteriser's leakage runs on them at tt and
 ss, one ngspice session a cell and corner in build/compare/leakage. On two
-cores it takes about 45 s, most of it in loading the combined models.
+cores it takes about 40 s, most of it in loading the combined models.
 
 .. include:: kit_comparison.rst
 

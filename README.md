@@ -179,6 +179,7 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 | .ci/run (make test, with .venv made anew) | 8db78e7 | 5 min 47 s | 421 tests passed, readback passes, all four cells match in make lvs-kit, SIGNOFF OPEN |
 | make block | 8db78e7 | 1 min 6 s | routed with no DRC violation left by the router, worst slack 0.50 ns |
 | mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 950d0d7 | 2 min 24 s | both Liberty files byte-equal to lib/ |
+| make compare | 1aece08 | 39 s | doc/kit_comparison.rst byte-equal to the committed one; six leakage sessions (maj3_1, ha_1 and a21oi_1 at tt and ss) |
 
 The characterisation is 22 ngspice sessions (a drive run a cell and a
 session a cell, corner and input) with 2019 transients in all. Loading the
