@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block block-twin block-synth readback msb-carry unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block block-twin block-synth readback msb-carry block-table unit test signoff clean
 
 all: cells block signoff
 
@@ -114,6 +114,10 @@ readback: $(PYTHON_READY)
 msb-carry: $(PYTHON_READY)
 	$(RUN) msb-carry --corner tt
 	$(RUN) msb-carry --corner ss
+
+# Our block beside the two kit blocks in doc/block_table.rst, after all three are routed
+block-table: $(PYTHON_READY)
+	$(RUN) block-table
 
 # Checks
 unit: $(PYTHON_READY)

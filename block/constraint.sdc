@@ -7,12 +7,12 @@ current_design $::env(DESIGN_NAME)
 # The carry of a + inc ripples through sixteen mi_incb_1 at about 0.25 ns a
 # bit at tt, and bit 15's sum then feeds its mi_prio_1, so a[0] to grant[15]
 # takes about 4.3 ns. 8 ns leaves that path some slack after the I/O delays.
-set clock_period 8.0
-create_clock -name vclk -period $clock_period
+set clk_period 8.0
+create_clock -name vclk -period $clk_period
 
 # A fifth of the period goes to the launching and the capturing register
 # each, as if the flops sat beside the block.
-set io_delay [expr {0.2 * $clock_period}]
+set io_delay [expr {0.2 * $clk_period}]
 set_input_delay  $io_delay -clock vclk [all_inputs]
 set_output_delay $io_delay -clock vclk [all_outputs]
 

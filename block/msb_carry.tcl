@@ -12,7 +12,16 @@ foreach liberty $::env(LIBERTY) {
 }
 read_verilog $::env(RESULTS)/6_final.v
 link_design $::env(DESIGN)
-read_spef $::env(RESULTS)/6_final.spef
+
+# WIRING=none leaves the SPEF out, for the wiring's share of the arrival.
+# read_spef is silent on nets that the file leaves out.
+if { [info exists ::env(WIRING)] && $::env(WIRING) eq "none" } {
+  puts "msb_carry.tcl: unwired"
+} else {
+  read_spef $::env(RESULTS)/6_final.spef
+  puts "msb_carry.tcl: annotation"
+  report_parasitic_annotation -report_unannotated
+}
 
 # The block's own SDC is not read, because its driving cell and input
 # delay on inc would replace the bare ramp that ngspice applies.

@@ -25,7 +25,12 @@ ngspice applies. It sets every a bit to 1 by case analysis, puts the
 reference slew (53.1 ps, 20% to 80%) on inc and the reference load (8.87 fF)
 on cout, and reports the rise and the fall path from inc to cout. The
 command refuses a report in which inc does not start at the reference slew
-and a zero arrival, or in which either edge lacks its path.
+and a zero arrival, or in which either edge lacks its path. read_spef says
+nothing about nets that the file leaves out, so the script also lists the
+drivers that the SPEF leaves unannotated, and the command refuses the report
+if any of them drives a net of the path. On the routed block nine drivers
+are unannotated (the tie cell's HI, and G of gp0 to gp3 and CO of sum0 to
+sum3), none of them on the path and none with a load.
 
 ngspice simulates Magic's extraction of 6_final.gds, with the kit's cells
 and the wiring capacitance of the block. Our four cells are put in from
@@ -49,10 +54,75 @@ OpenSTA report without the expected path, an ngspice error, or a measure
 that finds no crossing. OpenROAD extracts the SPEF with one set of rules,
 so the ss comparison uses the same SPEF as tt.
 
+The wiring is a small part of the arrival. Each carry net holds 0.3 to
+2.7 fF of wire against the 5.63 fF of the next CI pin, so leaving the SPEF
+out moves OpenSTA's tt arrivals by about 6% (rise) and 3% (fall), and a
+factor of 2 on all the wiring of either side still passes the 10% rows.
+The unit test therefore also compares the wiring's share of the arrival on
+both sides at tt: OpenSTA with and without the SPEF (``WIRING=none``), and
+ngspice with and without the capacitors of the top cell. The two shares must
+lie within a factor of 2 of each other. Magic's share is the larger, because
+its top-level capacitors also couple the carry nets to the sum nets, which
+switch the other way, and to nodes inside the cells.
+
 tests/test_msb_carry.py covers the report and log readers with the real
-tt outputs and with each of them garbled, a deck on a two-buffer chain and
-on an output that never crosses, the node naming of the spliced cells, and a
-copy whose OpenSTA edges are swapped, which misses by more than 40% on both.
-It also simulates the routed block at tt twice, once with our cells as
-Magic extracts them inside the block and once spliced, and the two must
-agree within 2%.
+tt outputs and with each of them garbled, a SPEF cut down to one net, a deck
+on a two-buffer chain and on an output that never crosses, the node naming
+of the spliced cells, and a copy whose OpenSTA edges are swapped, which
+misses by more than 40% on both. It checks that the msb_carry bench names
+every cell of ours in the block, since the splice stops on a cell that
+signoff's netlist lacks. It also simulates the routed block at tt three
+times: with our cells as Magic extracts them inside the block, spliced, and
+spliced without the top cell's capacitors. The first two must agree within
+2%.
+
+Kit blocks
+----------
+
+Two blocks of the same function, built from the kit's cells alone, are
+placed and routed beside ours by the same flow, with the same SDC,
+utilisation (40%), core margin and seed. Neither configuration has an
+ADDITIONAL_* setting or any hook of ours, because the platform hands every
+Liberty file it is given to Yosys and ABC, which would then map part of the
+adder slice onto mi_majb_1.
+
+The kit twin, block/twin/mi_incprio16.v, is our structural netlist with every
+mi\_ cell replaced by its nearest kit cells, function for function:
+
+===========  ==========================================
+Our cell     Kit cells in the twin
+===========  ==========================================
+mi_incb_1    sky130_fd_sc_hd__ha_1
+mi_gp_1      sky130_fd_sc_hd__ha_1
+mi_majb_1    sky130_fd_sc_hd__maj3_1 and an inv_1
+mi_prio_1    sky130_fd_sc_hd__and2b_1 and an or2_1
+===========  ==========================================
+
+For GRANT a nor2b_1 would be closer than the and2b_1, with HI one stage from
+the output instead of three. The twin's own hooks set every instance but the
+taps dont_touch before the floorplan, so that the flow keeps it cell for
+cell, and lift the mark around the power grid step as ours do. It compares
+the cells on one topology.
+
+The synthesised block is block/mi_incprio16_model.v mapped onto the kit by
+the flow's Yosys and ABC, which is what a designer without our cells would
+build. The SDC names its period clk_period, which is where the flow looks for
+ABC's delay target.
+
+tests/test_census.py fails either kit block if its routed netlist holds an
+mi\_ cell, and holds the twin's routed census to its source.
+tests/test_block_logic.py holds the twin to the behavioural model with the
+same Icarus bench as ours, and a copy of the twin without the inverter after
+maj1 must fail it. tests/test_block_figures.py works out each kit block's
+design area and utilisation again from its DEF and the kit's LEF.
+
+The table below is written by ``make block-table`` after all three blocks are
+routed. It runs the same MSB carry command on each block at tt and ss, reads
+a[0] to grant[15] at tt from each block's worst-path report with the block's
+SDC (arrival less the 1.6 ns input delay), and takes the design area and the
+die area from the flow's final report. The logic cells leave out taps and
+fills. The synthesised block is not simulated in ngspice. The ratio of our
+MSB carry to the twin's, slower edge against slower edge, is the figure on
+which the sizing loop will be judged in the block.
+
+.. include:: block_table.rst

@@ -7,7 +7,9 @@ the block before the sizing loop, mi_incb_1 and mi_gp_1 as different circuits,
 the svt pfet allowed in the search), and the characterisation as built in
 stage 2b was reviewed from a written plan of it (a drive run that sets each
 output's load index and max_capacitance, the stop rule, the step, and the
-energy split). Each finding was shown with a failing case, and the plan was
+energy split). The plan gained the MSB carry comparison and the kit blocks
+after stage 3a, and was reviewed again, as was the MSB carry bench as built.
+Each finding was shown with a failing case, and the plan was
 fixed. The last column names the test or run that
 covers the fix, or the stage of the order of work that will add it. A stage
 that has not landed yet is also listed in signoff/pending.
@@ -222,3 +224,139 @@ points), the slowest-state rule and the energy split sound.
      - low
      - The count reads 49 to 98. The time budget only shrinks.
      - The characterisation time in the README.
+
+MSB carry, kit blocks and the split of stage 4
+----------------------------------------------
+
+After stage 3a the plan gained the details of the MSB carry comparison, two
+blocks of kit cells set beside ours, a definition of the balance figure for
+acceptance, a test that holds the sizing loop's extraction to the
+characteriser's, and stage 4 split into four parts. The reviewer read the
+specification and the changed plan, and tried its cases on a built copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The acceptance bench cannot extract the starting sizing
+     - Once the tuned widths are published into mi_majb_1.sch, the start
+       drawn from spec/sizing.toml no longer matches the schematic, and
+       ``signoff extract`` refuses it, so no balance_vs_start row has a
+       figure and the flipped-sign fault fails for the wrong reason.
+     - high
+     - The bench builds the start in a run folder of its own, with the
+       starting widths in the sizing file and in a copy of the schematic,
+       and extracts it there like the tuned cell. The fault's build
+       publishes and rebuilds before signoff judges.
+     - Stage 4: balance_vs_start rows with figures at tt and ss, and the
+       flipped-sign fault failing on them. Not built yet.
+   * - 18
+     - The loop measures the balance at other loads than acceptance
+     - mi_incb_1's CI to CO arc carries its ripple load of about 6.1 fF in
+       the loop, where CO's rise-fall difference is 75 ps, while acceptance
+       puts 8.87 fF on every output and finds about 11 ps more for each fF.
+       The loop would log a met bound that acceptance misses.
+     - medium
+     - The balance is measured at the reference slew with the reference load
+       on every output in every sensitising side state. Loads of single arcs
+       feed the delay term only.
+     - Stage 4: a test that the loop's balance of one arc equals the
+       acceptance bench's for the same widths. Not built yet.
+   * - 19
+     - The kit blocks run with our cells inside
+     - With block/config.mk the kit twin stops at the dont_touch hook, and
+       the synthesised block gets our Liberty through ADDITIONAL_LIBS, which
+       the platform hands to ABC, so three mi_majb_1 land in its adder slice.
+     - medium
+     - Each kit block has a configuration of its own with no ADDITIONAL_*
+       setting and none of our hooks. The twin keeps every instance by
+       dont_touch.
+     - block/twin/config.mk and block/synth/config.mk set no ADDITIONAL_*
+       and use only the twin's own dont_touch hooks.
+       tests/test_census.py fails a kit block whose routed netlist holds an
+       mi\_ cell (test_kit_netlist_with_our_cell_fails) and checks both
+       routed kit blocks of the run (test_routed_kit_twin_census,
+       test_routed_synthesised_block_census). The twin's census must also
+       equal its source cell for cell.
+   * - 20
+     - The block's SDC replaces the ramp in the MSB carry timing
+     - Reading 6_final.sdc keeps buf_2 as the driving cell on inc and the
+       1.6 ns input delay, so OpenSTA gives 5.66 ns at cout against
+       ngspice's 4.09 ns, a 38% miss. With the ramp, case analysis and load
+       alone it gives 4.04 ns at tt, and 6.31 ns against 6.34 ns at ss.
+     - medium
+     - The MSB carry script reads no SDC of the block and sets the case
+       analysis, the ramp on inc and the load on cout itself.
+     - block/msb_carry.tcl reads no SDC. The command refuses a report whose
+       inc row is not at the reference slew and zero arrival, and
+       tests/test_msb_carry.py (test_inc_starts_at_the_reference_slew_and_zero)
+       shows it refusing buf_2's slew and a 1.6 ns input delay. signoff's
+       msb_carry rows pass at tt and ss.
+
+MSB carry as built
+------------------
+
+The MSB carry bench as built takes our cells from signoff's extraction and
+splices them into Magic's extraction of the routed block, where the plan
+had Magic's extraction alone. A reviewer who had no part in it read the
+specification, the plan's section on the routed block and the written
+description of the bench, and tried cases on a built copy. Node matching,
+the ramp and its thresholds, the load, the held inputs and the measure
+windows held under every case tried, among them every swap of two
+transistors of equal size in the block's mi_incb_1 and mi_prio_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The comparison can't see the block's wiring
+     - Each carry net holds 0.3 to 2.7 fF of wire against a 5.63 fF CI pin.
+       With the SPEF's capacitances set to zero the errors at tt are 7.5%
+       and 2.8%, and doubled 4.8% and 4.0%. Without Magic's top-level
+       capacitors they are 8.5% and 7.0%. All pass the 10% rows.
+     - medium
+     - The wiring's share of the arrival, with and without parasitics on
+       each side, is compared as well. The rows' 10% is the
+       specification's and stays.
+     - tests/test_msb_carry.py (test_wiring_share_within_a_factor_of_two)
+       holds the two shares at tt within a factor of 2 of each other. The
+       rise passes (0.236 ns by OpenSTA, 0.372 ns by ngspice). The fall
+       misses (0.066 against 0.134 ns), and stays in as a listed miss on
+       signoff/pending. Magic's top-level capacitors couple the carries to
+       the sum nets, which switch the other way, and into the cells, and
+       OpenSTA grounds the SPEF's coupling. The gap is not studied further.
+   * - 22
+     - A SPEF that annotates nothing on the path is accepted
+     - A SPEF cut down to its first net, the tie cell's, is read without a
+       warning. OpenSTA then gives 3.80 and 2.16 ns, 7.1% and 2.4% from
+       ngspice, and both rows pass.
+     - medium
+     - The script reports the unannotated drivers after read_spef, and the
+       command fails if any of them drives a net of the path.
+     - block/msb_carry.tcl and tests/test_msb_carry.py
+       (test_spef_of_one_net on the real block, test_annotation_of_the_path,
+       test_garbled_annotation).
+   * - 23
+     - The bench stops once the block holds more of our cells
+     - The splice stops on an mi\_ cell that signoff's netlist lacks, and
+       the bench names the four central cells only. When stage 5 puts
+       mi_buf_2 or the _2 cells into the block, the bench gives no figure.
+     - low
+     - The bench's cell list names every mi\_ cell of the block.
+     - tests/test_msb_carry.py
+       (test_bench_names_every_cell_of_ours_in_the_block) fails when the
+       block and the list part.

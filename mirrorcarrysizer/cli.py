@@ -84,6 +84,11 @@ def _msb_carry(args):
     print(f"fall_error_pct = {error['fall']:.3f}")
 
 
+def _block_table(args):
+    from .block import table
+    print(table.write(args.out, jobs=args.jobs))
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -147,6 +152,11 @@ def main(argv=None):
     command.add_argument("--out", help="run folder (default: build/msb_carry/DESIGN_CORNER)")
     command.add_argument("--sta-only", action="store_true", help="OpenSTA's arrivals alone")
     command.set_defaults(run=_msb_carry)
+
+    command = commands.add_parser("block-table", help="our block beside the two kit blocks, at tt and ss")
+    command.add_argument("--out", default="doc/block_table.rst", help="the generated table")
+    command.add_argument("-j", "--jobs", type=int, default=2, help="runs at once")
+    command.set_defaults(run=_block_table)
 
     args = parser.parse_args(argv)
     try:

@@ -1,12 +1,14 @@
 import shutil
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from mirrorcarrysizer import cli, extract
-from mirrorcarrysizer.block import RESULTS, msb_carry
+from mirrorcarrysizer.block import RESULTS, census, msb_carry
 from mirrorcarrysizer.characterise import settings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -75,8 +77,44 @@ def test_garbled_report(old, new, message):
 
 
 def test_empty_report():
-    with pytest.raises(msb_carry.MsbCarryError, match="no section for the rise edge"):
+    with pytest.raises(msb_carry.MsbCarryError, match="no section on the SPEF's annotation"):
         msb_carry.parse_sta("", SLEW)
+    with pytest.raises(msb_carry.MsbCarryError, match="no section for the rise edge"):
+        msb_carry.parse_sta(REPORT.read_text().split("msb_carry.tcl: edge rise")[0], SLEW)
+
+
+def test_annotation_of_the_path():
+    text = _report("Found 9 unannotated drivers.\n", "Found 10 unannotated drivers.\n inc2/CO\n")
+    with pytest.raises(msb_carry.MsbCarryError, match="driven by inc2/CO on the rise path unannotated"):
+        msb_carry.parse_sta(text, SLEW)
+    partly = _report("Found 0 partially unannotated drivers.\n", "Found 1 partially unannotated drivers.\n inc\n")
+    with pytest.raises(msb_carry.MsbCarryError, match="driven by inc on the rise path"):
+        msb_carry.parse_sta(partly, SLEW)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("msb_carry.tcl: annotation\n", "", "no section on the SPEF's annotation"),
+    ("Found 9 unannotated drivers.", "Found 10 unannotated drivers.", "counts 10 unannotated drivers and lists 9"),
+    ("Found 0 partially unannotated drivers.\n", "", "does not count the unannotated"),
+])
+def test_garbled_annotation(old, new, message):
+    with pytest.raises(msb_carry.MsbCarryError, match=message):
+        msb_carry.parse_sta(_report(old, new), SLEW)
+
+
+def test_spef_of_one_net(tmp_path):
+    """A SPEF cut down to its first net is read without a word, and must still fail."""
+    routed = ROOT / RESULTS
+    if not (routed / "6_final.spef").is_file():
+        pytest.fail("run make block first")
+    spef = (routed / "6_final.spef").read_text()
+    first = spef.index("*D_NET")
+    (tmp_path / "6_final.spef").write_text(spef[:spef.index("*END", first) + 4] + "\n")
+    shutil.copy(routed / "6_final.v", tmp_path)
+    liberty = msb_carry.liberty_files(settings.load(ROOT).corners["tt"])
+    report = msb_carry.run_sta(tmp_path, "mi_incprio16", liberty, SLEW, LOAD, tmp_path / "sta.log")
+    with pytest.raises(msb_carry.MsbCarryError, match="unannotated"):
+        msb_carry.parse_sta(report, SLEW)
 
 
 @pytest.mark.parametrize("missing", ["6_final.v", "6_final.spef"])
@@ -272,27 +310,80 @@ def test_command_names_an_unknown_corner(capsys):
     assert "no corner nokit" in capsys.readouterr().err
 
 
+def test_without_wiring_keeps_the_cells_capacitors():
+    text = msb_carry.without_wiring(BLOCK.replace("X0 VSS", "C1 in VSS 1f\nX0 VSS") + CELLS, "top")
+    top = msb_carry.subcircuits(text)["top"][1]
+    assert top == ["X0 VSS VDD VSS VDD in out inner mi_cell"]
+    assert "Cw0 A Y 1e-16" in msb_carry.subcircuits(text)["mi_cell"][1]
+
+
+def test_report_without_wiring():
+    bare = REPORT.read_text().replace("msb_carry.tcl: annotation", "msb_carry.tcl: unwired")
+    bare = bare.split("msb_carry.tcl: unwired")[0] + "msb_carry.tcl: unwired\n" + bare.split("partially unannotated drivers.\n")[1]
+    assert msb_carry.parse_sta(bare, SLEW, wiring=False).rise == 4.0398
+    with pytest.raises(msb_carry.MsbCarryError, match="without wiring has read a SPEF"):
+        msb_carry.parse_sta(REPORT.read_text(), SLEW, wiring=False)
+
+
+def test_bench_names_every_cell_of_ours_in_the_block():
+    config = tomllib.loads((ROOT / "signoff" / "mirrorcarry.toml").read_text())
+    bench = [entry for entry in config["bench"] if entry["name"] == "msb_carry"]
+    ours = {cell for cell in census.count(ROOT / census.REFERENCE) if cell.startswith(msb_carry.PREFIX)}
+    assert len(bench) == 1 and set(bench[0]["cell"]) == ours
+
+
 # The routed block
 
-def test_our_cells_spliced_against_magic_alone(corner, tmp_path):
-    """ngspice on the block with our cells from their own extraction, and
-    with Magic's extraction of them inside the block, agree closely."""
+# Listed miss: on the fall edge Magic's top-level capacitors add 0.134 ns at
+# tt and the SPEF 0.066 ns, a ratio of 0.495. It stays in, and signoff/pending
+# lists it.
+WIRING_MISSES = {"fall"}
+
+
+@pytest.fixture(scope="module")
+def routed_runs(tmp_path_factory):
+    """ngspice on the routed block at tt with our cells as Magic extracts them
+    inside it, spliced in, and spliced without the top cell's capacitors, and
+    OpenSTA with and without the SPEF."""
+    run = tmp_path_factory.mktemp("routed")
     gds = ROOT / RESULTS / "6_final.gds"
     cells = sorted((ROOT / msb_carry.EXTRACTED).glob("mi_*.spice"))
     if not gds.is_file() or len(cells) != 4:
         pytest.fail("run make block and make extract first")
-    stuff = settings.load(ROOT)
-    header = msb_carry.corner_header(corner, stuff.models, tmp_path / "header.spice")
-    netlist = extract.extract(gds, "mi_incprio16", tmp_path, mode="pex")
-    text = netlist.read_text()
+    corner = settings.load(ROOT).corners["tt"]
+    header = msb_carry.corner_header(corner, settings.load(ROOT).models, run / "header.spice")
+    text = extract.extract(gds, "mi_incprio16", run, mode="pex").read_text()
     spliced = msb_carry.splice(text, msb_carry.cells_netlist(cells), "mi_incprio16")
+    netlists = {"magic": text, "spliced": spliced, "unwired": msb_carry.without_wiring(spliced, "mi_incprio16")}
     inputs = msb_carry.block_inputs(gds.parent / "6_final.v")
-    arrivals = {}
-    for name, body in (("magic", text), ("spliced", spliced)):
-        path = tmp_path / f"{name}.spice"
-        path.write_text(body)
-        ports = msb_carry.top_ports(body, "mi_incprio16")
+
+    def simulate(name):
+        path = run / f"{name}.spice"
+        path.write_text(netlists[name])
+        ports = msb_carry.top_ports(netlists[name], "mi_incprio16")
         deck = msb_carry.deck("mi_incprio16", ports, inputs, corner, SLEW, LOAD, header, path)
-        arrivals[name] = msb_carry.simulate(deck, tmp_path / name)
+        return msb_carry.simulate(deck, run / name)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        spice = dict(zip(netlists, pool.map(simulate, netlists)))
+    liberty = msb_carry.liberty_files(corner)
+    sta = {wiring: msb_carry.parse_sta(msb_carry.run_sta(ROOT / RESULTS, "mi_incprio16", liberty, SLEW, LOAD,
+                                                         run / f"sta_{wiring}.log", wiring), SLEW, wiring=wiring)
+           for wiring in (True, False)}
+    return spice, sta
+
+
+def test_spliced_cells_against_magic_alone(routed_runs):
+    spice, _ = routed_runs
     for edge in msb_carry.EDGES:
-        assert arrivals["spliced"][edge] == pytest.approx(arrivals["magic"][edge], rel=0.02), arrivals
+        assert spice["spliced"][edge] == pytest.approx(spice["magic"][edge], rel=0.02)
+
+
+@pytest.mark.parametrize("edge", [
+    pytest.param(edge, marks=pytest.mark.xfail(strict=True, reason="listed miss, see WIRING_MISSES"))
+    if edge in WIRING_MISSES else edge for edge in msb_carry.EDGES])
+def test_wiring_share_within_a_factor_of_two(routed_runs, edge):
+    spice, sta = routed_runs
+    by_sta = sta[True][edge] - sta[False][edge]
+    by_spice = spice["spliced"][edge] - spice["unwired"][edge]
+    assert by_spice > 0 and 0.5 < by_sta / by_spice < 2, (by_sta, by_spice)

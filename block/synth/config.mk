@@ -12,9 +12,7 @@ export SDC_FILE      = $(BLOCK_DIR)constraint.sdc
 # No ADDITIONAL_LEFS, LIBS or GDS, so that Yosys and ABC see the kit alone,
 # and no hooks, so that the flow may buffer, resize and remove as it likes.
 
-# The flow takes ABC's delay target from the first -period of the SDC, which
-# there names the Tcl variable clock_period. The target comes out empty, and
-# ABC maps with its speed script and no target.
+# ABC's delay target is the SDC's clk_period, which the flow reads from the file.
 
 # as for our block
 export CORE_UTILIZATION = 40

@@ -61,17 +61,18 @@ def liberty_files(corner):
     return files
 
 
-def run_sta(results, design, liberty, slew, load, log):
+def run_sta(results, design, liberty, slew, load, log, wiring=True):
     """Run block/msb_carry.tcl on a routed block and return its report."""
     results = Path(results)
-    for name in ("6_final.v", "6_final.spef"):
+    for name in ("6_final.v", "6_final.spef")[:2 if wiring else 1]:
         if not (results / name).is_file():
             raise MsbCarryError(f"the routed block has no {name} in {results}")
     sta = shutil.which("sta")
     if sta is None:
         raise MsbCarryError("sta is not on PATH")
     environment = dict(os.environ, RESULTS=str(results), DESIGN=design,
-                       LIBERTY=" ".join(map(str, liberty)), SLEW=f"{slew:g}", LOAD=f"{load:g}")
+                       LIBERTY=" ".join(map(str, liberty)), SLEW=f"{slew:g}", LOAD=f"{load:g}",
+                       WIRING="spef" if wiring else "none")
     result = subprocess.run([sta, "-no_init", "-exit", str(SCRIPT)], env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
     text = result.stdout + result.stderr
@@ -88,13 +89,18 @@ ROW = re.compile(r"^\s*(?:(?P<cap>[\d.]+)\s+)?(?P<slew>[\d.]+)\s+(?P<delay>-?[\d
 ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$")
 
 
-def parse_sta(text, slew, tolerance=1e-4):
+def parse_sta(text, slew, tolerance=1e-4, wiring=True):
     """Arrival at cout of each edge from the report, in ns.
 
     The input's own row must show the reference slew and a zero arrival, so
     that a driving cell or an input delay from elsewhere can't slip in."""
-    sections = re.split(r"(?m)^msb_carry\.tcl: edge (\w+)\s*$", text)
+    sections = re.split(r"(?m)^msb_carry\.tcl: (?:edge )?(\w+)\s*$", text)
     found = dict(zip(sections[1::2], sections[2::2]))
+    if wiring and "annotation" not in found:
+        raise MsbCarryError("the OpenSTA report has no section on the SPEF's annotation")
+    if not wiring and ("annotation" in found or "unwired" not in found):
+        raise MsbCarryError("the OpenSTA report without wiring has read a SPEF")
+    unannotated = _unannotated(found["annotation"]) if wiring else set()
     arrivals = {}
     for edge in EDGES:
         if edge not in found:
@@ -117,10 +123,30 @@ def parse_sta(text, slew, tolerance=1e-4):
         if abs(float(start[0]["slew"]) - slew) > tolerance or abs(float(start[0]["time"])) > tolerance:
             raise MsbCarryError(f"the {edge} edge starts at {SWITCHED} with slew {start[0]['slew']} ns and arrival "
                                 f"{start[0]['time']} ns, not the reference slew {slew:g} ns at zero")
+        bare = [row["pin"] for row in rows if row["cap"] and row["pin"] in unannotated]
+        if bare:
+            raise MsbCarryError(f"the SPEF leaves the nets driven by {', '.join(bare)} on the {edge} path unannotated")
         if abs(float(end[0]["time"]) - times[0]) > tolerance:
             raise MsbCarryError(f"the {edge} arrival at {OUTPUT} is not the report's data arrival time")
         arrivals[edge] = times[0]
     return Arrivals(**arrivals)
+
+
+def _unannotated(section):
+    """Drivers that the SPEF left wholly or partly unannotated."""
+    lines = section.splitlines()
+    counts = [(index, int(match[1])) for index, line in enumerate(lines)
+              if (match := re.match(r"Found (\d+) (?:partially )?unannotated drivers\.", line.strip()))]
+    if len(counts) != 2:
+        raise MsbCarryError("the OpenSTA report does not count the unannotated and partly unannotated drivers")
+    drivers = set()
+    ends = [index for index, _ in counts[1:]] + [len(lines)]
+    for (index, number), end in zip(counts, ends):
+        listed = [line.strip() for line in lines[index + 1:end] if line.strip()]
+        if len(listed) != number:
+            raise MsbCarryError(f"the OpenSTA report counts {number} unannotated drivers and lists {len(listed)}")
+        drivers.update(listed)
+    return drivers
 
 
 # Netlist for ngspice
@@ -239,6 +265,22 @@ def block_inputs(verilog):
     if not bits:
         raise MsbCarryError(f"{path} declares no input")
     return bits
+
+
+def without_wiring(text, top):
+    """The netlist with the capacitors of the top cell taken out, which Magic
+    extracts from the block's wiring and its coupling into the cells."""
+    lines, inside = [], False
+    for statement in _statements(text):
+        words = statement.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == top
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "Cc":
+            continue
+        lines.append(statement)
+    return "\n".join(lines) + "\n"
 
 
 def deck(top, ports, inputs, corner, slew, load, header, netlist):

@@ -61,6 +61,9 @@ from this folder.
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty, with the kit cells' leakage simulated as ours on their netlists from `signoff extract` (build/extract-kit, build/extracted, build/compare/leakage/CELL/CORNER) |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/, and its worst path in build/block/worst_path.rpt |
+| make block-twin, make block-synth | build/block_twin/ and build/block_synth/, the kit twin and the synthesised block routed by the same flow, each with its worst path in worst_path.rpt |
+| make msb-carry | build/msb_carry/mi_incprio16_CORNER/, the MSB carry of the routed block by OpenSTA and by ngspice at tt and ss, as signoff's msb_carry bench runs it |
+| make block-table | doc/block_table.rst, our block beside the two kit blocks, from build/block*/ and runs in build/block_table/ |
 | make readback | no file. It reads the routed DEF of build/block/ back into KLayout through block/sky130hd_def.map and checks the die outline, the pins and the placed instances |
 | make signoff | build/signoff/mirrorcarry/, the sign-off report |
 
@@ -191,16 +194,17 @@ should take about three times as long.
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census and readback), cli.py |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census, readback, MSB carry and the block table), cli.py |
 | cells/CELL/ | xschem schematic and symbol, sizing.toml |
 | spec/sizing.toml | starting sizing of each cell, with its reason |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
 | magic/extract.tcl | Magic extraction for LVS and, later, the sizing loop |
 | spec/characterise.toml | the kit, model file, table grid, reference point and drive ladder of the characterisation |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models, equal to the rebuilt ones |
-| block/ | the block's structural Verilog and behavioural model, flow config, SDC, flow hooks, OpenSTA script and the DEF layer map |
+| block/ | the block's structural Verilog and behavioural model, flow config, SDC, flow hooks, OpenSTA scripts and the DEF layer map; twin/ and synth/ hold the kit blocks' netlist, configurations and hooks |
 | signoff/ | mirrorcarry.toml, the locked mirrorcarry.limits.toml and pending |
 | doc/library.rst, doc/kit_comparison.rst | the library guide, and the kit comparison that it includes, written by make compare |
+| doc/block.rst, doc/block_table.rst | the MSB carry check and the kit blocks, and their table, written by make block-table |
 | doc/design_review.rst | the design review table |
 | tests/ | unit tests; cases/ for inputs we write, faults/ for the planted faults |
 
