@@ -121,7 +121,11 @@ routed. It runs the same MSB carry command on each block at tt and ss, reads
 a[0] to grant[15] at tt from each block's worst-path report with the block's
 SDC (arrival less the 1.6 ns input delay), and takes the design area and the
 die area from the flow's final report. The logic cells leave out taps and
-fills. The synthesised block is not simulated in ngspice. The ratio of our
+fills. The synthesised block is not simulated in ngspice. The table's
+ngspice figures come from the command run by hand, with a header that it
+writes from the corner, while signoff runs it with signoff's header and
+start-up settings. At tt the two give the same arrivals, and at ss they
+differ by 0.4% on the rise (6.345 against 6.368 ns in the runs of 115f437). The ratio of our
 MSB carry to the twin's, slower edge against slower edge, is the figure on
 which the sizing loop will be judged in the block.
 

@@ -173,14 +173,58 @@ flow's own antenna checks after global and detailed routing found no
 violation in that run. signoff notes that it checks neither the block's
 timing nor its antennas nor its density.
 
+The MSB carry, inc to cout with every a bit at 1, holds OpenSTA's timing of
+the routed block against ngspice at tt and ss. `make msb-carry` runs it by
+hand, and signoff runs the same command as its msb_carry bench, which feeds
+the rows msb_carry_rise and msb_carry_fall. doc/block.rst describes the
+method. OpenROAD extracts the SPEF with one set of rules, so the ss
+comparison uses the same SPEF as tt. In signoff's run within the CI run of
+115f437:
+
+| corner | OpenSTA rise / fall (ns) | ngspice rise / fall (ns) | error rise / fall |
+| --- | --- | --- | --- |
+| tt | 4.040 / 2.228 | 4.095 / 2.216 | 1.35% / 0.55% |
+| ss | 6.309 / 3.355 | 6.368 / 3.394 | 0.93% / 1.17% |
+
+The wiring is a small part of these arrivals, so the unit tests also hold
+the wiring's share of the arrival at tt on both sides within a factor of 2.
+The rise passes and the fall misses (0.066 ns by OpenSTA against 0.134 ns
+by ngspice), and the miss is listed on signoff/pending.
+
+The block is also set beside two blocks of kit cells alone, routed by the
+same flow with the same SDC, utilisation and seed: the kit twin, our
+netlist with each of our cells replaced by its nearest kit cells, and the
+behavioural model synthesised onto the kit. doc/block_table.rst, written by
+`make block-table` at 115f437, gives the full table at tt and ss. At tt:
+
+| block | MSB carry rise / fall, OpenSTA (ns) | a[0] to grant[15] (ns) | design area (um2) | logic cells | die (um2) |
+| --- | --- | --- | --- | --- | --- |
+| ours | 4.040 / 2.228 | 4.298 | 543.0 | 50 | 1616.0 |
+| kit twin | 2.245 / 2.868 | 3.976 | 618.1 | 70 | 1824.1 |
+| synthesised | 2.240 / 2.862 | 3.398 | 480.5 | 46 | 1445.5 |
+
+Our MSB carry is slower than the twin's: its slower edge is 1.41 times the
+twin's at tt by OpenSTA and 1.34 times by ngspice, 1.03 and 1.25 times at
+ss. This ratio is what the sizing loop will be judged on in the block. Our
+CI to CO rise takes about 0.25 ns a bit against 0.14 ns for the fall,
+because CO is a NOR whose two pull-ups stand in series. The synthesised
+block maps the incrementer onto the same ha_1 ripple as the twin, and its
+priority chain onto wider kit gates, so it has the shortest a[0] to
+grant[15] path and the smallest area of the three. On the kit cells, OpenSTA with the kit's
+Liberty and ngspice with the combined models part by more than 10%: 12% on
+the twin's rise at tt and 21% on its fall at ss.
+
 ## Times
 
 Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 
 | command | commit | time | result |
 | --- | --- | --- | --- |
-| .ci/run (make test, with .venv made anew) | 8db78e7 | 5 min 47 s | 421 tests passed, readback passes, all four cells match in make lvs-kit, SIGNOFF OPEN |
+| .ci/run (make test, with .venv made anew) | 115f437 | 14 min 55 s | 504 tests passed and 1 listed miss, readback passes, all four cells match in make lvs-kit, SIGNOFF OPEN with msb_carry_rise and msb_carry_fall passing at tt and ss |
 | make block | 8db78e7 | 1 min 6 s | routed with no DRC violation left by the router, worst slack 0.50 ns |
+| make block-twin | 115f437 | 1 min 25 s | routed with no DRC violation left by the router |
+| make block-synth | 115f437 | 1 min 49 s | routed with no DRC violation left by the router |
+| make msb-carry (tt, then ss) | 115f437 | 2 min 34 s | errors 1.35% / 0.55% at tt and 0.56% / 0.95% at ss; each corner is about 13 s of Magic extraction, 2 s of OpenSTA and 60 s of ngspice |
 | mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 950d0d7 | 2 min 24 s | both Liberty files byte-equal to lib/ |
 | make compare | 1aece08 | 39 s | doc/kit_comparison.rst byte-equal to the committed one; six leakage sessions (maj3_1, ha_1 and a21oi_1 at tt and ss) |
 
