@@ -73,36 +73,31 @@ compare: $(PYTHON_READY)
 lvs-kit: gds schematic
 	$(RUN) lvs-kit $(CELLS)
 
-# The routed block, placed and routed by OpenROAD-flow-scripts in build/block/
-FLOW_HOME ?= /opt/orfs/flow
-BLOCK_WORK := $(CURDIR)/build/block
-BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK)
-
-# The flow runs from the start each time, because it does not track our views
-block: gds
-	rm -rf $(BLOCK_WORK)
-	$(BLOCK_FLOW)
-	FLOW_HOME=$(FLOW_HOME) sta -exit block/worst_path.tcl > $(BLOCK_WORK)/worst_path.rpt
-
-# Two blocks of kit cells alone beside ours, routed alike: the kit twin of
+# The routed block, placed and routed by OpenROAD-flow-scripts in build/block/,
+# and two blocks of kit cells alone beside it, routed alike: the kit twin of
 # block/mi_incprio16.v in build/block_twin/, and block/mi_incprio16_model.v as
-# Yosys maps it onto the kit in build/block_synth/. Neither reads our views.
+# Yosys maps it onto the kit in build/block_synth/. The kit blocks read none of
+# our views.
+FLOW_HOME ?= /opt/orfs/flow
 KIT_LIBERTY := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-TWIN_WORK := $(CURDIR)/build/block_twin
-SYNTH_WORK := $(CURDIR)/build/block_synth
-KIT_RESULTS = $(1)/results/sky130hd/$(2)/base
+
+# The flow runs from the start each time, because it does not track our views.
+# Arguments: work folder, flow config, top module, Liberty for the worst path.
+define route
+	rm -rf $(1)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(2) WORK_HOME=$(1)
+	WORST_PATH_RESULTS=$(1)/results/sky130hd/$(3)/base WORST_PATH_DESIGN=$(3) WORST_PATH_LIBS="$(4)" \
+	  sta -exit block/worst_path.tcl > $(1)/worst_path.rpt
+endef
+
+block: gds
+	$(call route,$(CURDIR)/build/block,block/config.mk,mi_incprio16,$(KIT_LIBERTY) lib/mirrorcarry__tt_025C_1v80.lib)
 
 block-twin:
-	rm -rf $(TWIN_WORK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/twin/config.mk WORK_HOME=$(TWIN_WORK)
-	WORST_PATH_RESULTS=$(call KIT_RESULTS,$(TWIN_WORK),mi_incprio16) WORST_PATH_DESIGN=mi_incprio16 \
-	  WORST_PATH_LIBS=$(KIT_LIBERTY) FLOW_HOME=$(FLOW_HOME) sta -exit block/worst_path.tcl > $(TWIN_WORK)/worst_path.rpt
+	$(call route,$(CURDIR)/build/block_twin,block/twin/config.mk,mi_incprio16,$(KIT_LIBERTY))
 
 block-synth:
-	rm -rf $(SYNTH_WORK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/synth/config.mk WORK_HOME=$(SYNTH_WORK)
-	WORST_PATH_RESULTS=$(call KIT_RESULTS,$(SYNTH_WORK),mi_incprio16_model) WORST_PATH_DESIGN=mi_incprio16_model \
-	  WORST_PATH_LIBS=$(KIT_LIBERTY) FLOW_HOME=$(FLOW_HOME) sta -exit block/worst_path.tcl > $(SYNTH_WORK)/worst_path.rpt
+	$(call route,$(CURDIR)/build/block_synth,block/synth/config.mk,mi_incprio16_model,$(KIT_LIBERTY))
 
 # The routed DEF read back into KLayout through block/sky130hd_def.map. It does
 # not depend on the block, so that a patched copy checks the DEF already routed.

@@ -1,22 +1,14 @@
 # Worst path of a routed block at tt, from its Liberty files and the flow's SPEF
 
-# Ours unless the environment names another block
-proc setting { name default } {
-  if { [info exists ::env($name)] } {
-    return $::env($name)
+foreach name {WORST_PATH_RESULTS WORST_PATH_DESIGN WORST_PATH_LIBS} {
+  if { ![info exists ::env($name)] || $::env($name) eq "" } {
+    error "worst_path.tcl: $name is not set"
   }
-  return $default
 }
+set results $::env(WORST_PATH_RESULTS)
+set design $::env(WORST_PATH_DESIGN)
+set libraries $::env(WORST_PATH_LIBS)
 
-set results [setting WORST_PATH_RESULTS build/block/results/sky130hd/mi_incprio16/base]
-set design [setting WORST_PATH_DESIGN mi_incprio16]
-set libraries [setting WORST_PATH_LIBS [list \
-  $::env(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
-  lib/mirrorcarry__tt_025C_1v80.lib]]
-
-if { [llength $libraries] == 0 } {
-  error "worst_path.tcl: WORST_PATH_LIBS names no Liberty file"
-}
 foreach library $libraries {
   read_liberty $library
 }

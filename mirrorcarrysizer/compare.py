@@ -216,7 +216,8 @@ COLUMNS = [
 LEAKAGE_COLUMNS = ["Our cell", "Our Liberty (pW)", "Kit cell", "Kit Liberty (pW)", "Kit simulated (pW)"]
 
 
-def _row(lines, cells):
+def list_table_row(lines, cells):
+    """One row of an RST list-table."""
     lines.append(f"   * - {cells[0]}")
     lines.extend(f"     - {cell}" for cell in cells[1:])
 
@@ -258,10 +259,10 @@ def text(point, corners):
             "   :header-rows: 1",
             "",
         ]
-        _row(lines, [heading for heading, _ in COLUMNS])
+        list_table_row(lines, [heading for heading, _ in COLUMNS])
         for ours, theirs in corner.pairs:
             for found in (ours, theirs):
-                _row(lines, [found.cell] + [show(found) for _, show in COLUMNS[1:]])
+                list_table_row(lines, [found.cell] + [show(found) for _, show in COLUMNS[1:]])
 
         lines += [
             "",
@@ -269,11 +270,11 @@ def text(point, corners):
             "   :header-rows: 1",
             "",
         ]
-        _row(lines, LEAKAGE_COLUMNS)
+        list_table_row(lines, LEAKAGE_COLUMNS)
         for ours, theirs in corner.pairs:
             if theirs.cell not in corner.simulated:
                 raise CompareError(f"no simulated leakage of {theirs.cell} at {corner.condition}")
-            _row(lines, [ours.cell, _picowatts(ours.leakage), theirs.cell, _picowatts(theirs.leakage),
+            list_table_row(lines, [ours.cell, _picowatts(ours.leakage), theirs.cell, _picowatts(theirs.leakage),
                          _picowatts(corner.simulated[theirs.cell])])
     lines.append("")
     return "\n".join(lines)

@@ -32,16 +32,21 @@ def magicrc():
     return kit_file("libs.tech", "magic", f"{tech.KIT}.magicrc")
 
 
+def statements(text):
+    """The lines of a SPICE netlist with each continuation (+) joined to its line."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip())
+    return joined
+
+
 def subcircuit_ports(netlist):
     """Ports of every .subckt in a SPICE netlist, by subcircuit name."""
-    statements = []
-    for line in Path(netlist).read_text(errors="replace").splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
     ports = {}
-    for statement in statements:
+    for statement in statements(Path(netlist).read_text(errors="replace")):
         words = statement.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             ports[words[1]] = [word for word in words[2:] if "=" not in word]

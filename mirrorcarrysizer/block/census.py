@@ -185,6 +185,11 @@ def central_cells(config=CONFIG):
     return cells
 
 
+def _unlike(routed_counts, reference_counts, cells, reference):
+    return [f"{cell} has {routed_counts[cell]} instances where {reference} has {reference_counts[cell]}"
+            for cell in cells if routed_counts[cell] != reference_counts[cell]]
+
+
 def check(routed=ROUTED, reference=REFERENCE, config=CONFIG):
     """The census of the routed netlist, once it holds our cells as the block's source does."""
     central = central_cells(config)
@@ -196,9 +201,7 @@ def check(routed=ROUTED, reference=REFERENCE, config=CONFIG):
         if routed_counts[cell] == 0:
             problems.append(f"central cell {cell} has no instance")
     ours = sorted(cell for cell in routed_counts.keys() | reference_counts.keys() if cell.startswith(PREFIX))
-    for cell in ours:
-        if routed_counts[cell] != reference_counts[cell]:
-            problems.append(f"{cell} has {routed_counts[cell]} instances where {reference} has {reference_counts[cell]}")
+    problems += _unlike(routed_counts, reference_counts, ours, reference)
     if problems:
         raise CensusError(f"{routed}: " + ", ".join(problems))
     return routed_counts
@@ -217,9 +220,7 @@ def check_kit(routed, reference=None):
             problems.append(f"our cell {cell} has {instances}")
     if reference is not None:
         reference_counts = count(reference)
-        for cell in sorted(reference_counts):
-            if routed_counts[cell] != reference_counts[cell]:
-                problems.append(f"{cell} has {routed_counts[cell]} instances where {reference} has {reference_counts[cell]}")
+        problems += _unlike(routed_counts, reference_counts, sorted(reference_counts), reference)
     if problems:
         raise CensusError(f"{routed}: " + ", ".join(problems))
     return routed_counts

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import extract, tech
 from ..characterise import settings as characterise_settings
-from ..characterise.session import full_ramp
+from ..characterise import session
 from ..errors import ViewError
 from . import RESULTS
 
@@ -151,20 +151,10 @@ def _unannotated(section):
 
 # Netlist for ngspice
 
-def _statements(text):
-    statements = []
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line.rstrip())
-    return statements
-
-
 def subcircuits(text):
     """Every .subckt of a netlist as {name: (ports, body statements)}."""
     found, current = {}, None
-    for statement in _statements(text):
+    for statement in extract.statements(text):
         words = statement.split()
         if not words:
             continue
@@ -271,7 +261,7 @@ def without_wiring(text, top):
     """The netlist with the capacitors of the top cell taken out, which Magic
     extracts from the block's wiring and its coupling into the cells."""
     lines, inside = [], False
-    for statement in _statements(text):
+    for statement in extract.statements(text):
         words = statement.split()
         if words and words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == top
@@ -293,7 +283,7 @@ def deck(top, ports, inputs, corner, slew, load, header, netlist):
         raise MsbCarryError(f"the inputs {', '.join(unknown)} are not ports of the extracted {top}")
     if SWITCHED not in inputs or not any(HIGH.fullmatch(port) for port in inputs):
         raise MsbCarryError(f"the block {top} has no input {SWITCHED} or no a bit")
-    ramp = full_ramp(slew)
+    ramp = session.full_ramp(slew)
     (first, second) = EDGE_START_NS
     lines = [
         f"* MSB carry of {top}, {corner.condition}",
@@ -358,10 +348,12 @@ def check_header(header, corner):
         raise MsbCarryError(f"{path} sets no .param vdd={corner.vdd:g} for corner {corner.name}")
 
 
-# ngspice prints these for a deck that ran wrong, and often goes on
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|error:|could not find|unknown subckt|no such vector"
-                     r"|singular matrix|timestep too small|unable to find definition|simulation\(s\) aborted",
-                     re.IGNORECASE)
+# The characteriser's list of ngspice trouble, and what a whole deck can add to it
+DECK_TROUBLE = re.compile(r"error:|no such vector|unable to find definition|simulation\(s\) aborted", re.IGNORECASE)
+
+
+def _trouble(line):
+    return (session.TROUBLE.search(line) and not session.HARMLESS.search(line)) or DECK_TROUBLE.search(line)
 
 
 def simulate(deck_text, run):
@@ -391,7 +383,7 @@ def parse_spice(log):
         if re.search(rf"(?im)^\s*(error: measure\s+{edge}_ns\b|\.meas\w*\s+tran\s+{edge}_ns\b.*failed!)", text):
             raise MsbCarryError(f"ngspice measured no {edge} arrival: {OUTPUT} never crossed half the supply "
                                 f"after {SWITCHED} did (measure {edge}_ns failed; log {log})")
-    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    trouble = [line.strip() for line in text.splitlines() if _trouble(line)]
     if trouble:
         raise MsbCarryError(f"ngspice failed: {trouble[0]} (log {log})")
     arrivals = {}

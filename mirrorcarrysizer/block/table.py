@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..compare import list_table_row
 from . import RESULTS, SYNTH_RESULTS, TWIN_RESULTS, census, msb_carry
 
 OUT = Path("doc/block_table.rst")
@@ -152,8 +153,7 @@ def write(out=OUT, runs="build/block_table", jobs=2):
         "",
     ]
     for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        list_table_row(lines, row)
     lines += ["", "Our MSB carry over the twin's, slower edge against slower edge: " + ", ".join(ratios) + ".", ""]
     Path(out).write_text("\n".join(lines))
     return Path(out)
