@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from .. import tech
-from ..pcells import definition
+from ..pcells import definition, finger_widths
 
 SPEC = Path("spec/sizing.toml")
 
@@ -45,6 +45,20 @@ def _widths(table, cell, where):
             raise SizingError(str(error)) from None
         widths[name] = float(value)
     return widths
+
+
+def check(cell, widths, where):
+    """Widths of a cell as floats, refused unless the PCell can draw every device at them.
+
+    The cells are drawn with one finger a device, so a width that tech takes
+    only as two fingers (a pfet of 1.01 um) is refused here as well.
+    """
+    checked = _widths(widths, cell, where)
+    try:
+        finger_widths(definition(cell), checked)
+    except tech.IllegalWidth as error:
+        raise SizingError(f"{where}: {error}") from None
+    return checked
 
 
 def starting(cell, root="."):
