@@ -89,6 +89,27 @@ def _block_table(args):
     print(table.write(args.out, jobs=args.jobs))
 
 
+def _size(args):
+    from .sizing import loop
+    path, log = loop.size(args.cell, args.jobs, out=args.out)
+    first, last = log.rows[0], log.rows[-1]
+    width = max(len(column) for column in log.columns)
+    print(f"{'':<{width}}  {'start':>10}  {'kept':>10}")
+    figures = log.columns.index(f"B_{log.loop.corners[0].name}_ps")
+    for column in log.columns[4:]:
+        if column.startswith("w_") or log.columns.index(column) >= figures and not column.startswith("worst_"):
+            print(f"{column:<{width}}  {first[column]:>10}  {last[column]:>10}")
+    print(f"iterations {last['iteration']}, candidates {len(log.loop.points)}")
+    print(path)
+
+
+def _publish(args):
+    from .sizing import loop, publish
+    widths, iteration = loop.chosen(args.cell)
+    for path in publish.publish(args.cell, widths, f"sizing loop, iteration {iteration} of sizing.csv"):
+        print(path)
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -124,6 +145,16 @@ def main(argv=None):
     command.add_argument("--out", default="build/char", help="run folders")
     command.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("size", help="size a cell's devices by the loop of spec/sizing.toml")
+    command.add_argument("cell")
+    command.add_argument("-j", "--jobs", type=int, help="candidates at once (default: the cores)")
+    command.add_argument("--out", default="build/sizing", help="run folders")
+    command.set_defaults(run=_size)
+
+    command = commands.add_parser("publish", help="write the widths the loop kept into sizing.toml and the .sch")
+    command.add_argument("cell")
+    command.set_defaults(run=_publish)
 
     command = commands.add_parser("compare", help="set the central cells beside their nearest kit cells")
     command.add_argument("--out", default="doc/kit_comparison.rst", help="the generated table")

@@ -9,13 +9,8 @@ from . import characterise, liberty, tech
 from .characterise import settings as characterise_settings
 from .characterise.tables import lookup
 from .errors import ViewError
+from .record import NEAREST
 
-NEAREST = {
-    "mi_majb_1": "sky130_fd_sc_hd__maj3_1",
-    "mi_incb_1": "sky130_fd_sc_hd__ha_1",
-    "mi_prio_1": "sky130_fd_sc_hd__a21oi_1",
-    "mi_gp_1": "sky130_fd_sc_hd__ha_1",
-}
 CORNERS = ("tt", "ss")
 KIT_LIBRARY = "sky130_fd_sc_hd"
 OURS = "lib/{library}.lib"

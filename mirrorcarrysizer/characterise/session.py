@@ -94,7 +94,8 @@ def _number(value, unit=""):
     return f"{value:.9g}{unit}"
 
 
-def deck(session, models):
+def circuit(session, models):
+    """The deck's title, models, supplies, sources, loads and the cell, up to .control."""
     corner, vdd = session.corner, session.corner.vdd
     lines = [
         f"* {session.cell}, {session.where()}, {vdd:.2f} V, {corner.temp:g} C",
@@ -117,6 +118,13 @@ def deck(session, models):
         lines.append(f"cload_{_node(output)} {_node(output)} 0 1f")
     lines += ["", f"xdut {' '.join(_node(p) for p in session.ports)} {session.cell}", "", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    return lines
+
+
+def analyses(session):
+    """Control lines of the session's leakage states and transients, at its corner's supply."""
+    vdd = session.corner.vdd
+    lines = []
 
     # leakage of every input state
     for tag, state in session.leakage_states:
@@ -149,8 +157,14 @@ def deck(session, models):
         lines += ["delete all", "stop " + " ".join(conditions),
                   f"tran {_number(run.step, 'n')} {_number(run.stop, 'n')} 0 {_number(run.step, 'n')}",
                   f"wrdata {run.tag}.txt {' '.join(vectors)}", "destroy all"]
-    lines += ["", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
+
+
+END = ["", "quit", ".endc", ".end", ""]
+
+
+def deck(session, models):
+    return "\n".join(circuit(session, models) + analyses(session) + END)
 
 
 # Running and reading
@@ -234,17 +248,17 @@ def measure_transient(session, run, columns):
     return Result(run, edges, energy, switching, charge)
 
 
-def run(session, models):
-    """Run the session's deck in its own folder and measure every transient in it."""
-    folder = Path(session.folder)
+def execute(folder, text, fail):
+    """Run a deck with ngspice in a new run folder, on one thread, and refuse any trouble it reports."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "session.sp").write_text(deck(session, models))
+    (folder / "session.sp").write_text(text)
 
     ngspice = shutil.which("ngspice")
     if ngspice is None:
-        session.fail("ngspice is not on PATH")
+        fail("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "session.sp"], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
@@ -253,8 +267,12 @@ def run(session, models):
               if TROUBLE.search(line) and not HARMLESS.search(line)]
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) if errors else f"exit status {result.returncode}"
-        session.fail(f"ngspice failed: {detail} (log in {folder / 'ngspice.log'})")
+        fail(f"ngspice failed: {detail} (log in {folder / 'ngspice.log'})")
 
+
+def collect(session):
+    """Leakage by state (nW) and the measured transients of a session whose deck has run."""
+    folder = Path(session.folder)
     leakage = {}
     for tag, state in session.leakage_states:
         try:
@@ -278,3 +296,9 @@ def run(session, models):
     for transient in session.transients:
         (folder / f"{transient.tag}.txt").unlink()
     return leakage, results
+
+
+def run(session, models):
+    """Run the session's deck in its own folder and measure every transient in it."""
+    execute(session.folder, deck(session, models), session.fail)
+    return collect(session)

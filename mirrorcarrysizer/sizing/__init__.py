@@ -71,7 +71,7 @@ def starting(cell, root="."):
     reason = entry.get("reason")
     if not isinstance(reason, str) or not reason.strip():
         raise SizingError(f"{path}: {cell} starting sizing has no reason")
-    return _widths(entry.get("width"), cell, str(path)), reason
+    return check(cell, entry.get("width"), str(path)), reason
 
 
 def current(cell, root="."):
@@ -81,4 +81,4 @@ def current(cell, root="."):
     data = _read(path)
     if data.get("cell") != cell:
         raise SizingError(f"{path}: names cell {data.get('cell')!r}, expected {cell!r}")
-    return _widths(data.get("width"), cell, str(path))
+    return check(cell, data.get("width"), str(path))

@@ -1,0 +1,52 @@
+"""One record of a cell: its ports, devices, functions, arcs and nearest kit cell, resolved once."""
+
+from dataclasses import dataclass
+
+from . import functions, pcells
+from .characterise import arcs as arc_table
+
+NEAREST = {
+    "mi_majb_1": "sky130_fd_sc_hd__maj3_1",
+    "mi_incb_1": "sky130_fd_sc_hd__ha_1",
+    "mi_prio_1": "sky130_fd_sc_hd__a21oi_1",
+    "mi_gp_1": "sky130_fd_sc_hd__ha_1",
+}
+
+
+@dataclass(frozen=True)
+class CellRecord:
+    name: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    devices: tuple              # (device, type, gate net, column)
+    functions: dict             # output -> functions.Function
+    arcs: tuple                 # characterise.arcs.Arc, a sense of one pin to one output each
+    kit: str                    # nearest cell of sky130_fd_sc_hd, or ""
+
+    def device_types(self):
+        return {name: kind for name, kind, _, _ in self.devices}
+
+    def levels(self, pin, state, level):
+        """Every output's level with pin at level and the other inputs as in state."""
+        values = {**dict(state), pin: level}
+        return {output: functions.evaluate(function.tree, values)
+                for output, function in self.functions.items()}
+
+    def pairs(self):
+        """Every (pin, output) that some side state sensitises, in port order."""
+        found = {(arc.pin, arc.output) for arc in self.arcs}
+        return [(pin, output) for pin in self.inputs for output in self.outputs if (pin, output) in found]
+
+    def sensitising(self, pin):
+        """Side states of pin in which at least one output follows it."""
+        return [state for state in arc_table.side_states(self.inputs, pin)
+                if self.levels(pin, state, 0) != self.levels(pin, state, 1)]
+
+
+def resolve(cell, root="."):
+    definition = pcells.definition(cell)
+    table = {function.output: function for function in functions.table(cell, root)}
+    return CellRecord(cell, tuple(definition.ports), tuple(definition.inputs()), tuple(definition.outputs()),
+                      tuple(definition.devices), table, tuple(arc_table.arcs(cell, root)),
+                      NEAREST.get(cell, ""))

@@ -1,0 +1,181 @@
+"""The sizing loop's measurement of one candidate: one ngspice session over every corner."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..characterise import session as sessions
+from ..characterise.settings import CharacteriseError
+
+TYPICAL = "tt"
+
+
+@dataclass
+class Figures:
+    """What one candidate measured, by corner."""
+    arcs: dict                  # (pin, output, corner) -> (rise, fall) ns, slowest state, reference load
+    balance: dict               # corner -> ns, largest |rise - fall| over arcs and side states
+    worst: dict                 # corner -> (pin, output, side state) that sets the balance
+    delay: dict                 # corner -> ns, weighted mean of rise and fall over the arcs
+    energy: dict                # corner -> fJ, mean over the switching pin edges
+    leakage: dict               # corner -> pW, mean over the input states
+
+    @staticmethod
+    def _mean(values):
+        return sum(values.values()) / len(values)
+
+    @property
+    def B(self):
+        return max(self.balance.values())
+
+    @property
+    def D(self):
+        return self._mean(self.delay)
+
+    @property
+    def E(self):
+        return self._mean(self.energy)
+
+    @property
+    def L(self):
+        return self._mean(self.leakage)
+
+
+def _wait(slew, load):
+    """Hold and settle time of a transient, ns: as the characteriser's drive runs allow an x1 output."""
+    return sessions.full_ramp(slew) + 100 * load + 2
+
+
+def _step(slew):
+    return min(max(sessions.full_ramp(slew) / 2, 0.002), 0.1)
+
+
+def plan(cell, spec, netlist, ports, corners, folder):
+    """One characteriser session a corner, all sharing one run folder and one deck."""
+    from ..characterise import leakage_states
+
+    missing = [port for port in cell.ports if port not in ports]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: the extracted netlist {netlist} lacks port {', '.join(missing)}")
+    reference = {output: spec.load for output in cell.outputs}
+    own_loads = [arc for arc in spec.arcs if arc.load != spec.load]
+    runs = []
+    for corner in corners:
+        run = sessions.Session(cell.name, corner, "sizing", Path(netlist).resolve(), list(ports), list(cell.inputs),
+                               dict(cell.functions), Path(folder))
+        run.leakage_states = [(f"{corner.name}_{tag}", state) for tag, state in leakage_states(run.inputs)]
+        for pin in cell.inputs:
+            for number, state in enumerate(cell.sensitising(pin)):
+                wait = _wait(spec.slew, spec.load)
+                run.transients.append(sessions.Transient(
+                    f"{corner.name}_{pin}_{number}", pin, state, spec.slew, dict(reference),
+                    hold=wait, settle=wait, step=_step(spec.slew)))
+
+        # arcs whose delay counts at a load of their own
+        for arc in own_loads:
+            for number, state in enumerate(cell.sensitising(arc.pin)):
+                if cell.levels(arc.pin, state, 0)[arc.output] == cell.levels(arc.pin, state, 1)[arc.output]:
+                    continue
+                wait = _wait(spec.slew, max(spec.load, arc.load))
+                run.transients.append(sessions.Transient(
+                    f"{corner.name}_{arc.pin}_{number}_{arc.output}", arc.pin, state, spec.slew,
+                    {**reference, arc.output: arc.load}, hold=wait, settle=wait, step=_step(spec.slew)))
+        runs.append(run)
+    return runs
+
+
+def deck(runs, models):
+    """The deck of every corner. The non-typical corner's models are loaded once, and the typical
+    corner is reached from them by corner_factor=0, since a second .lib section would be ignored."""
+    others = {run.corner.process for run in runs if run.corner.process != TYPICAL}
+    if len(others) > 1:
+        raise CharacteriseError(f"one session reaches only tt and one other process, not {sorted(others)}")
+    order = sorted(runs, key=lambda run: run.corner.process == TYPICAL)
+    lines = sessions.circuit(order[0], models)
+    for number, run in enumerate(order):
+        corner = run.corner
+        lines += ["", f"* corner {corner.name}"]
+        if number:
+            if corner.process != order[0].corner.process:
+                lines += ["alterparam corner_factor=0", "reset"]
+            lines.append(f"option temp={corner.temp:g}")
+            for port, level in sessions.SUPPLIES.items():
+                if level and port in run.ports:
+                    lines.append(f"alter v{port.lower()} dc={corner.vdd:g}")
+        lines += sessions.analyses(run)
+    return "\n".join(lines + sessions.END)
+
+
+def figures(cell, spec, runs, measured):
+    """The loop's figures from each corner's leakage and transients."""
+    arcs, balance, worst, delay, energy, leakage = {}, {}, {}, {}, {}, {}
+    for run in runs:
+        corner = run.corner.name
+        states, results = measured[corner]
+        leakage[corner] = 1000 * sum(states.values()) / len(states)
+
+        # edges by (pin, output, side state, load of the output)
+        edges, energies = {}, []
+        for result in results:
+            transient = result.run
+            reference = all(load == spec.load for load in transient.loads.values())
+            for pin_edge, moving in result.switching.items():
+                for output, direction in moving.items():
+                    load = transient.loads[output]
+                    if not reference and load == spec.load:
+                        continue
+                    edge = "rise" if direction > 0 else "fall"
+                    edges.setdefault((transient.pin, output, transient.state, load), {})[edge] = \
+                        result.edges[output, pin_edge].delay
+            if reference:
+                energies += [1000 * result.energy["rise"], 1000 * result.energy["fall"]]
+        if not energies:
+            run.fail("no transient switched an output")
+        energy[corner] = sum(energies) / len(energies)
+
+        # B over every arc and side state at the reference load
+        largest = None
+        for (pin, output, state, load), pair in edges.items():
+            if load != spec.load:
+                continue
+            if set(pair) != {"rise", "fall"}:
+                run.fail(f"{pin} to {output} with {state} gave only a {', '.join(pair)} edge")
+            difference = abs(pair["rise"] - pair["fall"])
+            if largest is None or difference > largest:
+                largest, worst[corner] = difference, (pin, output, state)
+        balance[corner] = largest
+
+        def slowest(pin, output, load):
+            pairs = [pair for (p, o, _, l), pair in edges.items() if (p, o, l) == (pin, output, load)]
+            if not pairs:
+                run.fail(f"no edge of {output} from {pin} at {load} pF")
+            return max(pair["rise"] for pair in pairs), max(pair["fall"] for pair in pairs)
+
+        for pin, output in cell.pairs():
+            arcs[pin, output, corner] = slowest(pin, output, spec.load)
+        total = sum(arc.weight for arc in spec.arcs)
+        delay[corner] = sum(arc.weight * sum(slowest(arc.pin, arc.output, arc.load)) / 2
+                            for arc in spec.arcs) / total
+    return Figures(arcs, balance, worst, delay, energy, leakage)
+
+
+def measure(cell, spec, netlist, ports, corners, models, folder):
+    """Run the candidate's session in folder and return its figures."""
+    runs = plan(cell, spec, netlist, ports, corners, folder)
+    sessions.execute(folder, deck(runs, models), runs[0].fail)
+    measured = {run.corner.name: sessions.collect(run) for run in runs}
+    return figures(cell, spec, runs, measured)
+
+
+def balance_term(B, bound, penalty):
+    """B with the penalty for what lies beyond the bound."""
+    return B + penalty * max(0.0, B - bound)
+
+
+def objective(spec, point, start):
+    """J of a point, each term over its value at the start."""
+    w = spec.weights
+    return (w["w_delay"] * point.figures.D / start.figures.D
+            + w["w_balance"] * balance_term(point.figures.B, spec.bound, spec.penalty) / start.figures.B
+            + w["w_energy"] * point.figures.E / start.figures.E
+            + w["w_leakage"] * point.figures.L / start.figures.L
+            + w["w_area"] * point.sites / start.sites)
