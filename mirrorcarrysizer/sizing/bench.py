@@ -138,7 +138,8 @@ def figures(cell, spec, runs, measured):
             if load != spec.load:
                 continue
             if set(pair) != {"rise", "fall"}:
-                run.fail(f"{pin} to {output} with {state} gave only a {', '.join(pair)} edge")
+                side = ", ".join(f"{name}={level}" for name, level in state)
+                run.fail(f"{pin} to {output} with {side} gave only a {', '.join(pair)} edge")
             difference = abs(pair["rise"] - pair["fall"])
             if largest is None or difference > largest:
                 largest, worst[corner] = difference, (pin, output, state)

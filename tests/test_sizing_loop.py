@@ -1,0 +1,246 @@
+import dataclasses
+import shutil
+from pathlib import Path
+
+import pytest
+
+from mirrorcarrysizer import cli, compare, liberty, record, sizing
+from mirrorcarrysizer.characterise import session
+from mirrorcarrysizer.characterise.settings import Corner, load as load_settings
+from mirrorcarrysizer.sizing import bench, loop, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "mi_majb_1"
+TT = Corner("tt", "tt", 1.8, 25.0)
+SS = Corner("ss", "ss", 1.6, 100.0)
+
+
+@pytest.fixture
+def sized(project):
+    """The project copy with the locked limits, which hold the corners."""
+    (project / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "mirrorcarry.limits.toml", project / "signoff")
+    return project
+
+
+def _edit(path, old, new):
+    text = Path(path).read_text()
+    assert old in text
+    Path(path).write_text(text.replace(old, new, 1))
+
+
+# The spec
+
+def test_every_central_cell_has_a_spec(sized):
+    for cell in ("mi_majb_1", "mi_incb_1", "mi_prio_1", "mi_gp_1"):
+        cell_spec = spec.load(cell)
+        devices = [device for group in cell_spec.groups for device in group.devices]
+        assert sorted(devices) == sorted(record.resolve(cell).device_types())
+        assert {(arc.pin, arc.output) for arc in cell_spec.arcs} == set(record.resolve(cell).pairs())
+
+
+# Damaged specs: the text replaced, its replacement, what the error names
+@pytest.mark.parametrize("old, new, names", [
+    ('devices = ["MN4", "MN5"]', 'devices = ["MN4", "MN9"]', "mi_majb_1 group.n_generate.devices.*MN9"),
+    ('devices = ["MN4", "MN5"]', 'devices = []', "mi_majb_1 group.n_generate.devices.*empty"),
+    ('devices = ["MN4", "MN5"]', 'devices = ["MN4"]', "mi_majb_1 group.*MN5 in no group"),
+    ('devices = ["MN4", "MN5"]', 'devices = ["MN4", "MP5"]', "mi_majb_1 group.n_generate.devices.*mixes"),
+    ('pin = "A"\noutput = "Y"', 'pin = "D"\noutput = "Y"', r"mi_majb_1 arc\[0\].pin.*'D'"),
+    ('pin = "A"\noutput = "Y"', 'pin = "A"\noutput = "Z"', r"mi_majb_1 arc\[0\].output.*'Z'"),
+    ('pin = "A"\noutput = "Y"', 'pin = "B"\noutput = "Y"', r"mi_majb_1 arc\[1\].*twice"),
+    ("weight = 2.0", "weight = -0.5", r"mi_majb_1 arc\[2\].weight"),
+    ("w_energy = 0.25", "w_energy = -0.25", "mi_majb_1 objective.w_energy"),
+    ("w_energy = 0.25\n", "", "mi_majb_1 objective.w_energy.*missing"),
+    ("bound_ps = 20\n", "", "mi_majb_1 objective.bound_ps.*missing"),
+    ("penalty = 1.0", 'penalty = "high"', "mi_majb_1 objective.penalty"),
+    ("iterations = 20", "iterations = 0", "mi_majb_1 iterations"),
+])
+def test_damaged_spec_is_refused(sized, old, new, names):
+    _edit("spec/sizing.toml", old, new)
+    with pytest.raises(sizing.SizingError, match=names):
+        spec.load(CELL)
+
+
+def test_garbled_spec_is_refused(sized):
+    Path("spec/sizing.toml").write_text("[mi_majb_1\niterations = ")
+    with pytest.raises(sizing.SizingError, match="TOML"):
+        spec.load(CELL)
+
+
+def test_arc_of_no_dependence_is_refused(sized):
+    _edit("spec/sizing.toml", 'pin = "REQ"\noutput = "GRANT"', 'pin = "REQ"\noutput = "GRANT"\nload_pf = 0')
+    with pytest.raises(sizing.SizingError, match=r"mi_prio_1 arc\[2\].load_pf"):
+        spec.load("mi_prio_1")
+
+
+# Widths and steps
+
+@pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MP1", 1.01)])
+def test_width_past_each_end_is_refused(sized, device, width):
+    widths = dict(spec.load(CELL).start, **{device: width})
+    with pytest.raises(sizing.SizingError, match=device):
+        sizing.check(CELL, widths, "candidate")
+
+
+@pytest.mark.parametrize("width, delta, expected", [
+    (0.65, 0.16, None), (0.65, -0.16, 0.49), (0.49, -0.16, 0.42), (0.42, -0.01, None),
+    (0.95, 0.16, 1.00), (0.42, 0.01, 0.43),
+])
+def test_steps_stay_on_the_legal_widths(width, delta, expected):
+    kind = "pfet_01v8_hvt" if width > 0.65 or expected == 1.00 else "nfet_01v8"
+    assert loop.move(width, delta, spec.legal(kind)) == expected
+
+
+def test_legal_widths_are_one_finger():
+    assert spec.legal("nfet_01v8")[0] == 0.42 and spec.legal("nfet_01v8")[-1] == 0.65
+    assert spec.legal("pfet_01v8_hvt")[-1] == 1.00
+
+
+# Figures from made-up edges
+
+def _measured(cell, cell_spec, delay, corners=(TT, SS)):
+    """Results as ngspice would give them, with each edge's delay from delay(corner, pin, state,
+    output, edge, load) in ns."""
+    runs = bench.plan(cell, cell_spec, "cell.spice", list(cell.ports), list(corners), "unused")
+    measured = {}
+    for run in runs:
+        results = []
+        for transient in run.transients:
+            before = cell.levels(transient.pin, transient.state, 0)
+            after = cell.levels(transient.pin, transient.state, 1)
+            edges, switching = {}, {}
+            for pin_edge, old, new in (("rise", before, after), ("fall", after, before)):
+                moving = {o: new[o] - old[o] for o in cell.outputs if new[o] != old[o]}
+                switching[pin_edge] = moving
+                for output, direction in moving.items():
+                    edge = "rise" if direction > 0 else "fall"
+                    value = delay(run.corner.name, transient.pin, transient.state, output, edge,
+                                  transient.loads[output])
+                    edges[output, pin_edge] = session.Edge(value, 0.05)
+            results.append(session.Result(transient, edges, {"rise": 0.007, "fall": 0.006}, switching, {}))
+        states = {state: 0.012 for _, state in run.leakage_states}
+        measured[run.corner.name] = (states, results)
+    return runs, measured
+
+
+def _point(cell_spec, delay, sites=7):
+    cell = record.resolve(cell_spec.cell)
+    runs, measured = _measured(cell, cell_spec, delay)
+    return loop.Point({}, sites, bench.figures(cell, cell_spec, runs, measured))
+
+
+def _flat(rise=0.2, fall=0.1):
+    return lambda corner, pin, state, output, edge, load: rise if edge == "rise" else fall
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.08), (0.08, 0.05)])
+def test_balance_is_the_worst_state(sized, order):
+    cell_spec = spec.load(CELL)
+    states = record.resolve(CELL).sensitising("A")
+
+    def delay(corner, pin, state, output, edge, load):
+        difference = order[states.index(state)] if pin == "A" else 0.01
+        return 0.1 + difference if edge == "rise" else 0.1
+
+    figures = _point(cell_spec, delay).figures
+    assert figures.B == pytest.approx(0.08)
+    assert figures.worst["tt"] == ("A", "Y", states[order.index(0.08)])
+
+
+@pytest.mark.parametrize("tt, ss", [(0.03, 0.06), (0.06, 0.03)])
+def test_balance_is_the_worst_corner(sized, tt, ss):
+    def delay(corner, pin, state, output, edge, load):
+        return 0.1 + (tt if corner == "tt" else ss) if edge == "fall" else 0.1
+
+    figures = _point(spec.load(CELL), delay).figures
+    assert figures.balance == pytest.approx({"tt": tt, "ss": ss})
+    assert figures.B == pytest.approx(0.06)
+
+
+def test_balance_ignores_an_arcs_own_load(sized):
+    cell_spec = spec.load("mi_incb_1")
+    own = [arc for arc in cell_spec.arcs if arc.load != cell_spec.load]
+    assert own, "mi_incb_1 names a load of its own for CI to CO"
+
+    def delay(corner, pin, state, output, edge, load):
+        if load != cell_spec.load:
+            return 0.5 if edge == "rise" else 0.1
+        return 0.11 if edge == "rise" else 0.1
+
+    figures = _point(cell_spec, delay).figures
+    assert figures.B == pytest.approx(0.01)
+    assert figures.delay["tt"] > 0.11
+
+
+def test_penalty_starts_past_the_bound():
+    assert bench.balance_term(0.020, 0.020, 3.0) == 0.020
+    assert bench.balance_term(0.019, 0.020, 3.0) == 0.019
+    assert bench.balance_term(0.021, 0.020, 3.0) == pytest.approx(0.021 + 3 * 0.001)
+
+
+def test_arc_weight_changes_the_objective(sized):
+    cell_spec = spec.load(CELL)
+
+    def slow_carry(corner, pin, state, output, edge, load):
+        return (0.3 if pin == "C" else 0.2) if edge == "rise" else 0.1
+
+    start = _point(cell_spec, _flat())
+    values = []
+    for weight in (2.0, 5.0):
+        arcs = tuple(dataclasses.replace(arc, weight=weight) if arc.pin == "C" else arc for arc in cell_spec.arcs)
+        weighted = dataclasses.replace(cell_spec, arcs=arcs)
+        point = _point(weighted, slow_carry)
+        values.append(bench.objective(weighted, point, start))
+    assert values[1] > values[0]
+
+
+def test_objective_is_one_a_weight_at_the_start(sized):
+    cell_spec = spec.load(CELL)
+    start = _point(cell_spec, _flat())
+    assert bench.objective(cell_spec, start, start) == pytest.approx(
+        sum(cell_spec.weights.values()) + cell_spec.weights["w_balance"] * cell_spec.penalty
+        * (0.1 - cell_spec.bound) / 0.1)
+
+
+def test_flipped_pin_edge_would_not_pass_as_balance(sized):
+    """An output edge taken from the wrong pin edge shows as a missing edge, not a figure."""
+    cell_spec = spec.load(CELL)
+    cell = record.resolve(CELL)
+    runs, measured = _measured(cell, cell_spec, _flat())
+    result = measured["tt"][1][0]
+    result.switching["rise"] = {output: -direction for output, direction in result.switching["rise"].items()}
+    with pytest.raises(Exception, match="B=0, C=1 gave only a rise edge"):
+        bench.figures(cell, cell_spec, runs, measured)
+
+
+# The deck
+
+def test_deck_loads_ss_once_and_reaches_tt_by_corner_factor(sized):
+    cell = record.resolve(CELL)
+    runs = bench.plan(cell, spec.load(CELL), "cell.spice", list(cell.ports), [TT, SS], "unused")
+    text = bench.deck(runs, "models.lib")
+    assert text.count(".lib ") == 1 and '.lib "models.lib" ss' in text
+    tt = text.index("* corner tt")
+    assert text.index("* corner ss") < tt < text.index("alterparam corner_factor=0") < text.index("reset")
+    assert "option temp=25" in text[tt:] and "alter vvpwr dc=1.8" in text[tt:]
+
+
+def test_deck_refuses_two_other_processes(sized):
+    cell = record.resolve(CELL)
+    ff = Corner("ff", "ff", 1.95, -40.0)
+    runs = bench.plan(cell, spec.load(CELL), "cell.spice", list(cell.ports), [TT, SS, ff], "unused")
+    with pytest.raises(Exception, match="one other process"):
+        bench.deck(runs, "models.lib")
+
+
+# The log
+
+def test_missing_or_garbled_log_is_refused(sized):
+    with pytest.raises(sizing.SizingError, match="no sizing log"):
+        loop.chosen(CELL)
+    Path("cells/mi_majb_1/sizing.csv").write_text("# log\niteration,w_n_generate\n0,0.65,0.49\n")
+    with pytest.raises(sizing.SizingError, match="row 0"):
+        loop.chosen(CELL)
+    Path("cells/mi_majb_1/sizing.csv").write_text("# log\niteration,w_n_generate\n0,0.65\n")
+    with pytest.raises(sizing.SizingError, match="n_propagate"):
+        loop.chosen(CELL)

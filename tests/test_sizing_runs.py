@@ -1,0 +1,159 @@
+import os
+import shutil
+import stat
+from pathlib import Path
+
+import pytest
+
+from mirrorcarrysizer import cli, compare, extract, liberty, record, sizing
+from mirrorcarrysizer.characterise import session
+from mirrorcarrysizer.characterise.settings import load as load_settings
+from mirrorcarrysizer.sizing import loop
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "mi_majb_1"
+SOURCES = ("cells", "spec")
+KEPT = ("cells/mi_majb_1/sizing.toml", "cells/mi_majb_1/mi_majb_1.sch", "cells/mi_majb_1/sizing.csv")
+
+
+def _copy(folder, iterations):
+    for name in SOURCES:
+        shutil.copytree(ROOT / name, folder / name)
+    (folder / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "mirrorcarry.limits.toml", folder / "signoff")
+    path = folder / "spec" / "sizing.toml"
+    text = path.read_text()
+    old = f"[{CELL}]\niterations = "
+    assert old in text
+    head, tail = text.split(old, 1)
+    path.write_text(head + old + str(iterations) + tail[tail.index("\n"):])
+    return folder
+
+
+def _jobs():
+    return min(2, len(os.sched_getaffinity(0)))
+
+
+@pytest.fixture(scope="module")
+def two_runs(tmp_path_factory):
+    """Two loops of two iterations on mi_majb_1 from its starting widths, in copies of their own."""
+    found = []
+    for name in ("first", "second"):
+        folder = _copy(tmp_path_factory.mktemp(name), iterations=2)
+        found.append((folder, loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing")))
+        found[-1][1].log = found[-1][1].run()
+    return found
+
+
+def _rows(text):
+    lines = text.splitlines()
+    header = lines[1].split(",")
+    wall = header.index("wall_s")
+    return [line.split(",")[:wall] for line in lines]
+
+
+def test_two_runs_write_equal_logs(two_runs):
+    (_, first), (_, second) = two_runs
+    assert len(first.log.rows) == 3
+    assert _rows(first.log.text()) == _rows(second.log.text())
+    assert first.log.rows[-1]["J"] < first.log.rows[0]["J"]
+
+
+def test_loop_session_equals_a_tt_deck(two_runs):
+    """The arc B to Y at tt, from the loop's ss-then-tt session, against a deck that loads tt alone."""
+    folder, run = two_runs[0]
+    netlist, = (folder / "build" / "sizing" / CELL / "candidate_0000").glob("extract-pex-*/mi_majb_1.spice")
+    cell = record.resolve(CELL, folder)
+    settings = load_settings(folder)
+    ports = extract.subcircuit_ports(netlist)[CELL]
+    alone = session.Session(CELL, settings.corners["tt"], "B", netlist.resolve(), ports, list(cell.inputs),
+                            dict(cell.functions), folder / "build" / "tt_alone")
+    for number, state in enumerate(cell.sensitising("B")):
+        alone.transients.append(session.Transient(
+            f"B_{number}", "B", state, run.spec.slew, {"Y": run.spec.load}, hold=3, settle=3, step=0.04))
+    _, results = session.run(alone, settings.models)
+    rise = max(result.edges["Y", "fall"].delay for result in results)
+    fall = max(result.edges["Y", "rise"].delay for result in results)
+    loop_rise, loop_fall = run.start.figures.arcs["B", "Y", "tt"]
+    assert loop_rise == pytest.approx(rise, rel=0.005)
+    assert loop_fall == pytest.approx(fall, rel=0.005)
+
+
+def test_loop_agrees_with_the_tt_liberty(tmp_path):
+    """Every arc at the committed widths against lib/ at the reference point, within 1%: a netlist
+    without wiring capacitance is 3% to 6% faster, and a swapped edge is off by more than half."""
+    folder = _copy(tmp_path, iterations=1)
+    run = loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing")
+    current = sizing.current(CELL, folder)
+    point, = run.evaluate([run.spec.group_widths(current)])
+    library = liberty.read(ROOT / "lib" / "mirrorcarry__tt_025C_1v80.lib")
+    arcs = compare.figures(library, CELL, (run.spec.slew, run.spec.load)).arcs
+    assert len(arcs) == 3
+    for arc in arcs:
+        rise, fall = point.figures.arcs[arc.pin, arc.output, "tt"]
+        assert rise == pytest.approx(arc.rise, rel=0.01), arc
+        assert fall == pytest.approx(arc.fall, rel=0.01), arc
+
+
+def test_publish_takes_the_last_row(two_runs):
+    folder, run = two_runs[0]
+    log = folder / "cells" / CELL / "sizing.csv"
+    log.write_text(run.log.text())
+    cwd = Path.cwd()
+    os.chdir(folder)
+    try:
+        assert cli.main(["publish", CELL]) == 0
+        widths = sizing.current(CELL)
+    finally:
+        os.chdir(cwd)
+    last = run.log.rows[-1]
+    assert widths == run.spec.widths({group.name: float(last[f"w_{group.name}"]) for group in run.spec.groups})
+    assert "iteration 2 of sizing.csv" in (folder / "cells" / CELL / "sizing.toml").read_text()
+
+
+# Failures leave the committed files as they were
+
+def _tool(folder, name, text):
+    path = folder / name
+    path.write_text(f"#!/bin/sh\n{text}\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+
+
+@pytest.fixture
+def broken(tmp_path, monkeypatch):
+    folder = _copy(tmp_path / "project", iterations=2)
+    (folder / "cells" / CELL / "sizing.csv").write_text("# an earlier log\niteration\n0\n")
+    before = {name: (folder / name).read_bytes() for name in KEPT}
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    monkeypatch.chdir(folder)
+    yield folder, tools
+    for name in KEPT:
+        assert (folder / name).read_bytes() == before[name], name
+    assert not list((folder / "cells" / CELL).glob("*.new")), "a half-written file is left"
+
+
+def test_missing_extraction_stops_the_loop(broken, monkeypatch, capsys):
+    folder, tools = broken
+    _tool(tools, "magic", "exit 0")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    assert cli.main(["size", CELL, "-j", "1"]) == 1
+    error = capsys.readouterr().err
+    assert "candidate (n_generate 0.65" in error and "no netlist" in error
+
+
+def test_failed_ngspice_stops_the_loop(broken, monkeypatch, capsys):
+    folder, tools = broken
+    _tool(tools, "ngspice", "echo 'Error: no such vector'; exit 1")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    assert cli.main(["size", CELL, "-j", "1"]) == 1
+    error = capsys.readouterr().err
+    assert "candidate (n_generate 0.65" in error and "ngspice failed" in error
+
+
+def test_garbled_spec_stops_the_loop(broken, capsys):
+    folder, _ = broken
+    path = folder / "spec" / "sizing.toml"
+    path.write_text(path.read_text().replace("w_area = 0.25", "w_area = ", 1))
+    assert cli.main(["size", CELL, "-j", "1"]) == 1
+    assert "TOML" in capsys.readouterr().err
