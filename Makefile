@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit compare lvs-kit block block-twin block-synth readback msb-carry block-table unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit size publish compare lvs-kit block block-twin block-synth readback msb-carry block-table unit test signoff clean
 
 all: cells block signoff
 
@@ -62,6 +62,15 @@ verilog: $(PYTHON_READY)
 verilog-commit: verilog
 	mkdir -p verilog
 	cp $(VERILOGS) verilog/
+
+# The sizing loop on one cell, for example `make size CELL=mi_majb_1`. It writes
+# cells/CELL/sizing.csv only; `make publish CELL=...` then writes the widths it
+# kept into cells/CELL/sizing.toml and the .sch. No other target runs either.
+size: $(PYTHON_READY)
+	$(RUN) size $(CELL)
+
+publish: $(PYTHON_READY)
+	$(RUN) publish $(CELL)
 
 # The central cells beside their nearest kit cells, from the Liberty in lib/ and the kit's,
 # with the kit cells' leakage simulated as ours on their extracted netlists

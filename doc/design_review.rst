@@ -48,7 +48,11 @@ First plan
      - The bound enters only as a penalty inside the balance term and no
        candidate is rejected. The fault re-sizes mi_majb_1 from its starting
        widths for three iterations in its copy.
-     - Stage 4: the flipped-sign fault, with balance_vs_start failing. Not
+     - The loop keeps the candidate of least J and refuses none
+       (mirrorcarrysizer/sizing/loop.py), and
+       test_penalty_starts_past_the_bound in tests/test_sizing_loop.py holds
+       the penalty at zero at the bound and above zero 1 ps past it. The
+       flipped-sign fault, with balance_vs_start failing, is stage 4b and not
        built yet.
    * - 3
      - Characterisation with seven loaded copies a transient overruns CI
@@ -90,9 +94,12 @@ First plan
      - high
      - One session loads ss and reaches tt with ``alterparam corner_factor=0``
        and ``reset``.
-     - The characteriser of stage 2b loads one section a session, so the
-       hazard is the sizing loop's. Stage 4: a test that compares one arc with
-       a tt-only deck. Not built yet.
+     - test_loop_session_equals_a_tt_deck in tests/test_sizing_runs.py holds
+       B to Y of mi_majb_1 at tt from the loop's session to a deck that loads
+       tt alone, within 0.5% on each edge, and
+       test_deck_loads_ss_once_and_reaches_tt_by_corner_factor checks the
+       order of the deck. The characteriser still loads one section a
+       session.
    * - 7
      - Sizing at 0.01 um steps takes hours a cell
      - Moving a pfet from 0.42 to 1.0 um in 0.01 um steps takes 58 iterations,
@@ -101,7 +108,11 @@ First plan
      - Steps start at 0.16 um and halve, one session serves both corners,
        sizing.toml is committed source, and CI reruns the loop only in the
        flipped-sign fault's copy.
-     - Stage 4: the loop's log and the CI stage times. Not built yet.
+     - cells/mi_majb_1/sizing.csv logs each iteration's wall time. The loop
+       tuned mi_majb_1 in 12 iterations and 76 candidates, 7 min 24 s on two
+       cores (run at ddf9291, README). CI runs the loop only in
+       tests/test_sizing_runs.py, two runs of two iterations, and in the
+       flipped-sign fault's copy once stage 4b lands.
    * - 8
      - The first block needs cells that may not be drawn yet
      - The planned block uses mi_buf_2, mi_inv_4 and mi_xor2g_1, which the
@@ -147,7 +158,10 @@ Changed order of work
      - high
      - A tuned sizing lands with every view rebuilt from it, and the same CI
        run signs off the cells and routes the block with them.
-     - Stage 4: the routed and rebuilt checks in its landing. Not built yet.
+     - mi_majb_1 landed tuned with its GDS, LEF, both Liberty corners,
+       Verilog and the kit comparison rebuilt, and the CI run of that landing
+       signed off the cells and routed the block with it (README, Times). The
+       widths stay at one finger until stage 4c, so no site was added yet.
    * - 11
      - Per-arc weights have nowhere to go in the objective
      - A move that shortens A to S by 10 ps and lengthens CI to CO by 5 ps
@@ -156,8 +170,9 @@ Changed order of work
      - The delay term is a weighted mean with a weight and optionally a load
        for each arc in the spec. The balance term stays unweighted, because
        acceptance judges it.
-     - Stage 4: a test that a changed weight changes the objective. Not
-       built yet.
+     - test_arc_weight_changes_the_objective in tests/test_sizing_loop.py:
+       with C to Y slower than the other arcs, a weight of 5 on it gives a
+       larger J than a weight of 2.
    * - 12
      - The svt switch breaks LVS
      - The loop switches a pull-up group to pfet_01v8, Magic extracts that
@@ -185,8 +200,9 @@ Changed order of work
      - medium
      - The objective has a leakage term, normalised like the others, and the
        switch is one more candidate judged by it.
-     - Stage 4: the loop's log, which records the leakage of every
-       iteration. Not built yet.
+     - J has the w_leakage term, and cells/mi_majb_1/sizing.csv records the
+       leakage at tt and ss of every iteration. The svt switch itself is stage
+       4c and not built yet.
 
 Characterisation
 ----------------
@@ -267,8 +283,11 @@ specification and the changed plan, and tried its cases on a built copy.
      - The balance is measured at the reference slew with the reference load
        on every output in every sensitising side state. Loads of single arcs
        feed the delay term only.
-     - Stage 4: a test that the loop's balance of one arc equals the
-       acceptance bench's for the same widths. Not built yet.
+     - test_balance_ignores_an_arcs_own_load in tests/test_sizing_loop.py:
+       mi_incb_1's CI to CO names a load of its own, and edges 400 ps apart
+       at that load raise the delay term while B stays at the 10 ps of the
+       reference load. The test against the acceptance bench's B is stage 4b
+       and not built yet.
    * - 19
      - The kit blocks run with our cells inside
      - With block/config.mk the kit twin stops at the dont_touch hook, and

@@ -5,11 +5,22 @@ import pytest
 from mirrorcarrysizer import cli, pcells, sizing
 
 
-def test_cells_start_from_the_spec(project):
+def test_cells_are_at_their_start_or_at_the_loops_last_row(project):
+    """A cell with a sizing log is drawn at the widths its last row kept, any other at its start."""
+    from mirrorcarrysizer.sizing import loop
+
+    tuned = 0
     for cell in sorted(pcells.CELLS):
         start, reason = sizing.starting(cell)
         assert reason
-        assert sizing.current(cell) == start
+        if loop.log_path(cell).is_file():
+            widths, iteration = loop.chosen(cell)
+            assert sizing.current(cell) == widths
+            assert f"iteration {iteration} of sizing.csv" in Path(f"cells/{cell}/sizing.toml").read_text()
+            tuned += 1
+        else:
+            assert sizing.current(cell) == start
+    assert tuned >= 1
 
 
 def test_missing_sizing_file(project):

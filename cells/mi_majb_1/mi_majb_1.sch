@@ -24,7 +24,7 @@ C {iopin.sym} -40 0 0 0 {name=p6 lab=VPB}
 C {iopin.sym} -40 30 0 0 {name=p7 lab=VPWR}
 C {opin.sym} 1420 -200 0 0 {name=p8 lab=Y}
 C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=MN1
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -42,7 +42,7 @@ C {lab_pin.sym} 140 100 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 130 0 1 {name=l3 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 280 100 0 1 {name=l4 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 420 100 0 0 {name=MN2
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -60,7 +60,7 @@ C {lab_pin.sym} 400 100 0 0 {name=l6 sig_type=std_logic lab=B}
 C {lab_pin.sym} 440 130 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 540 100 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=MN3
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -78,7 +78,7 @@ C {lab_pin.sym} 660 100 0 0 {name=l10 sig_type=std_logic lab=C}
 C {lab_pin.sym} 700 130 0 1 {name=l11 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 100 0 1 {name=l12 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MN4
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -96,7 +96,7 @@ C {lab_pin.sym} 920 100 0 0 {name=l14 sig_type=std_logic lab=B}
 C {lab_pin.sym} 960 130 0 1 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1060 100 0 1 {name=l16 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MN5
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -150,7 +150,7 @@ C {lab_pin.sym} 400 -120 0 0 {name=l26 sig_type=std_logic lab=B}
 C {lab_pin.sym} 440 -150 0 1 {name=l27 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 540 -120 0 1 {name=l28 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 680 -120 0 0 {name=MP3
-W=1.00
+W=0.98
 L=0.15
 nf=1
 mult=1

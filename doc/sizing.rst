@@ -1,0 +1,134 @@
+The sizing loop
+===============
+
+The loop moves a cell's device widths until its rise and fall delays are as
+close as the objective allows, with delay, energy, leakage and area held in
+check. Each candidate is drawn by the cell's PCell, written as GDS, extracted
+by Magic with magic/extract.tcl in its pex mode (``ext2spice cthresh 0``, so
+every wiring capacitance is kept) and simulated in one ngspice session at
+every corner of the limits. The loop runs by hand, and its result lands as
+source. CI never reruns it.
+
+The spec
+--------
+
+spec/sizing.toml holds a table for each cell. The reference slew and load are
+not repeated there, because they come from spec/characterise.toml (0.0531 ns
+and 8.87 fF, one of the kit's Liberty index points).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Key
+     - Meaning
+   * - ``iterations``
+     - the most iterations the search may take
+   * - ``reason``, ``[CELL.width]``
+     - the starting widths in um, one a device, with the reason for them
+   * - ``[CELL.group.NAME]``
+     - ``devices`` that move together and the ``reason`` they do. Every
+       device is in exactly one group, and a group holds one device type.
+   * - ``[[CELL.arc]]``
+     - ``pin``, ``output`` and ``weight`` of every arc for the delay term, and
+       optionally ``load_pf``, the arc's own load for that term
+   * - ``[CELL.objective]``
+     - ``w_delay``, ``w_balance``, ``w_energy``, ``w_leakage``, ``w_area``,
+       the bound on the balance ``bound_ps`` and the ``penalty`` factor
+
+An unknown device or pin, an arc listed twice or missing, an empty group, a
+negative weight and a missing bound are refused with an error that names the
+cell and the key.
+
+Figures of a candidate
+----------------------
+
+Every input is driven with the reference slew in every side state that moves
+an output, with the reference load on every output. Each transient gives one
+output rise and one output fall. The figures are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Figure
+     - Definition
+   * - B
+     - the largest \|rise - fall\| of one arc in one side state, over every
+       arc, state and corner. It never sees an arc's own load.
+   * - D
+     - the weighted mean over the arcs of (rise + fall) / 2, each edge taken
+       in its slowest side state and at the arc's own load where it names
+       one, then the mean over the corners
+   * - E
+     - the switching energy inside the cell (supply energy less leakage and
+       the load's CV\ :sup:`2`), the mean over every transient's two pin
+       edges, then over the corners
+   * - L
+     - the leakage, the mean over every input state, then over the corners
+   * - A
+     - the cell's width in whole sites
+
+The objective is
+
+    J = w_delay D/D0 + w_balance (B + k max(0, B - bound))/B0 + w_energy E/E0
+    + w_leakage L/L0 + w_area A/A0
+
+where the 0 marks the starting sizing's figure and k is the penalty factor.
+The bound only raises the balance term. No candidate is refused for missing
+it, because a loop that keeps the smallest B until the bound is met would
+walk the same path whatever the sign of that term.
+
+One session for both corners
+----------------------------
+
+ngspice keeps the first definition of each subcircuit and the last value of
+each ``.param``, so a deck with the tt and ss sections of the combined models
+gives ss twice. The deck therefore loads the ss section once, runs every ss
+transient and then reaches tt with ``alterparam corner_factor=0``, ``reset``,
+the tt temperature and the tt supply. Every process parameter of the ss
+section is its tt value plus corner_factor times a step, so this gives the tt
+models. tests/test_sizing_runs.py holds one arc of this session to a deck that
+loads tt alone, within 0.5%, and holds the loop's arcs at the committed widths
+to lib/ at the reference point, within 1%. A netlist without wiring
+capacitance is 3% to 6% faster, so a lost capacitance fails that test.
+
+The search
+----------
+
+The search is a pattern search on the widths the PCells draw, one finger a
+device for now (nfets 0.42 to 0.65 um, pfets 0.42 to 1.00 um). In each
+iteration every group tries one step up and one step down, held at the ends
+of its range. The candidates run in parallel, each in its own folder
+(build/sizing/CELL/candidate_NNNN) with one ngspice thread, and the best one
+is kept if it lowers J. On equal J the first candidate in the spec's group
+order wins, so the path never depends on which run ends first. The step
+starts at 0.16 um and halves after every iteration that gains nothing. The
+search stops after such an iteration at 0.01 um, or at the iteration count.
+A point already measured is not run again.
+
+A candidate that cannot be drawn, extracted or simulated stops the loop with
+an error that names its widths, because a candidate dropped in silence would
+bias the search. cells/CELL/ is then left as it was.
+
+The log and the publish step
+----------------------------
+
+``mirrorcarrysizer size CELL -j N`` (``make size CELL=...``) writes the log
+to build/sizing/CELL/sizing.csv as it goes and copies it to
+cells/CELL/sizing.csv when the search ends. Row 0 is the start, and each later
+row is the point kept after that iteration, with the step, the number of
+candidates and the move taken. A row holds every group's width, each arc's
+rise and fall at each corner (slowest side state, reference load), B at each
+corner with the arc and state that set it, D, E and L at each corner, the area
+in sites and um\ :sup:`2`, J and the iteration's wall time.
+
+``mirrorcarrysizer publish CELL`` (``make publish CELL=...``) writes the
+widths of the log's last row into cells/CELL/sizing.toml and into the ``W`` of
+the named devices in cells/CELL/CELL.sch. Nothing else in the schematic
+changes, so LVS still compares the drawn topology with the PCell's. Both
+files are written only after both new texts have been checked. The build
+never runs publish, so a damaged schematic still reaches LVS.
+
+A tuned cell lands with every view rebuilt from it (``make gds lef-commit
+lib-commit verilog-commit compare``), and CI routes the block with it.

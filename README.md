@@ -58,6 +58,8 @@ from this folder.
 | make lib | build/lib/mirrorcarry__tt_025C_1v80.lib and mirrorcarry__ss_100C_1v60.lib from our own ngspice runs on those netlists; `make lib-commit` copies them to lib/ |
 | make verilog | build/verilog/CELL.v from the function table spec/functions.toml and the tt Liberty in lib/; `make verilog-commit` copies them to verilog/ |
 | make cells | all of these |
+| make size CELL=... | cells/CELL/sizing.csv, the log of the sizing loop run on one cell from its starting widths, with run folders in build/sizing/CELL/ |
+| make publish CELL=... | cells/CELL/sizing.toml and the W of cells/CELL/CELL.sch, from the last row of the log; no other target runs it |
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty, with the kit cells' leakage simulated as ours on their netlists from `signoff extract` (build/extract-kit, build/extracted, build/compare/leakage/CELL/CORNER) |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/, and its worst path in build/block/worst_path.rpt |
@@ -105,6 +107,42 @@ group has a sense that no side state gives, or when the reference point is
 not on the table grid. It reads the committed Liberty, not the rebuilt one,
 so a rebuild on another machine that moves a delay within the rebuilt check's
 tolerance leaves the models unchanged.
+
+## Sizing
+
+The sizing loop draws a candidate with the PCell, extracts it with
+magic/extract.tcl keeping every wiring capacitance, and measures every arc at
+tt and ss in one ngspice session. It then moves the width groups of
+spec/sizing.toml by a pattern search on the widths the PCells draw, judged by
+a weighted sum of delay, rise-fall balance, energy, leakage and area. The
+balance B is the largest \|rise - fall\| of one arc in one side state at the
+reference slew (0.0531 ns) with the reference load (8.87 fF) on every output.
+doc/sizing.rst describes the spec, the figures and the search.
+
+mi_majb_1 has been tuned. The loop shrank all five nfets from 0.65 to 0.42 um,
+the smallest width we draw, and MP3 from 1.00 to 0.98 um. The figures below
+are rows 0 and 12 of cells/mi_majb_1/sizing.csv, from the run at ddf9291.
+
+| figure | start, tt | tuned, tt | start, ss | tuned, ss |
+| --- | --- | --- | --- | --- |
+| B (ps), worst arc B to Y with A = 0, C = 1 | 161.74 | 100.82 | 220.37 | 101.65 |
+| mean delay D (ps) | 169.28 | 183.38 | 249.43 | 283.71 |
+| switching energy (fJ a pin edge) | 7.749 | 6.657 | 6.372 | 5.411 |
+| leakage (pW) | 11.751 | 11.587 | 15.745 | 11.831 |
+| area | 7 sites, 8.7584 um2 | 7 sites, 8.7584 um2 | | |
+
+The fall slows down as the nfets shrink (A to Y 101 to 145 ps at tt) and the
+rise speeds up a little (253 to 235 ps), because Y carries less drain
+capacitance. The mean delay rises by 8% at tt and 14% at ss. Once every nfet
+sits at 0.42 um, only a wider pfet could balance further, and the pfets are at
+the one-finger limit of 1.00 um, so fingers are the next lever.
+
+The loop took 12 iterations and 76 candidates, 7 min 24 s on two cores
+(`taskset -c 0,1`, `-j 2`) and 2 min 35 s on all eight cores of this machine
+(`-j 8`), with logs equal but for the wall-time column. A candidate costs about
+10 s, most of it in loading the combined models once.
+
+The other three central cells are at their starting widths until stage 4b.
 
 ## Block
 
@@ -238,11 +276,11 @@ should take about three times as long.
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/, functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census, readback, MSB carry and the block table), cli.py |
-| cells/CELL/ | xschem schematic and symbol, sizing.toml |
-| spec/sizing.toml | starting sizing of each cell, with its reason |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/ (the spec, the loop's session, the search and publish), record.py (one record of a cell's ports, arcs and kit cell), functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census, readback, MSB carry and the block table), cli.py |
+| cells/CELL/ | xschem schematic and symbol, sizing.toml, and sizing.csv for a tuned cell |
+| spec/sizing.toml | the sizing spec of each cell: starting widths with their reason, width groups, arc weights, objective and iteration limit |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
-| magic/extract.tcl | Magic extraction for LVS and, later, the sizing loop |
+| magic/extract.tcl | Magic extraction for make lvs-kit and the sizing loop |
 | spec/characterise.toml | the kit, model file, table grid, reference point and drive ladder of the characterisation |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models, equal to the rebuilt ones |
 | block/ | the block's structural Verilog and behavioural model, flow config, SDC, flow hooks, OpenSTA scripts and the DEF layer map; twin/ and synth/ hold the kit blocks' netlist, configurations and hooks |
