@@ -24,3 +24,7 @@ report_checks -path_delay min -fields {slew cap input_pins} -digits 4
 # blocks are compared on is reported on its own as well.
 report_checks -path_delay max -from [get_ports {a[0]}] -to [get_ports {grant[15]}] \
   -fields {slew cap input_pins} -digits 4
+
+# The adder slice's carry, which ripples through the four majority gates
+report_checks -path_delay max -from [get_ports ci] -to [get_ports co] \
+  -fields {slew cap input_pins} -digits 4

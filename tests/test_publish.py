@@ -10,7 +10,7 @@ from mirrorcarrysizer.sizing.publish import publish
 from mirrorcarrysizer.views import gds, schematic
 
 REPO = Path(__file__).resolve().parent.parent
-CELL = "mi_majb_1"
+CELL = "mi_prio_1"
 SCHEMATIC = Path(f"cells/{CELL}/{CELL}.sch")
 SIZING = Path(f"cells/{CELL}/sizing.toml")
 SOURCE = "sizing loop, iteration 12 of sizing.csv"
@@ -65,11 +65,11 @@ def _add_mn6():
 
 
 @pytest.mark.parametrize("garble, message", [
-    (_remove_mn3, "mi_majb_1: MN3 not in the schematic"),
-    (lambda: _edit("name=MN2\n", "name=MN1\n"), "mi_majb_1: MN1 is named twice"),
-    (lambda: _edit("name=MN3\nW=0.65\n", "name=MN3\n"), "mi_majb_1: MN3 has no W"),
-    (lambda: _edit("name=MN3\nW=0.65\n", "name=MN3\nW=0.65\nW=0.65\n"), "mi_majb_1: MN3 has 2 W"),
-    (_add_mn6, "mi_majb_1: MN6 of the schematic has no width"),
+    (_remove_mn3, "mi_prio_1: MN3 not in the schematic"),
+    (lambda: _edit("name=MN2\n", "name=MN1\n"), "mi_prio_1: MN1 is named twice"),
+    (lambda: _edit("name=MN3\nW=0.65\n", "name=MN3\n"), "mi_prio_1: MN3 has no W"),
+    (lambda: _edit("name=MN3\nW=0.65\n", "name=MN3\nW=0.65\nW=0.65\n"), "mi_prio_1: MN3 has 2 W"),
+    (_add_mn6, "mi_prio_1: MN6 of the schematic has no width"),
 ], ids=["device missing", "named twice", "no W", "two W", "extra transistor"])
 def test_bad_schematic_is_refused(project, garble, message):
     garble()
@@ -84,14 +84,14 @@ def test_bad_schematic_is_refused(project, garble, message):
 @pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MP1", 1.01)])
 def test_undrawable_width_is_refused(project, device, width):
     before = files()
-    with pytest.raises(sizing.SizingError, match=rf"mi_majb_1 {device}:.*{width}"):
+    with pytest.raises(sizing.SizingError, match=rf"mi_prio_1 {device}:.*{width}"):
         publish(CELL, {**NEW, device: width}, SOURCE)
     assert files() == before
 
 
 def test_width_list_must_match_the_cell(project):
     before = files()
-    with pytest.raises(sizing.SizingError, match="mi_majb_1 has no width for MP5"):
+    with pytest.raises(sizing.SizingError, match="mi_prio_1 has no width for MP5"):
         publish(CELL, {name: width for name, width in NEW.items() if name != "MP5"}, SOURCE)
     assert files() == before
 
@@ -116,5 +116,5 @@ def test_sizing_alone_is_refused_by_the_netlister(project):
     old = SCHEMATIC.read_bytes()
     publish(CELL, NEW, SOURCE, project)
     SCHEMATIC.write_bytes(old)
-    with pytest.raises(schematic.SchematicError, match="XMN1 has W=0.65 but .* has 0.5"):
+    with pytest.raises(schematic.SchematicError, match="XMN[1-5] has W=0.65 but .* has 0.5"):
         _views(project)

@@ -47,12 +47,12 @@ def _edit(path, old, new):
     ("MN3 = 0.65\n", "MN3 = 0.65\nMN9 = 0.65\n", "MN9"),
     ("MN3 = 0.65", 'MN3 = "wide"', "MN3"),
     ("MN3 = 0.65", "MN3 = 0.70", "MN3.*0.7"),
-    ('cell = "mi_majb_1"', 'cell = "mi_prio_1"', "mi_prio_1"),
+    ('cell = "mi_prio_1"', 'cell = "mi_majb_1"', "mi_majb_1"),
 ])
 def test_damaged_sizing_is_refused(project, old, new, names):
-    _edit("cells/mi_majb_1/sizing.toml", old, new)
+    _edit("cells/mi_prio_1/sizing.toml", old, new)
     with pytest.raises(sizing.SizingError, match=names):
-        sizing.current("mi_majb_1")
+        sizing.current("mi_prio_1")
 
 
 def test_start_needs_a_reason(project):

@@ -202,6 +202,18 @@ def test_objective_is_one_a_weight_at_the_start(sized):
         * (0.1 - cell_spec.bound) / 0.1)
 
 
+def test_objective_of_a_made_up_point(sized):
+    """D 25% up, B halved, E and L 10% down and one site more, by hand: 1.25 + 0.5 + 1.5 x 0.9 + 8/7."""
+    cell_spec = spec.load(CELL)
+    cell_spec = dataclasses.replace(cell_spec, bound=0.0, penalty=0.0, weights={
+        "w_delay": 1.0, "w_balance": 1.0, "w_energy": 1.0, "w_leakage": 0.5, "w_area": 1.0})
+    start = _point(cell_spec, _flat(0.2, 0.1))
+    point = _point(cell_spec, _flat(0.2125, 0.1625), sites=8)
+    for name in ("energy", "leakage"):
+        setattr(point.figures, name, {k: 0.9 * v for k, v in getattr(start.figures, name).items()})
+    assert bench.objective(cell_spec, point, start) == pytest.approx(1.25 + 0.5 + 1.5 * 0.9 + 8 / 7)
+
+
 def test_flipped_pin_edge_would_not_pass_as_balance(sized):
     """An output edge taken from the wrong pin edge shows as a missing edge, not a figure."""
     cell_spec = spec.load(CELL)
@@ -236,6 +248,7 @@ def test_deck_refuses_two_other_processes(sized):
 # The log
 
 def test_missing_or_garbled_log_is_refused(sized):
+    Path("cells/mi_majb_1/sizing.csv").unlink(missing_ok=True)
     with pytest.raises(sizing.SizingError, match="no sizing log"):
         loop.chosen(CELL)
     Path("cells/mi_majb_1/sizing.csv").write_text("# log\niteration,w_n_generate\n0,0.65,0.49\n")
@@ -244,3 +257,14 @@ def test_missing_or_garbled_log_is_refused(sized):
     Path("cells/mi_majb_1/sizing.csv").write_text("# log\niteration,w_n_generate\n0,0.65\n")
     with pytest.raises(sizing.SizingError, match="n_propagate"):
         loop.chosen(CELL)
+
+
+@pytest.mark.parametrize("zero", ["balance", "leakage"])
+def test_start_that_cannot_normalise_is_refused(sized, zero):
+    run = loop.Loop(CELL, 1, ".", "build/sizing")
+    start = _point(run.spec, _flat())
+    setattr(start.figures, zero, {name: 0.0 for name in getattr(start.figures, zero)})
+    run.evaluate = lambda candidates: [start]
+    with pytest.raises(sizing.SizingError, match="cannot normalise"):
+        run.run()
+    assert not Path("cells/mi_majb_1/sizing.csv.new").exists()

@@ -8,7 +8,7 @@ import pytest
 from mirrorcarrysizer import cli, compare, extract, liberty, record, sizing
 from mirrorcarrysizer.characterise import session
 from mirrorcarrysizer.characterise.settings import load as load_settings
-from mirrorcarrysizer.sizing import loop
+from mirrorcarrysizer.sizing import bench, loop
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "mi_majb_1"
@@ -60,23 +60,23 @@ def test_two_runs_write_equal_logs(two_runs):
 
 
 def test_loop_session_equals_a_tt_deck(two_runs):
-    """The arc B to Y at tt, from the loop's ss-then-tt session, against a deck that loads tt alone."""
+    """Every figure at tt from the loop's ss-then-tt session, against a deck that loads tt alone."""
     folder, run = two_runs[0]
     netlist, = (folder / "build" / "sizing" / CELL / "candidate_0000").glob("extract-pex-*/mi_majb_1.spice")
-    cell = record.resolve(CELL, folder)
-    settings = load_settings(folder)
     ports = extract.subcircuit_ports(netlist)[CELL]
-    alone = session.Session(CELL, settings.corners["tt"], "B", netlist.resolve(), ports, list(cell.inputs),
-                            dict(cell.functions), folder / "build" / "tt_alone")
-    for number, state in enumerate(cell.sensitising("B")):
-        alone.transients.append(session.Transient(
-            f"B_{number}", "B", state, run.spec.slew, {"Y": run.spec.load}, hold=3, settle=3, step=0.04))
-    _, results = session.run(alone, settings.models)
-    rise = max(result.edges["Y", "fall"].delay for result in results)
-    fall = max(result.edges["Y", "rise"].delay for result in results)
-    loop_rise, loop_fall = run.start.figures.arcs["B", "Y", "tt"]
-    assert loop_rise == pytest.approx(rise, rel=0.005)
-    assert loop_fall == pytest.approx(fall, rel=0.005)
+    tt = run.settings.corners["tt"]
+    alone = bench.plan(run.cell, run.spec, netlist, ports, [tt], folder / "build" / "tt_alone")
+    text = bench.deck(alone, run.settings.models)
+    assert ".lib" in text and " ss\n" not in text and "alterparam" not in text
+    session.execute(alone[0].folder, text, alone[0].fail)
+    figures = bench.figures(run.cell, run.spec, alone, {"tt": session.collect(alone[0])})
+
+    start = run.start.figures
+    assert start.worst["tt"] == figures.worst["tt"]
+    for pin, output in run.cell.pairs():
+        assert start.arcs[pin, output, "tt"] == pytest.approx(figures.arcs[pin, output, "tt"], rel=0.005)
+    for name in ("balance", "delay", "energy", "leakage"):
+        assert getattr(start, name)["tt"] == pytest.approx(getattr(figures, name)["tt"], rel=0.005), name
 
 
 def test_loop_agrees_with_the_tt_liberty(tmp_path):
@@ -87,12 +87,15 @@ def test_loop_agrees_with_the_tt_liberty(tmp_path):
     current = sizing.current(CELL, folder)
     point, = run.evaluate([run.spec.group_widths(current)])
     library = liberty.read(ROOT / "lib" / "mirrorcarry__tt_025C_1v80.lib")
-    arcs = compare.figures(library, CELL, (run.spec.slew, run.spec.load)).arcs
-    assert len(arcs) == 3
-    for arc in arcs:
+    figures = compare.figures(library, CELL, (run.spec.slew, run.spec.load))
+    assert len(figures.arcs) == 3
+    for arc in figures.arcs:
         rise, fall = point.figures.arcs[arc.pin, arc.output, "tt"]
         assert rise == pytest.approx(arc.rise, rel=0.01), arc
         assert fall == pytest.approx(arc.fall, rel=0.01), arc
+
+    # the loop's leakage runs at a gmin of its own, so it is held to the Liberty in test_sizing_review.py
+    assert point.sites * loop.SITE_AREA == pytest.approx(figures.area)
 
 
 def test_publish_takes_the_last_row(two_runs):

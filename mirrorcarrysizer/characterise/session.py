@@ -17,6 +17,7 @@ SETTLED = 0.01        # share of the swing that counts as on the rail
 QUIET = 1e-6          # A, supply current that counts as settled
 NS, PF = 1e-9, 1e-12
 SLEW_SHARE = 0.6      # of the swing, between the 20% and 80% points of a slew
+GMIN = 1e-12          # S, ngspice's default
 
 
 def full_ramp(slew):
@@ -121,16 +122,21 @@ def circuit(session, models):
     return lines
 
 
-def analyses(session):
-    """Control lines of the session's leakage states and transients, at its corner's supply."""
+def analyses(session, leakage_gmin=None):
+    """Control lines of the session's leakage states and transients, at its corner's supply.
+    leakage_gmin (S), where given, replaces ngspice's gmin for the operating points alone."""
     vdd = session.corner.vdd
     lines = []
 
     # leakage of every input state
+    if leakage_gmin is not None and session.leakage_states:
+        lines.append(f"option gmin={leakage_gmin:g}")
     for tag, state in session.leakage_states:
         for name, level in state:
             lines.append(f"alter vin_{_node(name)} dc={level * vdd:g}")
         lines += ["op", f"wrdata {tag}.txt i(vvpwr) i(vvpb)", "destroy all"]
+    if leakage_gmin is not None and session.leakage_states:
+        lines.append(f"option gmin={GMIN:g}")
     for port in session.inputs:
         lines.append(f"alter vin_{_node(port)} dc=0")
 

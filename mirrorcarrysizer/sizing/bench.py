@@ -8,6 +8,11 @@ from ..characterise.settings import CharacteriseError
 
 TYPICAL = "tt"
 
+# ngspice's default gmin of 1e-12 S across every junction carries about four
+# fifths of a cell's leakage at tt, and it does not change with width, so the
+# operating points of the loop run with a gmin too small to count.
+LEAKAGE_GMIN = 1e-18
+
 
 @dataclass
 class Figures:
@@ -101,7 +106,7 @@ def deck(runs, models):
             for port, level in sessions.SUPPLIES.items():
                 if level and port in run.ports:
                     lines.append(f"alter v{port.lower()} dc={corner.vdd:g}")
-        lines += sessions.analyses(run)
+        lines += sessions.analyses(run, leakage_gmin=LEAKAGE_GMIN)
     return "\n".join(lines + sessions.END)
 
 
@@ -147,8 +152,8 @@ def figures(cell, spec, runs, measured):
 
         def slowest(pin, output, load):
             pairs = [pair for (p, o, _, l), pair in edges.items() if (p, o, l) == (pin, output, load)]
-            if not pairs:
-                run.fail(f"no edge of {output} from {pin} at {load} pF")
+            if not pairs or any(set(pair) != {"rise", "fall"} for pair in pairs):
+                run.fail(f"{pin} to {output} at {load} pF did not give both output edges in every side state")
             return max(pair["rise"] for pair in pairs), max(pair["fall"] for pair in pairs)
 
         for pin, output in cell.pairs():

@@ -111,10 +111,9 @@ class Loop:
                 if error is not None:
                     for other in futures:
                         other.cancel()
-                    if isinstance(error, (ViewError, CharacteriseError)):
-                        raise SizingError(f"{self.cell.name}: candidate ({self._describe(groups)}) "
-                                          f"failed: {error}") from None
-                    raise error
+                    detail = str(error) if isinstance(error, ViewError) else f"{type(error).__name__}: {error}"
+                    raise SizingError(f"{self.cell.name}: candidate ({self._describe(groups)}) "
+                                      f"failed: {detail}") from error
             results = [(futures[future], future.result()) for future in futures]
 
         for (groups, sites), figures in results:
@@ -129,13 +128,24 @@ class Loop:
 
     def run(self, log=None):
         """Search from the starting widths and return the rows of the log."""
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
+        # only what an earlier loop left is removed, whatever folder --out names
+        cells = (self.root / "cells").resolve()
+        if self.folder.resolve().is_relative_to(cells) or cells.is_relative_to(self.folder.resolve()):
+            raise SizingError(f"{self.cell.name}: run folder {self.folder} would hold or lie in {cells}")
+        for old in self.folder.glob("candidate_*"):
+            shutil.rmtree(old)
+        (self.folder / LOG).unlink(missing_ok=True)
+        self.folder.mkdir(parents=True, exist_ok=True)
         writer = Log(self, log)
 
         began = time.monotonic()
         self.start, = self.evaluate([self.spec.group_widths(self.spec.start)])
+        figures = self.start.figures
+        for name, value in (("D", figures.D), ("B", figures.B), ("energy", figures.E), ("leakage", figures.L),
+                            ("area", self.start.sites)):
+            if not value > 0:
+                raise SizingError(f"{self.cell.name}: the starting sizing gives {name} = {value}, "
+                                  "which cannot normalise its term of J")
         self.start.J = bench.objective(self.spec, self.start, self.start)
         current = self.start
         writer.row(0, None, 0, "start", current, time.monotonic() - began)
