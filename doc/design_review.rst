@@ -8,7 +8,8 @@ the svt pfet allowed in the search), and the characterisation as built in
 stage 2b was reviewed from a written plan of it (a drive run that sets each
 output's load index and max_capacitance, the stop rule, the step, and the
 energy split). The plan gained the MSB carry comparison and the kit blocks
-after stage 3a, and was reviewed again, as was the MSB carry bench as built.
+after stage 3a, and was reviewed again, as were the MSB carry bench and the
+sizing loop as built.
 Each finding was shown with a failing case, and the plan was
 fixed. The last column names the test or run that
 covers the fix, or the stage of the order of work that will add it. A stage
@@ -109,8 +110,8 @@ First plan
        sizing.toml is committed source, and CI reruns the loop only in the
        flipped-sign fault's copy.
      - cells/mi_majb_1/sizing.csv logs each iteration's wall time. The loop
-       tuned mi_majb_1 in 12 iterations and 76 candidates, 7 min 24 s on two
-       cores (run at ddf9291, README). CI runs the loop only in
+       tuned mi_majb_1 in 11 iterations and 70 candidates, 7 min 28 s on two
+       cores (run at 504031e, README). CI runs the loop only in
        tests/test_sizing_runs.py, two runs of two iterations, and in the
        flipped-sign fault's copy once stage 4b lands.
    * - 8
@@ -379,3 +380,94 @@ transistors of equal size in the block's mi_incb_1 and mi_prio_1.
      - tests/test_msb_carry.py
        (test_bench_names_every_cell_of_ours_in_the_block) fails when the
        block and the list part.
+
+Sizing loop as built
+--------------------
+
+A reviewer who had no part in the loop read the specification, the plan's
+section on the sizing loop and doc/sizing.rst, and then tried cases on the
+code at f8c931b, where mi_majb_1 had been published and its views were still
+being rebuilt. The two-corner deck gave the same B, D, E, L and arcs as a
+tt-only and an ss-only deck to the last digit, J of the log's last row came
+out the same by hand, and stubbed runs of up to 200 iterations kept the step
+rule, the range ends, the tie rule and the stop rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A published sizing sits beside views of the start
+     - At f8c931b lib/ still held row 0 of the log (B to Y at tt, 256.89
+       and 103.50 ps) while the published widths give 235.41 and
+       153.18 ps, and the rebuilt LEF's antenna areas differ from lef/.
+     - high
+     - The landing commits every view rebuilt from the published sizing.
+     - signoff's rebuilt check compares lef/, lib/ and verilog/ with the
+       views rebuilt from the committed sizing in every CI run, and
+       test_loop_agrees_with_the_tt_liberty in tests/test_sizing_runs.py
+       fails on a Liberty of other widths (0.2535 against 0.2354 ns on A
+       to Y).
+   * - 25
+     - The search has no switch to pfet_01v8
+     - Every p group starts at the one-finger top of 1.00 um, so the search
+       can only offer narrower pull-ups, and B ends at 101.65 ps against a
+       bound of 20 ps.
+     - high
+     - None in this stage. The switch of a whole p strip and fingered
+       devices are stage 4c of the order of work.
+     - test_search_offers_a_strip_switch_to_pfet_01v8 in
+       tests/test_sizing_review.py, a strict xfail listed on
+       signoff/pending (spec:sizing:fingers).
+   * - 26
+     - The nfets stop at 0.42 um, where the kit draws 0.36 um
+     - All three n groups of mi_majb_1 end at 0.42 um while the pull-down
+       is still the faster side.
+     - medium
+     - None. The combined models bin nfet_01v8 from 0.42 um, and an nfet of
+       0.36 um stops ngspice with "could not find a valid modelname" (run
+       again for this review).
+     - test_nfet_below_the_model_bins_is_refused in
+       tests/test_sizing_review.py.
+   * - 27
+     - The leakage term is mostly gmin
+     - On one netlist the mean leakage at tt is 11.59 pW with ngspice's
+       default gmin and 2.12 pW at 1e-15 S. The gmin part does not move
+       with width, so the term barely sees a change.
+     - medium
+     - The loop's operating points run at a gmin of 1e-18 S. The Liberty
+       keeps the default, as signoff re-simulates it.
+     - test_leakage_is_the_devices_and_not_gmin in
+       tests/test_sizing_review.py: the loop's figure is within 10% of
+       the one at 1e-15 S and under 1/1.4 of the default one, and the
+       default one equals lib/ within 1%.
+   * - 28
+     - An arc without both edges at its own load ends in a bare KeyError
+     - Made-up edges for mi_incb_1 whose CI to CO at 6.1 fF rises twice
+       stop the loop with ``KeyError: 'fall'`` and no candidate named.
+     - low
+     - Both edges are required in every side state, and any failure of a
+       candidate is raised with its widths.
+     - test_own_load_edge_missing_is_named in tests/test_sizing_review.py.
+   * - 29
+     - A run folder under cells/ removes the cell
+     - ``size mi_majb_1 --out cells`` deleted cells/mi_majb_1/ before the
+       first candidate.
+     - low
+     - A run folder in or around cells/ is refused, and a run removes only
+       the candidate folders and the log of an earlier run.
+     - test_run_folder_under_cells_leaves_the_cell_alone in
+       tests/test_sizing_review.py.
+   * - 30
+     - A log test fails once the log is committed
+     - test_missing_or_garbled_log_is_refused expected no
+       cells/mi_majb_1/sizing.csv in the copy.
+     - low
+     - The test removes the copied log first.
+     - The test itself, in tests/test_sizing_loop.py.

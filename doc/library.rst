@@ -259,8 +259,9 @@ four cells.
 Comparison with the kit
 -----------------------
 
-The tables below were written by ``make compare`` from lib/ at commit c3af888,
-characterised by make lib, and from the kit's Liberty files. The same command
+The tables below were written by ``make compare`` from lib/ and the kit's
+Liberty files. lib/ was characterised by make lib in the commit that landed
+mi_majb_1 at the widths of the sizing run at 504031e. The same command
 extracts maj3_1, ha_1 and a21oi_1 with ``signoff extract`` into
 build/extracted and runs our characteriser's leakage runs on them at tt and
 ss, one ngspice session a cell and corner in build/compare/leakage. On two
@@ -270,19 +271,20 @@ cores it takes about 40 s, most of it in loading the combined models.
 
 At tt, mi_incb_1 and mi_gp_1 are faster than ha_1 on both edges (worst rise
 295.9 and 261.3 ps against 312.4 ps, worst fall 193.9 and 237.6 ps against
-325.8 ps). mi_majb_1 falls much faster than maj3_1 (103.5 against 391.5 ps)
-but rises more slowly (256.9 against 198.9 ps), and mi_prio_1 is slower than
-a21oi_1 on both edges. At ss the order is the same, with the worst rise of
-mi_majb_1 within 8 ps of maj3_1. The worst \|rise - fall\| of our cells is
-below the kit cell's at both corners except for mi_incb_1 at tt, where the two
-are within 0.2 ps, and mi_gp_1 has the smallest of all (67.0 ps at tt).
+325.8 ps). The tuned mi_majb_1 falls much faster than maj3_1 (153.5 against
+391.5 ps) but rises more slowly (235.7 against 198.9 ps), and at ss it is the
+faster of the two on both edges. mi_prio_1 is slower than a21oi_1 on both
+edges at both corners. The worst \|rise - fall\| of our cells is below the
+kit cell's at both corners except for mi_incb_1 at tt, where the two are
+within 0.2 ps. mi_gp_1 has the smallest at tt (67.0 ps) and mi_majb_1 at ss
+(78.5 ps).
 Every one of our cells has the larger input capacitance (4.04 to 5.63 fF at tt
 against 2.35 to 3.05 fF). mi_majb_1 is smaller than maj3_1 and mi_gp_1 is the
 size of ha_1, while mi_incb_1 and mi_prio_1 are larger than their kit cells.
 
 Leakage can only be compared where both sides rest on one simulation, which
 is our Liberty against the kit's simulated figure. On that basis, at tt,
-mi_majb_1 leaks about half as much as maj3_1 (11.75 against 22.67 pW),
+mi_majb_1 leaks about half as much as maj3_1 (11.59 against 22.67 pW),
 mi_incb_1 and mi_gp_1 about as much as ha_1 (29.05 and 26.90 against
 28.31 pW), and mi_prio_1 2.3 times as much as a21oi_1 (17.49 against
 7.47 pW). At ss, mi_majb_1 stays below maj3_1 and the other three are 1.3 to

@@ -65,7 +65,11 @@ output rise and one output fall. The figures are the following.
        the load's CV\ :sup:`2`), the mean over every transient's two pin
        edges, then over the corners
    * - L
-     - the leakage, the mean over every input state, then over the corners
+     - the leakage, the mean over every input state, then over the corners.
+       The operating points run at a gmin of 1e-18 S, because ngspice's
+       default of 1e-12 S across every junction carries about four fifths
+       of the leakage at tt and does not move with width. The Liberty keeps
+       the default, so the log's leakage is below the Liberty's.
    * - A
      - the cell's width in whole sites
 

@@ -61,7 +61,8 @@ def test_search_offers_a_strip_switch_to_pfet_01v8(sized, monkeypatch):
     log = search.run()
 
     # every p group starts at 1.00 um, the top of its one-finger range
-    assert all(log.rows[0][f"w_{group.name}"] == "1.00" for group in search.spec.groups if group.name.startswith("p_"))
+    pull_ups = [group.name for group in search.spec.groups if group.name.startswith("p_")]
+    assert all(log.rows[0][f"w_{name}"] == "1.00" for name in pull_ups)
 
     # six width moves, all downward, and at least one candidate that swaps a p strip to pfet_01v8
     assert int(log.rows[1]["candidates"]) > len(search.spec.groups)
@@ -107,7 +108,8 @@ def test_leakage_is_the_devices_and_not_gmin(sized):
 
     # at the default gmin the same runs give the committed Liberty's figure (nW)
     library = liberty.read(ROOT / "lib" / "mirrorcarry__tt_025C_1v80.lib")
-    assert default["tt"] == pytest.approx(compare.figures(library, CELL, (0.0531329, 0.00887357)).leakage, rel=0.01)
+    point = (search.spec.slew, search.spec.load)
+    assert default["tt"] == pytest.approx(compare.figures(library, CELL, point).leakage, rel=0.01)
 
 
 def _made_up(cell, cell_spec, delay):

@@ -150,7 +150,7 @@ C {lab_pin.sym} 400 -120 0 0 {name=l26 sig_type=std_logic lab=B}
 C {lab_pin.sym} 440 -150 0 1 {name=l27 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 540 -120 0 1 {name=l28 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 680 -120 0 0 {name=MP3
-W=0.98
+W=1.00
 L=0.15
 nf=1
 mult=1

@@ -69,12 +69,6 @@ def simulate_leakage(cell, corner, inputs, settings, root=".", out="build/leakag
     return sum(states.values()) / len(states), states
 
 
-def _step(ramp):
-    """Largest time step: half the input ramp, so the ramp's corners and the output edge are
-    resolved by ngspice's own error control, and the quiet hold takes few points."""
-    return min(max(ramp / 2, 0.002), 0.1)
-
-
 def drive_session(cell, settings, root, out):
     """All pins at the largest slew over the ladder of loads, at the typical corner."""
     corner = settings.corners[DRIVE_CORNER]
@@ -87,7 +81,7 @@ def drive_session(cell, settings, root, out):
                 wait_ns = session.full_ramp(slew) + 100 * load + 2
                 run.transients.append(session.Transient(
                     f"{pin}_{number}_{k}", pin, state, slew, {o: load for o in run.outputs},
-                    hold=wait_ns, settle=wait_ns, step=_step(session.full_ramp(slew))))
+                    hold=wait_ns, settle=wait_ns, step=session.max_step(session.full_ramp(slew))))
     return run
 
 
@@ -105,7 +99,7 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
                 wait_ns = ramp + 3 * longest * (1.5 if corner.name != DRIVE_CORNER else 1) + MARGIN
                 run.transients.append(session.Transient(
                     f"{pin}_{number}_{i}{j}", pin, state, slew, loads, hold=wait_ns, settle=wait_ns,
-                    step=_step(ramp), loads_index=j))
+                    step=session.max_step(ramp), loads_index=j))
 
     # states that move no output give the pin's own energy, at the lightest loads only
     for number, state in enumerate(_states(run, pin, switching=False)):
@@ -115,7 +109,7 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
             wait_ns = ramp + 1 + MARGIN
             run.transients.append(session.Transient(
                 f"{pin}_quiet{number}_{i}", pin, state, slew, loads,
-                hold=wait_ns, settle=wait_ns, step=_step(ramp), loads_index=0))
+                hold=wait_ns, settle=wait_ns, step=session.max_step(ramp), loads_index=0))
     return run
 
 

@@ -24,6 +24,12 @@ def full_ramp(slew):
     """Time of a straight ramp from rail to rail whose 20% to 80% time is slew."""
     return slew / SLEW_SHARE
 
+
+def max_step(ramp):
+    """Largest time step: half the input ramp, so the ramp's corners and the output edge are
+    resolved by ngspice's own error control, and the quiet hold takes few points."""
+    return min(max(ramp / 2, 0.002), 0.1)
+
 # ngspice goes on after many faults in a deck, so its messages are read too
 TROUBLE = re.compile(r"^\s*(error|fatal)|could not find|ignored|singular matrix|gmin stepping failed"
                      r"|timestep too small|not found|unknown", re.IGNORECASE)

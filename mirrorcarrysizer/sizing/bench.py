@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise import session as sessions
+from ..characterise import leakage_states, session as sessions
 from ..characterise.settings import CharacteriseError
 
 TYPICAL = "tt"
@@ -50,30 +50,25 @@ def _wait(slew, load):
     return sessions.full_ramp(slew) + 100 * load + 2
 
 
-def _step(slew):
-    return min(max(sessions.full_ramp(slew) / 2, 0.002), 0.1)
-
-
 def plan(cell, spec, netlist, ports, corners, folder):
     """One characteriser session a corner, all sharing one run folder and one deck."""
-    from ..characterise import leakage_states
-
     missing = [port for port in cell.ports if port not in ports]
     if missing:
         raise CharacteriseError(f"{cell.name}: the extracted netlist {netlist} lacks port {', '.join(missing)}")
     reference = {output: spec.load for output in cell.outputs}
     own_loads = [arc for arc in spec.arcs if arc.load != spec.load]
+    step = sessions.max_step(sessions.full_ramp(spec.slew))
     runs = []
     for corner in corners:
-        run = sessions.Session(cell.name, corner, "sizing", Path(netlist).resolve(), list(ports), list(cell.inputs),
-                               dict(cell.functions), Path(folder))
+        run = sessions.Session(cell.name, corner, "sizing", Path(netlist).resolve(), list(ports),
+                               list(cell.inputs), dict(cell.functions), Path(folder))
         run.leakage_states = [(f"{corner.name}_{tag}", state) for tag, state in leakage_states(run.inputs)]
         for pin in cell.inputs:
             for number, state in enumerate(cell.sensitising(pin)):
                 wait = _wait(spec.slew, spec.load)
                 run.transients.append(sessions.Transient(
                     f"{corner.name}_{pin}_{number}", pin, state, spec.slew, dict(reference),
-                    hold=wait, settle=wait, step=_step(spec.slew)))
+                    hold=wait, settle=wait, step=step))
 
         # arcs whose delay counts at a load of their own
         for arc in own_loads:
@@ -83,7 +78,7 @@ def plan(cell, spec, netlist, ports, corners, folder):
                 wait = _wait(spec.slew, max(spec.load, arc.load))
                 run.transients.append(sessions.Transient(
                     f"{corner.name}_{arc.pin}_{number}_{arc.output}", arc.pin, state, spec.slew,
-                    {**reference, arc.output: arc.load}, hold=wait, settle=wait, step=_step(spec.slew)))
+                    {**reference, arc.output: arc.load}, hold=wait, settle=wait, step=step))
         runs.append(run)
     return runs
 

@@ -120,27 +120,30 @@ reference slew (0.0531 ns) with the reference load (8.87 fF) on every output.
 doc/sizing.rst describes the spec, the figures and the search.
 
 mi_majb_1 has been tuned. The loop shrank all five nfets from 0.65 to 0.42 um,
-the smallest width we draw, and MP3 from 1.00 to 0.98 um. The figures below
-are rows 0 and 12 of cells/mi_majb_1/sizing.csv, from the run at ddf9291.
+the smallest width we draw, and kept the pfets at 1.00 um. The figures below
+are rows 0 and 11 of cells/mi_majb_1/sizing.csv, from the run at 504031e.
 
 | figure | start, tt | tuned, tt | start, ss | tuned, ss |
 | --- | --- | --- | --- | --- |
-| B (ps), worst arc B to Y with A = 0, C = 1 | 161.74 | 100.82 | 220.37 | 101.65 |
-| mean delay D (ps) | 169.28 | 183.38 | 249.43 | 283.71 |
-| switching energy (fJ a pin edge) | 7.749 | 6.657 | 6.372 | 5.411 |
-| leakage (pW) | 11.751 | 11.587 | 15.745 | 11.831 |
+| B (ps), worst arc B to Y with A = 0, C = 1 | 161.74 | 100.86 | 220.37 | 101.69 |
+| mean delay D (ps) | 169.28 | 183.18 | 249.43 | 283.50 |
+| switching energy (fJ a pin edge) | 7.749 | 6.688 | 6.372 | 5.437 |
+| leakage at a gmin of 1e-18 S (pW) | 2.213 | 2.109 | 8.129 | 4.269 |
 | area | 7 sites, 8.7584 um2 | 7 sites, 8.7584 um2 | | |
 
 The fall slows down as the nfets shrink (A to Y 101 to 145 ps at tt) and the
-rise speeds up a little (253 to 235 ps), because Y carries less drain
+rise speeds up a little (253 to 236 ps), because Y carries less drain
 capacitance. The mean delay rises by 8% at tt and 14% at ss. Once every nfet
-sits at 0.42 um, only a wider pfet could balance further, and the pfets are at
-the one-finger limit of 1.00 um, so fingers are the next lever.
+sits at 0.42 um, only a stronger pull-up could balance further, and the pfets
+are at the one-finger limit of 1.00 um, so fingers and the svt switch of
+stage 4c are the next levers. The log's leakage is taken at a gmin of
+1e-18 S, and the Liberty's with ngspice's default, which is why the two
+differ (doc/sizing.rst).
 
-The loop took 12 iterations and 76 candidates, 7 min 24 s on two cores
-(`taskset -c 0,1`, `-j 2`) and 2 min 35 s on all eight cores of this machine
-(`-j 8`), with logs equal but for the wall-time column. A candidate costs about
-10 s, most of it in loading the combined models once.
+The loop took 11 iterations and 70 candidates, 7 min 28 s on two cores
+(`taskset -c 0,1`, `-j 2`) and 2 min 45 s on all eight cores of this machine
+(`-j 8`), with logs equal but for the wall-time column. A candidate costs
+about 10 s, most of it in loading the combined models once.
 
 The other three central cells are at their starting widths until stage 4b.
 
@@ -224,6 +227,23 @@ comparison uses the same SPEF as tt. In signoff's run within the CI run of
 | tt | 4.040 / 2.228 | 4.095 / 2.216 | 1.35% / 0.55% |
 | ss | 6.309 / 3.355 | 6.368 / 3.394 | 0.93% / 1.17% |
 
+The MSB carry runs through mi_incb_1 alone, so tuning mi_majb_1 leaves it
+where it was. `make msb-carry` by hand, with our own header, gave the same
+figures to the last digit on the block routed at 4f7b2fa and on the block
+routed with the tuned cell: 4.040 / 2.228 ns by OpenSTA
+and 4.095 / 2.216 ns by ngspice at tt, 6.309 / 3.355 and 6.345 / 3.387 ns
+at ss. The tuning shows in the adder slice, whose carry runs from ci
+through the C pins of the four mi_majb_1 to co. build/block/worst_path.rpt
+gives its slower edge at tt by OpenSTA:
+
+| mi_majb_1 | ci to co (ns) | maj0 to maj3, C to Y (ns) |
+| --- | --- | --- |
+| start, block routed at 4f7b2fa | 0.998 | 0.256 rise, 0.179 fall, 0.262 rise, 0.167 fall |
+| tuned, block routed with the sizing run at 504031e | 1.063 | 0.235 rise, 0.226 fall, 0.257 rise, 0.212 fall |
+
+The stages come closer to one another, and the carry gets 7% slower, as the
+loop's mean delay D rose by 8% at tt. The objective weighs D and B alike.
+
 The wiring is a small part of these arrivals, so the unit tests also hold
 the wiring's share of the arrival at tt on both sides within a factor of 2.
 The rise passes and the fall misses (0.066 ns by OpenSTA against 0.134 ns
@@ -264,6 +284,7 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 | make block-synth | 115f437 | 1 min 49 s | routed with no DRC violation left by the router |
 | make msb-carry (tt, then ss) | 115f437 | 2 min 34 s | errors 1.35% / 0.55% at tt and 0.56% / 0.95% at ss; each corner is about 13 s of Magic extraction, 2 s of OpenSTA and 60 s of ngspice |
 | mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 950d0d7 | 2 min 24 s | both Liberty files byte-equal to lib/ |
+| mirrorcarrysizer size mi_majb_1 -j 2 | 504031e | 7 min 28 s | 11 iterations, 70 candidates, B from 220.37 to 101.69 ps; 2 min 45 s with -j 8 on all eight cores |
 | make compare | 1aece08 | 39 s | doc/kit_comparison.rst byte-equal to the committed one; six leakage sessions (maj3_1, ha_1 and a21oi_1 at tt and ss) |
 
 The characterisation is 22 ngspice sessions (a drive run a cell and a
