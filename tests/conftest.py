@@ -15,6 +15,14 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
+@pytest.fixture
+def sized(project):
+    """The project copy with the locked limits, which hold the corners."""
+    (project / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "mirrorcarry.limits.toml", project / "signoff")
+    return project
+
+
 LIBERTY_CASES = ROOT / "tests" / "cases" / "liberty"
 
 

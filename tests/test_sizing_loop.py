@@ -1,26 +1,15 @@
 import dataclasses
-import shutil
 from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, compare, liberty, record, sizing
-from mirrorcarrysizer.characterise import session
-from mirrorcarrysizer.characterise.settings import Corner, load as load_settings
+from mirrorcarrysizer import record, sizing
+from mirrorcarrysizer.characterise.settings import Corner
 from mirrorcarrysizer.sizing import bench, loop, spec
 
-ROOT = Path(__file__).resolve().parents[1]
+from made_up_edges import SS, TT, measured as made_up
+
 CELL = "mi_majb_1"
-TT = Corner("tt", "tt", 1.8, 25.0)
-SS = Corner("ss", "ss", 1.6, 100.0)
-
-
-@pytest.fixture
-def sized(project):
-    """The project copy with the locked limits, which hold the corners."""
-    (project / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "mirrorcarry.limits.toml", project / "signoff")
-    return project
 
 
 def _edit(path, old, new):
@@ -98,34 +87,9 @@ def test_legal_widths_are_one_finger():
 
 # Figures from made-up edges
 
-def _measured(cell, cell_spec, delay, corners=(TT, SS)):
-    """Results as ngspice would give them, with each edge's delay from delay(corner, pin, state,
-    output, edge, load) in ns."""
-    runs = bench.plan(cell, cell_spec, "cell.spice", list(cell.ports), list(corners), "unused")
-    measured = {}
-    for run in runs:
-        results = []
-        for transient in run.transients:
-            before = cell.levels(transient.pin, transient.state, 0)
-            after = cell.levels(transient.pin, transient.state, 1)
-            edges, switching = {}, {}
-            for pin_edge, old, new in (("rise", before, after), ("fall", after, before)):
-                moving = {o: new[o] - old[o] for o in cell.outputs if new[o] != old[o]}
-                switching[pin_edge] = moving
-                for output, direction in moving.items():
-                    edge = "rise" if direction > 0 else "fall"
-                    value = delay(run.corner.name, transient.pin, transient.state, output, edge,
-                                  transient.loads[output])
-                    edges[output, pin_edge] = session.Edge(value, 0.05)
-            results.append(session.Result(transient, edges, {"rise": 0.007, "fall": 0.006}, switching, {}))
-        states = {state: 0.012 for _, state in run.leakage_states}
-        measured[run.corner.name] = (states, results)
-    return runs, measured
-
-
 def _point(cell_spec, delay, sites=7):
     cell = record.resolve(cell_spec.cell)
-    runs, measured = _measured(cell, cell_spec, delay)
+    runs, measured = made_up(cell, cell_spec, delay)
     return loop.Point({}, sites, bench.figures(cell, cell_spec, runs, measured))
 
 
@@ -218,7 +182,7 @@ def test_flipped_pin_edge_would_not_pass_as_balance(sized):
     """An output edge taken from the wrong pin edge shows as a missing edge, not a figure."""
     cell_spec = spec.load(CELL)
     cell = record.resolve(CELL)
-    runs, measured = _measured(cell, cell_spec, _flat())
+    runs, measured = made_up(cell, cell_spec, _flat())
     result = measured["tt"][1][0]
     result.switching["rise"] = {output: -direction for output, direction in result.switching["rise"].items()}
     with pytest.raises(Exception, match="B=0, C=1 gave only a rise edge"):

@@ -2,7 +2,6 @@
 
 import dataclasses
 import os
-import shutil
 import stat
 from pathlib import Path
 
@@ -13,15 +12,11 @@ from mirrorcarrysizer.characterise import session
 from mirrorcarrysizer.characterise.settings import CharacteriseError
 from mirrorcarrysizer.sizing import bench, loop, spec
 
+from made_up_edges import TT, measured as made_up
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "mi_majb_1"
 
-
-@pytest.fixture
-def sized(project):
-    (project / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "mirrorcarry.limits.toml", project / "signoff")
-    return project
 
 
 # The search
@@ -112,32 +107,11 @@ def test_leakage_is_the_devices_and_not_gmin(sized):
     assert default["tt"] == pytest.approx(compare.figures(library, CELL, point).leakage, rel=0.01)
 
 
-def _made_up(cell, cell_spec, delay):
-    """Results as ngspice would give them, each edge's delay from delay(edge, load)."""
-    runs = bench.plan(cell, cell_spec, "cell.spice", list(cell.ports),
-                      [loop.load_settings(".").corners["tt"]], "unused")
-    measured = {}
-    for run in runs:
-        results = []
-        for transient in run.transients:
-            before = cell.levels(transient.pin, transient.state, 0)
-            after = cell.levels(transient.pin, transient.state, 1)
-            edges, switching = {}, {}
-            for pin_edge, old, new in (("rise", before, after), ("fall", after, before)):
-                moving = {o: new[o] - old[o] for o in cell.outputs if new[o] != old[o]}
-                switching[pin_edge] = moving
-                for output, direction in moving.items():
-                    edge = "rise" if direction > 0 else "fall"
-                    edges[output, pin_edge] = session.Edge(delay(edge, transient.loads[output]), 0.05)
-            results.append(session.Result(transient, edges, {"rise": 0.007, "fall": 0.006}, switching, {}))
-        measured[run.corner.name] = ({state: 0.012 for _, state in run.leakage_states}, results)
-    return runs, measured
-
-
 def test_own_load_edge_missing_is_named(sized):
     cell_spec = spec.load("mi_incb_1")
     cell = record.resolve("mi_incb_1")
-    runs, measured = _made_up(cell, cell_spec, lambda edge, load: 0.2 if edge == "rise" else 0.1)
+    runs, measured = made_up(cell, cell_spec, lambda corner, pin, state, output, edge, load:
+                             0.2 if edge == "rise" else 0.1, corners=(TT,))
 
     # CI to CO at its own 6.1 fF load gives two rising edges and no falling one
     own = next(result for result in measured["tt"][1] if result.run.loads["CO"] != cell_spec.load)

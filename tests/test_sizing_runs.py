@@ -5,9 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, compare, extract, liberty, record, sizing
+from mirrorcarrysizer import cli, compare, extract, liberty, sizing
 from mirrorcarrysizer.characterise import session
-from mirrorcarrysizer.characterise.settings import load as load_settings
 from mirrorcarrysizer.sizing import bench, loop
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -136,22 +135,18 @@ def broken(tmp_path, monkeypatch):
     assert not list((folder / "cells" / CELL).glob("*.new")), "a half-written file is left"
 
 
-def test_missing_extraction_stops_the_loop(broken, monkeypatch, capsys):
-    folder, tools = broken
-    _tool(tools, "magic", "exit 0")
+# A Magic that writes no netlist, and an ngspice that fails
+@pytest.mark.parametrize("tool, script, expected", [
+    ("magic", "exit 0", "no netlist"),
+    ("ngspice", "echo 'Error: no such vector'; exit 1", "ngspice failed"),
+])
+def test_failed_tool_stops_the_loop(broken, monkeypatch, capsys, tool, script, expected):
+    _, tools = broken
+    _tool(tools, tool, script)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     assert cli.main(["size", CELL, "-j", "1"]) == 1
     error = capsys.readouterr().err
-    assert "candidate (n_generate 0.65" in error and "no netlist" in error
-
-
-def test_failed_ngspice_stops_the_loop(broken, monkeypatch, capsys):
-    folder, tools = broken
-    _tool(tools, "ngspice", "echo 'Error: no such vector'; exit 1")
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    assert cli.main(["size", CELL, "-j", "1"]) == 1
-    error = capsys.readouterr().err
-    assert "candidate (n_generate 0.65" in error and "ngspice failed" in error
+    assert "candidate (n_generate 0.65" in error and expected in error
 
 
 def test_garbled_spec_stops_the_loop(broken, capsys):

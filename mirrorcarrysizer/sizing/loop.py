@@ -34,11 +34,9 @@ def move(width, delta, legal):
     """The legal width one step from width, held at the ends of the range, or None."""
     target = round(width + delta, 2)
     if delta > 0:
-        found = [w for w in legal if w >= target] or [legal[-1]]
-        found = found[0]
+        found = next((w for w in legal if w >= target), legal[-1])
     else:
-        found = [w for w in legal if w <= target] or [legal[0]]
-        found = found[-1]
+        found = next((w for w in reversed(legal) if w <= target), legal[0])
     return None if found == width else found
 
 

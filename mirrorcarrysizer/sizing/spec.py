@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import SPEC, SizingError, _read, starting
 from .. import functions, pcells, record, tech
+from ..characterise.settings import CharacteriseError, reference
 
 WEIGHTS = ("w_delay", "w_balance", "w_energy", "w_leakage", "w_area")
 
@@ -53,8 +54,6 @@ def _number(value):
 
 def load(cell, root="."):
     """The sizing spec of cell, with the reference point of spec/characterise.toml."""
-    from ..characterise.settings import CharacteriseError, reference
-
     path = Path(root) / SPEC
     data = _read(path)
     try:
