@@ -388,9 +388,10 @@ A reviewer who had no part in the loop read the specification, the plan's
 section on the sizing loop and doc/sizing.rst, and then tried cases on the
 code at f8c931b, where mi_majb_1 had been published and its views were still
 being rebuilt. The two-corner deck gave the same B, D, E, L and arcs as a
-tt-only and an ss-only deck to the last digit, J of the log's last row came
-out the same by hand, and stubbed runs of up to 200 iterations kept the step
-rule, the range ends, the tie rule and the stop rule.
+tt-only and an ss-only deck to the last digit, J recomputed from the logged
+figures of the last row equalled the logged J, and stubbed runs of up to 200
+iterations kept the step rule, the range ends, the tie rule and the stop
+rule.
 
 .. list-table::
    :header-rows: 1

@@ -6,8 +6,8 @@ close as the objective allows, with delay, energy, leakage and area held in
 check. Each candidate is drawn by the cell's PCell, written as GDS, extracted
 by Magic with magic/extract.tcl in its pex mode (``ext2spice cthresh 0``, so
 every wiring capacitance is kept) and simulated in one ngspice session at
-every corner of the limits. The loop runs by hand, and its result lands as
-source. CI never reruns it.
+every corner of the limits. The loop is run from the command line, and its
+result lands as source. CI reruns it only in its own tests, on copies.
 
 The spec
 --------
