@@ -278,7 +278,7 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 
 | command | commit | time | result |
 | --- | --- | --- | --- |
-| .ci/run (make test, with .venv made anew) | 115f437 | 14 min 55 s | 504 tests passed and 1 listed miss, readback passes, all four cells match in make lvs-kit, SIGNOFF OPEN with msb_carry_rise and msb_carry_fall passing at tt and ss |
+| .ci/run (make test, with .venv made anew) | eacc969 | 20 min 28 s | 568 tests passed and 2 listed misses, readback passes, all four cells match in make lvs-kit, SIGNOFF OPEN with msb_carry_rise and msb_carry_fall passing at tt and ss (1.347% and 1.168% at worst) |
 | make block | 8db78e7 | 1 min 6 s | routed with no DRC violation left by the router, worst slack 0.50 ns |
 | make block-twin | 115f437 | 1 min 25 s | routed with no DRC violation left by the router |
 | make block-synth | 115f437 | 1 min 49 s | routed with no DRC violation left by the router |
