@@ -157,7 +157,6 @@ def test_routed_block_census():
 
 KIT_REFERENCE = CASES / "kit_reference.v"
 KIT_ROUTED = CASES / "kit_routed.v"
-KIT_WITH_MAJB = CASES / "kit_with_majb.v"
 
 
 def test_census_of_the_twin_source():
@@ -174,9 +173,14 @@ def test_clean_kit_netlist_passes():
 
 
 @pytest.mark.parametrize("reference", [None, KIT_REFERENCE], ids=["alone", "with its source"])
-def test_kit_netlist_with_our_cell_fails(reference):
+def test_kit_netlist_with_our_cell_fails(tmp_path, reference):
+    # the slice's maj3_1 mapped onto mi_majb_1, as ABC maps it when the flow hands it our Liberty
+    routed = tmp_path / "kit_with_majb.v"
+    text = KIT_ROUTED.read_text()
+    assert text.count("sky130_fd_sc_hd__maj3_1 maj0 ") == 1
+    routed.write_text(text.replace("sky130_fd_sc_hd__maj3_1 maj0 ", "mi_majb_1 maj0 "))
     with pytest.raises(census.CensusError, match="kit_with_majb.v: our cell mi_majb_1 has 1 instance"):
-        census.check_kit(KIT_WITH_MAJB, reference)
+        census.check_kit(routed, reference)
 
 
 KIT_UNEQUAL = {

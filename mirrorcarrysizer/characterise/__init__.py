@@ -77,8 +77,7 @@ def drive_session(cell, settings, root, out):
     for pin in run.inputs:
         for number, state in enumerate(_states(run, pin)):
             for k, load in enumerate(settings.ladder):
-                # about 100 ns a pF allows for a weak x1 output
-                wait_ns = session.full_ramp(slew) + 100 * load + 2
+                wait_ns = session.drive_wait(slew, load)
                 run.transients.append(session.Transient(
                     f"{pin}_{number}_{k}", pin, state, slew, {o: load for o in run.outputs},
                     hold=wait_ns, settle=wait_ns, step=session.max_step(session.full_ramp(slew))))

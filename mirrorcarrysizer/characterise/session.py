@@ -25,6 +25,12 @@ def full_ramp(slew):
     return slew / SLEW_SHARE
 
 
+def drive_wait(slew, load):
+    """Hold and settle time (ns) of a transient at slew into load: about 100 ns a pF allows for a
+    weak x1 output."""
+    return full_ramp(slew) + 100 * load + 2
+
+
 def max_step(ramp):
     """Largest time step: half the input ramp, so the ramp's corners and the output edge are
     resolved by ngspice's own error control, and the quiet hold takes few points."""

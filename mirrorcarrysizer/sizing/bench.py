@@ -45,11 +45,6 @@ class Figures:
         return self._mean(self.leakage)
 
 
-def _wait(slew, load):
-    """Hold and settle time of a transient, ns: as the characteriser's drive runs allow an x1 output."""
-    return sessions.full_ramp(slew) + 100 * load + 2
-
-
 def plan(cell, spec, netlist, ports, corners, folder):
     """One characteriser session a corner, all sharing one run folder and one deck."""
     missing = [port for port in cell.ports if port not in ports]
@@ -65,7 +60,7 @@ def plan(cell, spec, netlist, ports, corners, folder):
         run.leakage_states = [(f"{corner.name}_{tag}", state) for tag, state in leakage_states(run.inputs)]
         for pin in cell.inputs:
             for number, state in enumerate(cell.sensitising(pin)):
-                wait = _wait(spec.slew, spec.load)
+                wait = sessions.drive_wait(spec.slew, spec.load)
                 run.transients.append(sessions.Transient(
                     f"{corner.name}_{pin}_{number}", pin, state, spec.slew, dict(reference),
                     hold=wait, settle=wait, step=step))
@@ -75,7 +70,7 @@ def plan(cell, spec, netlist, ports, corners, folder):
             for number, state in enumerate(cell.sensitising(arc.pin)):
                 if cell.levels(arc.pin, state, 0)[arc.output] == cell.levels(arc.pin, state, 1)[arc.output]:
                     continue
-                wait = _wait(spec.slew, max(spec.load, arc.load))
+                wait = sessions.drive_wait(spec.slew, max(spec.load, arc.load))
                 run.transients.append(sessions.Transient(
                     f"{corner.name}_{arc.pin}_{number}_{arc.output}", arc.pin, state, spec.slew,
                     {**reference, arc.output: arc.load}, hold=wait, settle=wait, step=step))
