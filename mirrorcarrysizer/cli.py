@@ -110,6 +110,22 @@ def _publish(args):
         print(path)
 
 
+def _accept(args):
+    from . import accept
+    from .characterise import settings
+    out = Path(args.out)
+    rows = accept.accept(args.corner or accept.CORNERS, out=out, jobs=args.jobs, header=args.header,
+                         netlist=args.cells)
+    report = accept.text(rows, settings.load())
+    (out / "acceptance.txt").write_text(report)
+    if args.figures:
+        for name, value in accept.figures(rows).items():
+            print(f"{name} = {value:.3f}")
+        return 0
+    print(report, end="")
+    return 1 if accept.misses(rows) else 0
+
+
 def _cells(args):
     for name in sorted(pcells.CELLS):
         print(name)
@@ -155,6 +171,16 @@ def main(argv=None):
     command = commands.add_parser("publish", help="write the widths the loop kept into sizing.toml and the .sch")
     command.add_argument("cell")
     command.set_defaults(run=_publish)
+
+    command = commands.add_parser("accept", help="the tuned balance against the start and the kit, with every miss")
+    command.add_argument("--corner", action="append", help="a corner of the limits (default: tt and ss)")
+    command.add_argument("--header", help="models, temperature and vdd of the one corner (default: written from it)")
+    command.add_argument("--cells", help="netlist of our cells and the kit cells (default: signoff extract)")
+    command.add_argument("--out", default="build/accept", help="run folders and acceptance.txt")
+    command.add_argument("-j", "--jobs", type=int, help="ngspice sessions at once (default: the cores)")
+    command.add_argument("--figures", action="store_true",
+                         help="print the balance bench's figures alone, and leave misses to their judge")
+    command.set_defaults(run=_accept)
 
     command = commands.add_parser("compare", help="set the central cells beside their nearest kit cells")
     command.add_argument("--out", default="doc/kit_comparison.rst", help="the generated table")

@@ -9,7 +9,7 @@ from . import characterise, liberty, tech
 from .characterise import settings as characterise_settings
 from .characterise.tables import lookup
 from .errors import ViewError
-from .record import NEAREST
+from .kit import table as kit_table
 
 CORNERS = ("tt", "ss")
 KIT_LIBRARY = "sky130_fd_sc_hd"
@@ -186,7 +186,8 @@ def compare(root=".", kit=None, simulate=kit_leakage, jobs=None):
     our_libraries = [_read(root / path) for path in ours]
     kit_libraries = [_read(path) for path, _ in kits]
 
-    found = [[(figures(mine, cell, point), figures(theirs, nearest, point)) for cell, nearest in NEAREST.items()]
+    nearest = {cell: entry.kit for cell, entry in kit_table(root).items()}
+    found = [[(figures(mine, cell, point), figures(theirs, kit_cell, point)) for cell, kit_cell in nearest.items()]
              for mine, theirs in zip(our_libraries, kit_libraries)]
     inputs = {theirs.cell: tuple(theirs.capacitances) for pairs in found for _, theirs in pairs}
     simulated = simulate(root, settings, corners, inputs, jobs)

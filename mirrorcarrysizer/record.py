@@ -1,16 +1,10 @@
-"""One record of a cell: its ports, devices, functions, arcs and nearest kit cell, resolved once."""
+"""One record of a cell: its ports, devices, functions and arcs, resolved once."""
 
 from dataclasses import dataclass
 
 from . import functions, pcells
+from .kit import KitError
 from .characterise import arcs as arc_table
-
-NEAREST = {
-    "mi_majb_1": "sky130_fd_sc_hd__maj3_1",
-    "mi_incb_1": "sky130_fd_sc_hd__ha_1",
-    "mi_prio_1": "sky130_fd_sc_hd__a21oi_1",
-    "mi_gp_1": "sky130_fd_sc_hd__ha_1",
-}
 
 
 @dataclass(frozen=True)
@@ -22,7 +16,6 @@ class CellRecord:
     devices: tuple              # (device, type, gate net, column)
     functions: dict             # output -> functions.Function
     arcs: tuple                 # characterise.arcs.Arc, a sense of one pin to one output each
-    kit: str                    # nearest cell of sky130_fd_sc_hd, or ""
 
     def device_types(self):
         return {name: kind for name, kind, _, _ in self.devices}
@@ -48,5 +41,16 @@ def resolve(cell, root="."):
     definition = pcells.definition(cell)
     table = {function.output: function for function in functions.table(cell, root)}
     return CellRecord(cell, tuple(definition.ports), tuple(definition.inputs()), tuple(definition.outputs()),
-                      tuple(definition.devices), table, tuple(arc_table.arcs(cell, root)),
-                      NEAREST.get(cell, ""))
+                      tuple(definition.devices), table, tuple(arc_table.arcs(cell, root)))
+
+
+def kit_record(nearest, ports):
+    """The record of a kit cell from its functions in spec/kit.toml and the ports of its netlist."""
+    missing = sorted((set(nearest.kit_inputs) | set(nearest.functions)) - set(ports))
+    if missing:
+        raise KitError(f"{nearest.kit}: the netlist lacks port {', '.join(missing)}")
+    inputs = tuple(port for port in ports if port in nearest.kit_inputs)
+    outputs = tuple(port for port in ports if port in nearest.functions)
+    table = {output: nearest.functions[output] for output in outputs}
+    return CellRecord(nearest.kit, tuple(ports), inputs, outputs, (), table,
+                      tuple(arc_table.arcs_of(inputs, list(table.values()))))

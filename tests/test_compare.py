@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, compare, liberty
+from mirrorcarrysizer import cli, compare, kit, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "liberty" / "mirrorcarry__tt_025C_1v80.lib"
@@ -157,7 +157,7 @@ def test_leakage_table_sets_the_bases_side_by_side(compared):
     assert tt[3] == ["mi_prio_1", "2.43", "sky130_fd_sc_hd__a21oi_1", "1.65", "7.50"]
     ss = _leakage_rows(text, "ss_100C_1v60")
     assert ss[1] == ["mi_majb_1", "1.23", "sky130_fd_sc_hd__maj3_1", "3673.97", "23.40"]
-    assert [row[2] for row in ss[1:]] == list(compare.NEAREST.values())
+    assert [row[2] for row in ss[1:]] == [entry.kit for entry in kit.table(ROOT).values()]
     assert corners[1].simulated == SIMULATED["ss"]
 
 
@@ -174,5 +174,5 @@ def test_makefile_extracts_every_kit_cell():
     makefile = (ROOT / "Makefile").read_text()
     found = re.search(r"^KIT_CELLS := (.*)$", makefile, re.MULTILINE)
     assert found, "the Makefile sets no KIT_CELLS"
-    assert sorted(found.group(1).split()) == sorted(set(compare.NEAREST.values()))
+    assert sorted(found.group(1).split()) == sorted({entry.kit for entry in kit.table(ROOT).values()})
     assert "signoff extract $(CONFIG) $(KIT_CELLS)" in makefile.split("\ncompare:", 1)[1].split("\n\n", 1)[0]

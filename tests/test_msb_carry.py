@@ -9,7 +9,8 @@ import pytest
 
 from mirrorcarrysizer import cli, extract
 from mirrorcarrysizer.block import RESULTS, census, msb_carry
-from mirrorcarrysizer.characterise import settings
+from mirrorcarrysizer.characterise import session, settings
+from mirrorcarrysizer.characterise.settings import CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "msb_carry"
@@ -240,17 +241,17 @@ def test_missing_gds(corner, tmp_path):
 
 
 def test_header_of_another_corner(corner, tmp_path):
-    msb_carry.check_header(CASES / "header_tt.spice", corner)
+    session.check_header(CASES / "header_tt.spice", corner)
     hot = tmp_path / "header.spice"
     hot.write_text(CASES.joinpath("header_tt.spice").read_text().replace(".temp 25", ".temp 100"))
-    with pytest.raises(msb_carry.MsbCarryError, match="no .temp 25"):
-        msb_carry.check_header(hot, corner)
+    with pytest.raises(CharacteriseError, match="no .temp 25"):
+        session.check_header(hot, corner)
     low = tmp_path / "low.spice"
     low.write_text(CASES.joinpath("header_tt.spice").read_text().replace("vdd=1.8", "vdd=1.6"))
-    with pytest.raises(msb_carry.MsbCarryError, match="no .param vdd=1.8"):
-        msb_carry.check_header(low, corner)
-    with pytest.raises(msb_carry.MsbCarryError, match="no SPICE header"):
-        msb_carry.check_header(tmp_path / "none.spice", corner)
+    with pytest.raises(CharacteriseError, match="no .param vdd=1.8"):
+        session.check_header(low, corner)
+    with pytest.raises(CharacteriseError, match="no SPICE header"):
+        session.check_header(tmp_path / "none.spice", corner)
 
 
 # Our cells put into the block's netlist
@@ -351,7 +352,7 @@ def routed_runs(tmp_path_factory):
     if not gds.is_file() or len(cells) != 4:
         pytest.fail("run make block and make extract first")
     corner = settings.load(ROOT).corners["tt"]
-    header = msb_carry.corner_header(corner, settings.load(ROOT).models, run / "header.spice")
+    header = session.corner_header(corner, settings.load(ROOT).models, run / "header.spice")
     text = extract.extract(gds, "mi_incprio16", run, mode="pex").read_text()
     spliced = msb_carry.splice(text, msb_carry.cells_netlist(cells), "mi_incprio16")
     netlists = {"magic": text, "spliced": spliced, "unwired": msb_carry.without_wiring(spliced, "mi_incprio16")}

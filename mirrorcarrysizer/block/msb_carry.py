@@ -11,6 +11,7 @@ from pathlib import Path
 from .. import extract, tech
 from ..characterise import settings as characterise_settings
 from ..characterise import session
+from ..characterise.settings import CharacteriseError
 from ..errors import ViewError
 from . import RESULTS
 
@@ -327,27 +328,6 @@ def _node_name(port):
     return re.sub(r"\W", "_", port).strip("_").lower()
 
 
-def corner_header(corner, models, path):
-    """Models, temperature and vdd of a corner, as signoff's header gives them."""
-    Path(path).write_text(f"* {corner.condition}\n.lib \"{models}\" {corner.process}\n"
-                          f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
-    return Path(path)
-
-
-def check_header(header, corner):
-    """The header must set the corner's temperature and vdd."""
-    path = Path(header)
-    if not path.is_file():
-        raise MsbCarryError(f"no SPICE header {path}")
-    text = path.read_text(errors="replace")
-    temps = [float(value) for value in re.findall(r"(?im)^\.temp\s+(\S+)", text)]
-    vdds = [float(value) for value in re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", text)]
-    if not temps or abs(temps[-1] - corner.temp) > 1e-6:
-        raise MsbCarryError(f"{path} sets no .temp {corner.temp:g} for corner {corner.name}")
-    if not vdds or abs(vdds[-1] - corner.vdd) > 1e-6:
-        raise MsbCarryError(f"{path} sets no .param vdd={corner.vdd:g} for corner {corner.name}")
-
-
 # The characteriser's list of ngspice trouble, and what a whole deck can add to it
 DECK_TROUBLE = re.compile(r"error:|no such vector|unable to find definition|simulation\(s\) aborted", re.IGNORECASE)
 
@@ -456,8 +436,11 @@ def compare(corner_name, run, header=None, cells=None, results=RESULTS, design="
     sta = sta_only(corner_name, run, results, design)
 
     if header is None:
-        header = corner_header(corner, settings.models, run / "header.spice")
-    check_header(header, corner)
+        header = session.corner_header(corner, settings.models, run / "header.spice")
+    try:
+        session.check_header(header, corner)
+    except CharacteriseError as error:
+        raise MsbCarryError(str(error)) from None
     if cells is None:
         cells = sorted(EXTRACTED.glob(f"{PREFIX}*.spice"))
     spice = measure_spice(results / "6_final.gds", design, corner, settings.reference_slew,

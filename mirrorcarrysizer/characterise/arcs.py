@@ -37,9 +37,12 @@ def response(function, pin, state):
 
 
 def arcs(cell, root="."):
-    inputs = pcells.definition(cell).inputs()
+    return arcs_of(pcells.definition(cell).inputs(), functions.table(cell, root))
+
+
+def arcs_of(inputs, output_functions):
     found = []
-    for function in functions.table(cell, root):
+    for function in output_functions:
         for pin in inputs:
             senses = {POSITIVE: [], NEGATIVE: []}
             for state in side_states(inputs, pin):

@@ -107,14 +107,16 @@ def _number(value, unit=""):
     return f"{value:.9g}{unit}"
 
 
-def circuit(session, models):
-    """The deck's title, models, supplies, sources, loads and the cell, up to .control."""
+def circuit(session, models, header=None):
+    """The deck's title, models, supplies, sources, loads and the cell, up to .control. A header
+    file, where given, brings the models and temperature in place of models."""
     corner, vdd = session.corner, session.corner.vdd
-    lines = [
-        f"* {session.cell}, {session.where()}, {vdd:.2f} V, {corner.temp:g} C",
-        f'.lib "{models}" {corner.process}',
-        f'.include "{session.netlist}"',
-        f".temp {corner.temp:g}",
+    lines = [f"* {session.cell}, {session.where()}, {vdd:.2f} V, {corner.temp:g} C"]
+    if header is None:
+        lines += [f'.lib "{models}" {corner.process}', f'.include "{session.netlist}"', f".temp {corner.temp:g}"]
+    else:
+        lines += [f'.include "{Path(header).resolve()}"', f'.include "{session.netlist}"']
+    lines += [
         "* the default truncation error puts too few points on a fast edge after a slow ramp",
         ".option method=gear trtol=0.15 chgtol=1e-16",
         "",
@@ -132,6 +134,27 @@ def circuit(session, models):
     lines += ["", f"xdut {' '.join(_node(p) for p in session.ports)} {session.cell}", "", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     return lines
+
+
+def corner_header(corner, models, path):
+    """Models, temperature and vdd of a corner, as signoff's header gives them."""
+    Path(path).write_text(f"* {corner.condition}\n.lib \"{models}\" {corner.process}\n"
+                          f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+    return Path(path)
+
+
+def check_header(header, corner):
+    """The header must set the corner's temperature and vdd."""
+    path = Path(header)
+    if not path.is_file():
+        raise CharacteriseError(f"no SPICE header {path}")
+    text = path.read_text(errors="replace")
+    temps = [float(value) for value in re.findall(r"(?im)^\.temp\s+(\S+)", text)]
+    vdds = [float(value) for value in re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", text)]
+    if not temps or abs(temps[-1] - corner.temp) > 1e-6:
+        raise CharacteriseError(f"{path} sets no .temp {corner.temp:g} for corner {corner.name}")
+    if not vdds or abs(vdds[-1] - corner.vdd) > 1e-6:
+        raise CharacteriseError(f"{path} sets no .param vdd={corner.vdd:g} for corner {corner.name}")
 
 
 def analyses(session, leakage_gmin=None):

@@ -58,12 +58,7 @@ def plan(cell, spec, netlist, ports, corners, folder):
         run = sessions.Session(cell.name, corner, "sizing", Path(netlist).resolve(), list(ports),
                                list(cell.inputs), dict(cell.functions), Path(folder))
         run.leakage_states = [(f"{corner.name}_{tag}", state) for tag, state in leakage_states(run.inputs)]
-        for pin in cell.inputs:
-            for number, state in enumerate(cell.sensitising(pin)):
-                wait = sessions.drive_wait(spec.slew, spec.load)
-                run.transients.append(sessions.Transient(
-                    f"{corner.name}_{pin}_{number}", pin, state, spec.slew, dict(reference),
-                    hold=wait, settle=wait, step=step))
+        run.transients += reference_transients(cell, corner, spec.slew, spec.load)
 
         # arcs whose delay counts at a load of their own
         for arc in own_loads:
@@ -76,6 +71,47 @@ def plan(cell, spec, netlist, ports, corners, folder):
                     {**reference, arc.output: arc.load}, hold=wait, settle=wait, step=step))
         runs.append(run)
     return runs
+
+
+def reference_transients(cell, corner, slew, load):
+    """Every input in every side state that sensitises it, at slew, with load on every output."""
+    wait = sessions.drive_wait(slew, load)
+    step = sessions.max_step(sessions.full_ramp(slew))
+    loads = {output: load for output in cell.outputs}
+    return [sessions.Transient(f"{corner.name}_{pin}_{number}", pin, state, slew, dict(loads),
+                               hold=wait, settle=wait, step=step)
+            for pin in cell.inputs for number, state in enumerate(cell.sensitising(pin))]
+
+
+def output_edges(results):
+    """Delays (ns) by (pin, output, side state, load of the output), each a dict of rise and fall."""
+    edges = {}
+    for result in results:
+        transient = result.run
+        for pin_edge, moving in result.switching.items():
+            for output, direction in moving.items():
+                key = (transient.pin, output, transient.state, transient.loads[output])
+                edge = "rise" if direction > 0 else "fall"
+                edges.setdefault(key, {})[edge] = result.edges[output, pin_edge].delay
+    return edges
+
+
+def largest_difference(edges, load, fail):
+    """The largest |rise - fall| (ns) over the arcs and side states at load, and the
+    (pin, output, side state) that sets it; the first one on a tie."""
+    largest, worst = None, None
+    for (pin, output, state, edge_load), pair in edges.items():
+        if edge_load != load:
+            continue
+        if set(pair) != {"rise", "fall"}:
+            side = ", ".join(f"{name}={level}" for name, level in state)
+            fail(f"{pin} to {output} with {side} gave only a {', '.join(pair)} edge")
+        difference = abs(pair["rise"] - pair["fall"])
+        if largest is None or difference > largest:
+            largest, worst = difference, (pin, output, state)
+    if largest is None:
+        fail(f"no arc was measured at {load:g} pF")
+    return largest, worst
 
 
 def deck(runs, models):
@@ -108,37 +144,19 @@ def figures(cell, spec, runs, measured):
         states, results = measured[corner]
         leakage[corner] = 1000 * sum(states.values()) / len(states)
 
-        # edges by (pin, output, side state, load of the output)
-        edges, energies = {}, []
+        # edges of the reference runs, then those of the arcs with loads of their own
+        reference, own = [], []
         for result in results:
-            transient = result.run
-            reference = all(load == spec.load for load in transient.loads.values())
-            for pin_edge, moving in result.switching.items():
-                for output, direction in moving.items():
-                    load = transient.loads[output]
-                    if not reference and load == spec.load:
-                        continue
-                    edge = "rise" if direction > 0 else "fall"
-                    edges.setdefault((transient.pin, output, transient.state, load), {})[edge] = \
-                        result.edges[output, pin_edge].delay
-            if reference:
-                energies += [1000 * result.energy["rise"], 1000 * result.energy["fall"]]
+            at_reference = all(load == spec.load for load in result.run.loads.values())
+            (reference if at_reference else own).append(result)
+        edges = output_edges(reference)
+        edges.update((key, pair) for key, pair in output_edges(own).items() if key[3] != spec.load)
+        energies = [1000 * result.energy[edge] for result in reference for edge in ("rise", "fall")]
         if not energies:
             run.fail("no transient switched an output")
         energy[corner] = sum(energies) / len(energies)
 
-        # B over every arc and side state at the reference load
-        largest = None
-        for (pin, output, state, load), pair in edges.items():
-            if load != spec.load:
-                continue
-            if set(pair) != {"rise", "fall"}:
-                side = ", ".join(f"{name}={level}" for name, level in state)
-                run.fail(f"{pin} to {output} with {side} gave only a {', '.join(pair)} edge")
-            difference = abs(pair["rise"] - pair["fall"])
-            if largest is None or difference > largest:
-                largest, worst[corner] = difference, (pin, output, state)
-        balance[corner] = largest
+        balance[corner], worst[corner] = largest_difference(edges, spec.load, run.fail)
 
         def slowest(pin, output, load):
             pairs = [pair for (p, o, _, l), pair in edges.items() if (p, o, l) == (pin, output, load)]
