@@ -91,7 +91,7 @@ def _block_table(args):
 
 def _size(args):
     from .sizing import loop
-    path, log = loop.size(args.cell, args.jobs, out=args.out)
+    path, log = loop.size(args.cell, args.jobs, out=args.out, iterations=args.iterations)
     first, last = log.rows[0], log.rows[-1]
     width = max(len(column) for column in log.columns)
     print(f"{'':<{width}}  {'start':>10}  {'kept':>10}")
@@ -150,6 +150,8 @@ def main(argv=None):
     command.add_argument("cell")
     command.add_argument("-j", "--jobs", type=int, help="candidates at once (default: the cores)")
     command.add_argument("--out", default="build/sizing", help="run folders")
+    command.add_argument("--iterations", type=int, metavar="N",
+                         help="stop after at most N iterations, 1 up to the spec's count (default: that count)")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("publish", help="write the widths the loop kept into sizing.toml and the .sch")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import record, sizing
+from mirrorcarrysizer import cli, record, sizing
 from mirrorcarrysizer.characterise.settings import Corner
 from mirrorcarrysizer.sizing import bench, loop, spec
 
@@ -232,3 +232,32 @@ def test_start_that_cannot_normalise_is_refused(sized, zero):
     with pytest.raises(sizing.SizingError, match="cannot normalise"):
         run.run()
     assert not Path("cells/mi_majb_1/sizing.csv.new").exists()
+
+
+# The iteration cap
+
+@pytest.mark.parametrize("cap", [0, 21])
+def test_cap_outside_the_spec_is_refused(sized, capsys, cap):
+    assert spec.load(CELL).iterations == 20
+    assert cli.main(["size", CELL, "--iterations", str(cap), "-j", "1"]) == 1
+    error = capsys.readouterr().err
+    assert f"{CELL}: a cap of {cap} iterations lies outside 1 to 20" in error
+    assert not Path("build/sizing").exists()
+
+
+@pytest.mark.parametrize("cap", [1, 20])
+def test_cap_just_inside_the_spec_is_kept(sized, monkeypatch, cap):
+    """Every iteration gains, so only the cap can stop the search."""
+    start = _point(spec.load(CELL), _flat())
+    calls = []
+
+    def evaluate(self, candidates):
+        calls.append(len(candidates))
+        return [loop.Point(dict(groups), start.sites, start.figures, J=-len(calls)) for groups in candidates]
+
+    monkeypatch.setattr(loop.Loop, "evaluate", evaluate)
+    assert cli.main(["size", CELL, "--iterations", str(cap), "-j", "1"]) == 0
+    rows = loop.read_log("cells/mi_majb_1/sizing.csv")
+    assert [row["iteration"] for row in rows] == [str(number) for number in range(cap + 1)]
+    assert "none" not in [row["move"] for row in rows]
+    assert len(calls) == cap + 1

@@ -9,7 +9,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import SizingError, bench, check, spec as sizing_spec
+from . import SPEC, SizingError, bench, check, spec as sizing_spec
 from .. import extract, pcells, record, tech
 from ..characterise import arcs as arc_table
 from ..characterise.settings import CharacteriseError, load as load_settings
@@ -45,9 +45,14 @@ def log_path(cell, root="."):
 
 
 class Loop:
-    def __init__(self, cell, jobs=1, root=".", out=RUNS):
+    def __init__(self, cell, jobs=1, root=".", out=RUNS, iterations=None):
         self.root = Path(root)
         self.spec = sizing_spec.load(cell, root)
+        self.iterations = self.spec.iterations if iterations is None else iterations
+        if (isinstance(self.iterations, bool) or not isinstance(self.iterations, int)
+                or not 1 <= self.iterations <= self.spec.iterations):
+            raise SizingError(f"{cell}: a cap of {iterations!r} iterations lies outside 1 to "
+                              f"{self.spec.iterations}, the count in {SPEC}")
         self.cell = record.resolve(cell, root)
         try:
             self.settings = load_settings(root)
@@ -149,7 +154,7 @@ class Loop:
         writer.row(0, None, 0, "start", current, time.monotonic() - began)
 
         steps = list(STEPS)
-        for iteration in range(1, self.spec.iterations + 1):
+        for iteration in range(1, self.iterations + 1):
             began = time.monotonic()
             step = steps[0]
             labels, candidates = [], []
@@ -262,9 +267,9 @@ def chosen(cell, root="."):
     return spec.widths(groups), last["iteration"]
 
 
-def size(cell, jobs=None, root=".", out=RUNS):
+def size(cell, jobs=None, root=".", out=RUNS, iterations=None):
     """Run the loop on cell and write cells/CELL/sizing.csv when it ends."""
-    loop = Loop(cell, jobs or len(os.sched_getaffinity(0)), root, out)
+    loop = Loop(cell, jobs or len(os.sched_getaffinity(0)), root, out, iterations)
     writer = loop.run()
     target = log_path(cell, root)
     temporary = target.with_suffix(".csv.new")
