@@ -53,8 +53,14 @@ First plan
        (mirrorcarrysizer/sizing/loop.py), and
        test_penalty_starts_past_the_bound in tests/test_sizing_loop.py holds
        the penalty at zero at the bound and above zero 1 ps past it. The
-       flipped-sign fault, with balance_vs_start failing, is stage 4b and not
-       built yet.
+       flipped-sign fault (tests/faults/flipped_balance_sign.patch) is in
+       signoff/mirrorcarry.toml, and its build re-sizes mi_majb_1 from the
+       start for three iterations. In a hand run at 645386f the patched loop
+       raised B from 220.37 to 585.86 ps, where the loop without the patch
+       lowered it to 149.49 ps. test_loop_lowers_balance_at_every_corner in
+       tests/test_sizing_runs.py requires the fall at both corners.
+       balance_vs_start has no bench until stage 4b, so signoff cannot judge
+       the fault yet.
    * - 3
      - Characterisation with seven loaded copies a transient overruns CI
      - 658 transients that each wait for the slowest load take 50 to 105
@@ -112,8 +118,8 @@ First plan
      - cells/mi_majb_1/sizing.csv logs each iteration's wall time. The loop
        tuned mi_majb_1 in 11 iterations and 70 candidates, 7 min 28 s on two
        cores (run at 504031e, README). CI runs the loop only in
-       tests/test_sizing_runs.py, two runs of two iterations, and in the
-       flipped-sign fault's copy once stage 4b lands.
+       tests/test_sizing_runs.py, two runs of three iterations, and in the
+       flipped-sign fault's copy, also three iterations.
    * - 8
      - The first block needs cells that may not be drawn yet
      - The planned block uses mi_buf_2, mi_inv_4 and mi_xor2g_1, which the

@@ -127,6 +127,12 @@ rise and fall at each corner (slowest side state, reference load), B at each
 corner with the arc and state that set it, D, E and L at each corner, the area
 in sites and um\ :sup:`2`, J and the iteration's wall time.
 
+``--iterations N`` stops the search after at most N iterations, so a short
+run can be made without editing the spec. N must lie between 1 and the spec's
+``iterations``, and any other value is refused with an error that names the
+cell. The flipped-sign fault in signoff/mirrorcarry.toml re-sizes mi_majb_1
+from its starting widths with ``--iterations 3``.
+
 ``mirrorcarrysizer publish CELL`` (``make publish CELL=...``) writes the
 widths of the log's last row into cells/CELL/sizing.toml and into the ``W`` of
 the named devices in cells/CELL/CELL.sch. Nothing else in the schematic

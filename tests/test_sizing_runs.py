@@ -14,12 +14,17 @@ CELL = "mi_majb_1"
 SOURCES = ("cells", "spec")
 KEPT = ("cells/mi_majb_1/sizing.toml", "cells/mi_majb_1/mi_majb_1.sch", "cells/mi_majb_1/sizing.csv")
 
+# Kept equal to the --iterations of the flipped_balance_sign fault in signoff/mirrorcarry.toml
+ITERATIONS = 3
 
-def _copy(folder, iterations):
+
+def _copy(folder, iterations=None):
     for name in SOURCES:
         shutil.copytree(ROOT / name, folder / name)
     (folder / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "mirrorcarry.limits.toml", folder / "signoff")
+    if iterations is None:
+        return folder
     path = folder / "spec" / "sizing.toml"
     text = path.read_text()
     old = f"[{CELL}]\niterations = "
@@ -35,11 +40,11 @@ def _jobs():
 
 @pytest.fixture(scope="module")
 def two_runs(tmp_path_factory):
-    """Two loops of two iterations on mi_majb_1 from its starting widths, in copies of their own."""
+    """Two loops on mi_majb_1 from its starting widths, each in a copy of its own and capped as the fault is."""
     found = []
     for name in ("first", "second"):
-        folder = _copy(tmp_path_factory.mktemp(name), iterations=2)
-        found.append((folder, loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing")))
+        folder = _copy(tmp_path_factory.mktemp(name))
+        found.append((folder, loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing", ITERATIONS)))
         found[-1][1].log = found[-1][1].run()
     return found
 
@@ -53,9 +58,27 @@ def _rows(text):
 
 def test_two_runs_write_equal_logs(two_runs):
     (_, first), (_, second) = two_runs
-    assert len(first.log.rows) == 3
+    assert len(first.log.rows) == ITERATIONS + 1
     assert _rows(first.log.text()) == _rows(second.log.text())
     assert first.log.rows[-1]["J"] < first.log.rows[0]["J"]
+
+
+def _kept(run, row):
+    """The point whose widths a row of the log holds."""
+    found = [point for point in run.points.values()
+             if all(f"{width:.2f}" == row[f"w_{group}"] for group, width in point.groups.items())]
+    assert len(found) == 1, row["iteration"]
+    return found[0]
+
+
+def test_loop_lowers_balance_at_every_corner(two_runs):
+    """The unpatched loop lowers B within the fault's iterations, so a rise in the fault's copy comes from the sign."""
+    _, run = two_runs[0]
+    start, last = _kept(run, run.log.rows[0]), _kept(run, run.log.rows[-1])
+    assert run.log.rows[-1]["iteration"] == str(ITERATIONS)
+    assert last.figures.B < start.figures.B
+    for corner in run.corners:
+        assert last.figures.balance[corner.name] < start.figures.balance[corner.name], corner.name
 
 
 def test_loop_session_equals_a_tt_deck(two_runs):
@@ -110,7 +133,7 @@ def test_publish_takes_the_last_row(two_runs):
         os.chdir(cwd)
     last = run.log.rows[-1]
     assert widths == run.spec.widths({group.name: float(last[f"w_{group.name}"]) for group in run.spec.groups})
-    assert "iteration 2 of sizing.csv" in (folder / "cells" / CELL / "sizing.toml").read_text()
+    assert f"iteration {ITERATIONS} of sizing.csv" in (folder / "cells" / CELL / "sizing.toml").read_text()
 
 
 # Failures leave the committed files as they were
