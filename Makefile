@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit size publish compare lvs-kit block block-twin block-synth readback msb-carry block-table unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit size publish accept compare lvs-kit block block-twin block-synth readback msb-carry block-table unit test signoff clean
 
 all: cells block signoff
 
@@ -71,6 +71,12 @@ size: $(PYTHON_READY)
 
 publish: $(PYTHON_READY)
 	$(RUN) publish $(CELL)
+
+# Acceptance: each central cell's balance, tuned, at its starting widths and in its kit cell, at tt
+# and ss, with both of ours drawn in build/accept/tt_ss. It prints every miss and fails on any;
+# signoff's balance bench runs the same measurement.
+accept: $(PYTHON_READY)
+	$(RUN) accept
 
 # The central cells beside their nearest kit cells, from the Liberty in lib/ and the kit's,
 # with the kit cells' leakage simulated as ours on their extracted netlists

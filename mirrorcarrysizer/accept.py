@@ -1,6 +1,7 @@
 """Acceptance: the tuned balance of each central cell against its starting sizing and its nearest kit cell."""
 
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -107,7 +108,7 @@ def measure(cell_record, netlist, corner, settings, header, folder, version):
 
 # Netlists
 
-def signoff_extract(cells, out, to, root=".", views=None):
+def signoff_extract(cells, out, to, root=".", views=None, what="tuned"):
     """Extract cells with signoff extract into to/CELL.spice; views points the configuration's
     layout and schematic at another folder of built views."""
     out, to = Path(out).resolve(), Path(to).resolve()
@@ -122,8 +123,12 @@ def signoff_extract(cells, out, to, root=".", views=None):
     log = out / "extract.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise AcceptError(f"{', '.join(cells)}: signoff extract failed with exit status {result.returncode} "
-                          f"(log {log})")
+        refused = re.findall(r"(?m)^\s*FAIL\s+(\S+?):\s*(.*)$", result.stdout + result.stderr)
+        if refused:
+            cell, reason = refused[0]
+            raise AcceptError(f"{cell}: signoff extract refused the {what} cell: {reason} (log {log})")
+        raise AcceptError(f"{', '.join(cells)}: signoff extract of the {what} cells failed with exit status "
+                          f"{result.returncode} (log {log})")
     paths = {}
     for cell in cells:
         paths[cell] = to / f"{cell}.spice"
@@ -132,24 +137,44 @@ def signoff_extract(cells, out, to, root=".", views=None):
     return paths
 
 
-def build_start(cells, folder, root="."):
-    """Draw each cell at its starting widths, with a copy of its schematic at the same widths, in
-    folder, and extract them there as signoff extracts the tuned cells."""
+def draw(cells, folder, root=".", widths=None):
+    """GDS and schematic netlist of each cell in folder/gds and folder/schematic. With widths
+    (cell -> widths), each cell's schematic and sizing file are first copied to folder/cells and
+    published there at those widths."""
     root, folder = Path(root), Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     for cell in cells:
-        widths, _ = sizing.starting(cell, root)
-        source, target = root / "cells" / cell, folder / "cells" / cell
-        target.mkdir(parents=True)
-        for name in (f"{cell}.sch", f"{cell}.sym"):
-            if not (source / name).is_file():
-                raise AcceptError(f"{cell}: {source / name} is missing, so the start cannot be built")
-            shutil.copy(source / name, target / name)
-        publish.publish(cell, widths, START_SOURCE, root=folder)
-        gds.write(cell, folder / "gds", root=folder)
-        schematic.netlist(cell, folder / "schematic", root=folder)
-    return signoff_extract(cells, folder / "extract", folder / "extracted", root, views=folder)
+        source = root
+        if widths is not None:
+            source = folder
+            original, target = root / "cells" / cell, folder / "cells" / cell
+            target.mkdir(parents=True)
+            for name in (f"{cell}.sch", f"{cell}.sym"):
+                if not (original / name).is_file():
+                    raise AcceptError(f"{cell}: {original / name} is missing, so the start cannot be built")
+                shutil.copy(original / name, target / name)
+            publish.publish(cell, widths[cell], START_SOURCE, root=folder)
+        gds.write(cell, folder / "gds", root=source)
+        schematic.netlist(cell, folder / "schematic", root=source)
+
+
+def build_start(cells, folder, root="."):
+    """Draw each cell at its starting widths, with a copy of its schematic at the same widths, in
+    folder, and extract them there as signoff extracts the tuned cells."""
+    widths = {cell: sizing.starting(cell, root)[0] for cell in cells}
+    draw(cells, folder, root, widths)
+    return signoff_extract(cells, Path(folder) / "extract", Path(folder) / "extracted", root, views=folder,
+                           what="start")
+
+
+def build_tuned(cells, kits, folder, root="."):
+    """Draw each cell at the widths of its sizing file in folder, and extract them there with the
+    kit cells."""
+    draw(cells, folder, root)
+    return signoff_extract(cells + kits, Path(folder) / "extract", Path(folder) / "extracted", root,
+                           views=folder)
 
 
 # The report
@@ -158,14 +183,24 @@ def _jobs(jobs):
     return jobs or len(os.sched_getaffinity(0))
 
 
-def accept(corner_names=CORNERS, root=".", out=RUNS, jobs=None, header=None, netlist=None):
-    """Rows of every central cell at each corner. Without netlist, ours and the kit cells are
-    extracted with signoff extract; a header, for one corner, brings the models."""
-    root, out = Path(root), Path(out)
+def default_out(corner_names):
+    """A run folder of each set of corners, so that runs of other corners can go side by side."""
+    return RUNS / "_".join(corner_names)
+
+
+def accept(corner_names=CORNERS, root=".", out=None, jobs=None, header=None, netlist=None):
+    """Rows of every central cell at each corner. Without netlist, ours are drawn from their
+    sizing files and extracted with the kit cells by signoff extract; a header, for one corner,
+    brings the models."""
+    root, out = Path(root), Path(out or default_out(corner_names))
     settings = characterise_settings.load(root)
     table = kit.table(root)
-    cells = list(table)
-    kits = list(dict.fromkeys(nearest.kit for nearest in table.values()))
+    cells = sizing.cells(root)
+    missing = [cell for cell in cells if cell not in table]
+    if missing:
+        raise AcceptError(f"{', '.join(missing)}: {kit.TABLE} names no nearest kit cell, so acceptance "
+                          f"cannot judge it")
+    kits = list(dict.fromkeys(table[cell].kit for cell in cells))
     if header is not None and len(corner_names) != 1:
         raise AcceptError("a header serves one corner only")
     corners = []
@@ -176,7 +211,7 @@ def accept(corner_names=CORNERS, root=".", out=RUNS, jobs=None, header=None, net
 
     # netlists of each version, the kit cells' read first
     if netlist is None:
-        tuned = signoff_extract(cells + kits, out / "tuned" / "extract", out / "tuned" / "extracted", root)
+        tuned = build_tuned(cells, kits, out / "tuned", root)
     else:
         tuned = {cell: Path(netlist) for cell in cells + kits}
     kit_records = {}
@@ -229,11 +264,16 @@ def _mkdir(path):
 
 
 def figures(rows):
-    """The figures of the balance bench, by name, in ps."""
+    """The figures of the balance bench at its one corner, by name, in ps."""
+    corners = sorted({row.corner for row in rows})
+    if len(corners) != 1:
+        raise AcceptError(f"the bench's figures name no corner, so they come from one corner, not {corners}")
     found = {}
     for row in rows:
-        found[f"{row.cell}_vs_kit_ps"] = row.vs_kit_ps
-        found[f"{row.cell}_vs_start_ps"] = row.vs_start_ps
+        for name, value in ((f"{row.cell}_vs_kit_ps", row.vs_kit_ps), (f"{row.cell}_vs_start_ps", row.vs_start_ps)):
+            if name in found:
+                raise AcceptError(f"{row.cell}: two rows at {row.corner} give {name}")
+            found[name] = value
     return found
 
 

@@ -113,9 +113,11 @@ def _publish(args):
 def _accept(args):
     from . import accept
     from .characterise import settings
-    out = Path(args.out)
-    rows = accept.accept(args.corner or accept.CORNERS, out=out, jobs=args.jobs, header=args.header,
-                         netlist=args.cells)
+    corners = args.corner or list(accept.CORNERS)
+    if args.figures and len(corners) != 1:
+        raise accept.AcceptError("--figures prints one corner's figures, so it needs exactly one --corner")
+    out = Path(args.out or accept.default_out(corners))
+    rows = accept.accept(corners, out=out, jobs=args.jobs, header=args.header, netlist=args.cells)
     report = accept.text(rows, settings.load())
     (out / "acceptance.txt").write_text(report)
     if args.figures:
@@ -177,8 +179,9 @@ def main(argv=None):
     command = commands.add_parser("accept", help="the tuned balance against the start and the kit, with every miss")
     command.add_argument("--corner", action="append", help="a corner of the limits (default: tt and ss)")
     command.add_argument("--header", help="models, temperature and vdd of the one corner (default: written from it)")
-    command.add_argument("--cells", help="netlist of our cells and the kit cells (default: signoff extract)")
-    command.add_argument("--out", default="build/accept", help="run folders and acceptance.txt")
+    command.add_argument("--cells", help="netlist of our cells and the kit cells (default: drawn from the "
+                         "sizing files and extracted with the kit cells by signoff extract)")
+    command.add_argument("--out", help="run folders and acceptance.txt (default: build/accept/CORNERS)")
     command.add_argument("-j", "--jobs", type=int, help="ngspice sessions at once (default: the cores)")
     command.add_argument("--figures", action="store_true",
                          help="print the balance bench's figures alone, and leave misses to their judge")

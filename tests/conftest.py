@@ -33,3 +33,12 @@ def liberty_project(project):
     shutil.copy(LIBERTY_CASES / "mirrorcarry__tt_025C_1v80.lib", project / "lib")
     shutil.copy(LIBERTY_CASES / "characterise.toml", project / "spec")
     return project
+
+
+@pytest.fixture
+def prio_at_start(project):
+    """The project copy with mi_prio_1 published at its starting widths, which the edit tests expect."""
+    from mirrorcarrysizer import sizing
+    from mirrorcarrysizer.sizing.publish import publish
+    publish("mi_prio_1", sizing.starting("mi_prio_1")[0], "starting sizing of spec/sizing.toml")
+    return project

@@ -72,7 +72,7 @@ def test_each_figure_just_past_zero_on_each_side(cell, row):
 
 
 def test_figures_name_every_row_of_the_limits():
-    rows = [_row(cell, 0.1, 0.2, 0.3, corner) for cell in CELLS for corner in ("tt", "ss")]
+    rows = [_row(cell, 0.1, 0.2, 0.3) for cell in CELLS]
     names = {f"balance.{name}" for name in accept.figures(rows)}
     limits = (ROOT / "signoff" / "mirrorcarry.limits.toml").read_text()
     assert names == set(re.findall(r'figure = "(balance\.\w+)"', limits))
@@ -97,7 +97,8 @@ def test_command_exits_non_zero_on_a_miss_and_figures_alone_do_not(monkeypatch, 
     assert ("mi_gp_1 at tt: tuned B of 100.000 ps is 10.000 ps worse" in printed) == missed
     assert (tmp_path / "acceptance.txt").read_text() == printed
 
-    assert cli.main(["accept", "--figures", "--out", str(tmp_path)]) == 0
+    monkeypatch.setattr(accept, "accept", lambda *args, **kwargs: [row for row in rows if row.corner == "tt"])
+    assert cli.main(["accept", "--figures", "--corner", "tt", "--out", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 8 and all(re.fullmatch(r"mi_\w+_vs_(kit|start)_ps = -?\d+\.\d{3}", line) for line in lines)
 

@@ -20,6 +20,11 @@ NEW = {**{f"MN{index}": 0.50 for index in range(1, 6)},
        **{f"MP{index}": 1.00 for index in range(1, 6)}, "MP3": 0.90}
 
 
+@pytest.fixture(autouse=True)
+def at_start(prio_at_start):
+    return prio_at_start
+
+
 def files():
     return {path: path.read_bytes() for path in (SCHEMATIC, SIZING)}
 

@@ -39,7 +39,7 @@ def test_netlist_matches_the_cell(project, cell):
 
 # One step above and one below the sizing file
 @pytest.mark.parametrize("device, drawn, sized", [("MN3", "0.66", "0.65"), ("MP2", "0.99", "1.00")])
-def test_width_differing_from_sizing_is_refused(project, device, drawn, sized):
+def test_width_differing_from_sizing_is_refused(prio_at_start, device, drawn, sized):
     _edit("cells/mi_prio_1/mi_prio_1.sch", f"name={device}\nW={sized}", f"name={device}\nW={drawn}")
     with pytest.raises(schematic.SchematicError, match=rf"X{device} has W={drawn} but .* has {float(sized):g}"):
         schematic.netlist("mi_prio_1", "build/schematic")

@@ -49,7 +49,7 @@ def _edit(path, old, new):
     ("MN3 = 0.65", "MN3 = 0.70", "MN3.*0.7"),
     ('cell = "mi_prio_1"', 'cell = "mi_majb_1"', "mi_majb_1"),
 ])
-def test_damaged_sizing_is_refused(project, old, new, names):
+def test_damaged_sizing_is_refused(prio_at_start, old, new, names):
     _edit("cells/mi_prio_1/sizing.toml", old, new)
     with pytest.raises(sizing.SizingError, match=names):
         sizing.current("mi_prio_1")

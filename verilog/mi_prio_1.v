@@ -31,10 +31,10 @@ module mi_prio_1 (
     assign HI_OUT = HI | REQ;
 
     specify
-        if (!HI) (REQ +=> GRANT) = (0.2519489562, 0.2407816191);
-        if (REQ) (HI -=> GRANT) = (0.1945825939, 0.0587878871);
-        if (!HI) (REQ +=> HI_OUT) = (0.1465878484, 0.2307026670);
-        if (!REQ) (HI +=> HI_OUT) = (0.1422890153, 0.2159456144);
+        if (!HI) (REQ +=> GRANT) = (0.2556579861, 0.2566969879);
+        if (REQ) (HI -=> GRANT) = (0.1887528497, 0.0795817224);
+        if (!HI) (REQ +=> HI_OUT) = (0.1553587273, 0.2348159322);
+        if (!REQ) (HI +=> HI_OUT) = (0.1493510858, 0.2211588885);
     endspecify
 
 endmodule

@@ -28,7 +28,7 @@ C {iopin.sym} -40 30 0 0 {name=p6 lab=VPWR}
 C {opin.sym} 1940 -200 0 0 {name=p7 lab=G}
 C {opin.sym} 1940 -170 0 0 {name=p8 lab=P}
 C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=MN1
-W=0.65
+W=0.49
 L=0.15
 nf=1
 mult=1
@@ -46,7 +46,7 @@ C {lab_pin.sym} 140 100 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 130 0 1 {name=l3 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 280 100 0 1 {name=l4 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 420 100 0 0 {name=MN2
-W=0.65
+W=0.49
 L=0.15
 nf=1
 mult=1
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1180 100 0 0 {name=l18 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1220 130 0 1 {name=l19 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1320 100 0 1 {name=l20 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 100 0 0 {name=MN6
-W=0.65
+W=0.45
 L=0.15
 nf=1
 mult=1
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1440 100 0 0 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1480 130 0 1 {name=l23 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1580 100 0 1 {name=l24 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 100 0 0 {name=MN7
-W=0.65
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -244,7 +244,7 @@ C {lab_pin.sym} 1180 -120 0 0 {name=l46 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1220 -150 0 1 {name=l47 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1320 -120 0 1 {name=l48 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1460 -120 0 0 {name=MP6
-W=1.00
+W=0.96
 L=0.15
 nf=1
 mult=1
@@ -262,7 +262,7 @@ C {lab_pin.sym} 1440 -120 0 0 {name=l50 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1480 -150 0 1 {name=l51 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 1580 -120 0 1 {name=l52 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1720 -120 0 0 {name=MP7
-W=1.00
+W=0.81
 L=0.15
 nf=1
 mult=1

@@ -24,7 +24,7 @@ C {iopin.sym} -40 30 0 0 {name=p6 lab=VPWR}
 C {opin.sym} 1420 -200 0 0 {name=p7 lab=GRANT}
 C {opin.sym} 1420 -170 0 0 {name=p8 lab=HI_OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=MN1
-W=0.65
+W=0.49
 L=0.15
 nf=1
 mult=1
@@ -42,7 +42,7 @@ C {lab_pin.sym} 140 100 0 0 {name=l2 sig_type=std_logic lab=REQ}
 C {lab_pin.sym} 180 130 0 1 {name=l3 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 280 100 0 1 {name=l4 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 420 100 0 0 {name=MN2
-W=0.65
+W=0.49
 L=0.15
 nf=1
 mult=1
@@ -60,7 +60,7 @@ C {lab_pin.sym} 400 100 0 0 {name=l6 sig_type=std_logic lab=HI}
 C {lab_pin.sym} 440 130 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 540 100 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=MN3
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -78,7 +78,7 @@ C {lab_pin.sym} 660 100 0 0 {name=l10 sig_type=std_logic lab=HI}
 C {lab_pin.sym} 700 130 0 1 {name=l11 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 800 100 0 1 {name=l12 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MN4
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -96,7 +96,7 @@ C {lab_pin.sym} 920 100 0 0 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 960 130 0 1 {name=l15 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1060 100 0 1 {name=l16 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MN5
-W=0.65
+W=0.48
 L=0.15
 nf=1
 mult=1

@@ -82,3 +82,8 @@ def current(cell, root="."):
     if data.get("cell") != cell:
         raise SizingError(f"{path}: names cell {data.get('cell')!r}, expected {cell!r}")
     return check(cell, data.get("width"), str(path))
+
+
+def cells(root="."):
+    """The cells that the sizing spec sizes, in its order."""
+    return [name for name, entry in _read(Path(root) / SPEC).items() if isinstance(entry, dict)]
