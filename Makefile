@@ -136,7 +136,7 @@ unit: $(PYTHON_READY)
 signoff: cells block
 	signoff run $(CONFIG)
 
-test: cells block block-twin block-synth unit readback lvs-kit signoff
+test: cells block block-twin block-synth unit readback lvs-kit accept signoff
 
 clean:
 	rm -rf build

@@ -8,8 +8,8 @@ the svt pfet allowed in the search), and the characterisation as built in
 stage 2b was reviewed from a written plan of it (a drive run that sets each
 output's load index and max_capacitance, the stop rule, the step, and the
 energy split). The plan gained the MSB carry comparison and the kit blocks
-after stage 3a, and was reviewed again, as were the MSB carry bench and the
-sizing loop as built.
+after stage 3a, and was reviewed again, as were the MSB carry bench, the
+sizing loop and the acceptance report as built.
 Each finding was shown with a failing case, and the plan was
 fixed. The last column names the test or run that
 covers the fix, or the stage of the order of work that will add it. A stage
@@ -58,9 +58,9 @@ First plan
        start for three iterations. In a hand run at 645386f the patched loop
        raised B from 220.37 to 585.86 ps, where the loop without the patch
        lowered it to 149.49 ps. test_loop_lowers_balance_at_every_corner in
-       tests/test_sizing_runs.py requires the fall at both corners.
-       balance_vs_start has no bench until stage 4b, so signoff cannot judge
-       the fault yet.
+       tests/test_sizing_runs.py requires the fall at both corners. In a
+       whole ``signoff run`` at 7aae345 the fault was caught by
+       balance_vs_start_mi_majb_1, at -219.46 ps at tt and -363.81 ps at ss.
    * - 3
      - Characterisation with seven loaded copies a transient overruns CI
      - 658 transients that each wait for the slowest load take 50 to 105
@@ -167,8 +167,14 @@ Changed order of work
        run signs off the cells and routes the block with them.
      - mi_majb_1 landed tuned with its GDS, LEF, both Liberty corners,
        Verilog and the kit comparison rebuilt, and the CI run of that landing
-       signed off the cells and routed the block with it (README, Times). The
-       widths stay at one finger until stage 4c, so no site was added yet.
+       signed off the cells and routed the block with it (README, Times). In
+       stage 4b mi_incb_1 grew from 11 to 12 sites while its widths stayed at
+       one finger, because a step in width inside its n strip needs a wider
+       gate pitch, and its pins moved. It landed with the other two tuned
+       cells and every view rebuilt, ``make block`` routed the block with
+       them before the commit, and the CI run of the landing routed it
+       again and ran signoff's routed and rebuilt checks on it (README,
+       Times).
    * - 11
      - Per-arc weights have nowhere to go in the objective
      - A move that shortens A to S by 10 ps and lengthens CI to CO by 5 ps
@@ -278,8 +284,15 @@ specification and the changed plan, and tried its cases on a built copy.
        starting widths in the sizing file and in a copy of the schematic,
        and extracts it there like the tuned cell. The fault's build
        publishes and rebuilds before signoff judges.
-     - Stage 4: balance_vs_start rows with figures at tt and ss, and the
-       flipped-sign fault failing on them. Not built yet.
+     - build_start in mirrorcarrysizer/accept.py draws the start in its own
+       run folder and extracts it with ``signoff extract -D views=FOLDER``.
+       test_start_is_drawn_and_extracted_at_its_starting_widths in
+       tests/test_accept.py reads the start's widths back from its extracted
+       netlist, and test_a_refused_start_names_the_cell_and_the_reason in
+       tests/test_accept_review.py shows what a refused start reports. In
+       a whole ``signoff run`` at 7aae345 the balance bench gave every
+       balance_vs_start row a figure at tt and ss, and the flipped-sign fault
+       failed balance_vs_start_mi_majb_1.
    * - 18
      - The loop measures the balance at other loads than acceptance
      - mi_incb_1's CI to CO arc carries its ripple load of about 6.1 fF in
@@ -478,3 +491,68 @@ rule.
      - low
      - The test removes the copied log first.
      - The test itself, in tests/test_sizing_loop.py.
+
+Acceptance as built
+-------------------
+
+A reviewer who had no part in the acceptance report read the specification,
+the plan's sections on the sizing loop, acceptance and sign-off, and the
+code at 002abae, and then tried cases on it. A whole run at tt and ss gave
+the start's and the tuned cell's B of the sizing logs to the last digit,
+``signoff sim`` of the balance bench gave the same figures as the command,
+the start was built at its starting widths, and the kit cells' functions
+matched the kit's Liberty. Five findings had a failing case, each written
+as a test in tests/test_accept_review.py. None of them moved a figure that
+signoff judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The bench's figures of two corners overwrite each other
+     - ``accept --figures`` with no corner printed eight figures, the ss
+       row over the tt row, so a miss at tt alone exited 0.
+     - medium
+     - ``--figures`` needs exactly one ``--corner``, and the figures refuse
+       rows of more than one corner or a name given twice.
+     - test_figures_of_both_corners_do_not_hide_a_tt_miss.
+   * - 32
+     - A sized cell left out of spec/kit.toml is passed in silence
+     - With mi_gp_1's entry removed, the report judged three cells and
+       exited 0.
+     - medium
+     - Every cell of spec/sizing.toml must have a kit cell, or the command
+       stops and names it.
+     - test_a_central_cell_left_out_of_the_kit_spec_is_not_passed_silently.
+   * - 33
+     - The tuned cell was whatever build/gds held
+     - With the starting widths published and no rebuild, the report
+       judged the old 0.42 um netlist as the tuned cell.
+     - medium
+     - The command draws and netlists the tuned cells from their sizing
+       files in its own run folder, as it does the start. signoff's bench
+       takes signoff's own extraction of the build.
+     - test_tuned_netlist_is_drawn_at_the_published_widths.
+   * - 34
+     - Two runs of other corners shared build/accept
+     - ``accept --corner tt`` and ``--corner ss`` run side by side: the
+       second ``signoff extract`` stopped on the first one's folder.
+     - low
+     - The default run folder is one for each set of corners
+       (build/accept/tt, build/accept/tt_ss).
+     - test_two_runs_with_the_default_folder_both_finish.
+   * - 35
+     - A refused start named neither the cell nor the reason
+     - A start whose layout did not match its schematic gave "mi_prio_1,
+       mi_majb_1: signoff extract failed with exit status 1".
+     - low
+     - The error gives signoff's FAIL line, its cell and whether the start
+       or the tuned cell was refused.
+     - test_a_refused_start_names_the_cell_and_the_reason.

@@ -260,8 +260,8 @@ Comparison with the kit
 -----------------------
 
 The tables below were written by ``make compare`` from lib/ and the kit's
-Liberty files. lib/ was characterised by make lib in the commit that landed
-mi_majb_1 at the widths of the sizing run at 504031e. The same command
+Liberty files. lib/ was characterised by make lib in the landing of stage 4b,
+with all four central cells at the widths of their sizing runs. The same command
 extracts maj3_1, ha_1 and a21oi_1 with ``signoff extract`` into
 build/extracted and runs our characteriser's leakage runs on them at tt and
 ss, one ngspice session a cell and corner in build/compare/leakage. On two
@@ -269,25 +269,28 @@ cores it takes about 40 s, most of it in loading the combined models.
 
 .. include:: kit_comparison.rst
 
-At tt, mi_incb_1 and mi_gp_1 are faster than ha_1 on both edges (worst rise
-295.9 and 261.3 ps against 312.4 ps, worst fall 193.9 and 237.6 ps against
-325.8 ps). The tuned mi_majb_1 falls much faster than maj3_1 (153.5 against
-391.5 ps) but rises more slowly (235.7 against 198.9 ps), and at ss it is the
-faster of the two on both edges. mi_prio_1 is slower than a21oi_1 on both
-edges at both corners. The worst \|rise - fall\| of our cells is below the
-kit cell's at both corners except for mi_incb_1 at tt, where the two are
-within 0.2 ps. mi_gp_1 has the smallest at tt (67.0 ps) and mi_majb_1 at ss
-(78.5 ps).
-Every one of our cells has the larger input capacitance (4.04 to 5.63 fF at tt
-against 2.35 to 3.05 fF). mi_majb_1 is smaller than maj3_1 and mi_gp_1 is the
-size of ha_1, while mi_incb_1 and mi_prio_1 are larger than their kit cells.
+At tt, the tuned mi_incb_1 and mi_gp_1 are faster than ha_1 on both edges
+(worst rise 276.8 and 269.0 ps against 312.4 ps, worst fall 237.7 and
+234.2 ps against 325.8 ps). mi_majb_1 falls much faster than maj3_1 (153.5
+against 391.5 ps) but rises more slowly (235.7 against 198.9 ps), and at ss
+it is the faster of the two on both edges. mi_prio_1 is slower than a21oi_1
+on both edges at both corners, by 5% to 14% on the rise and 2.0 to 2.8
+times on the fall.
+On this per-timing-group measure the worst \|rise - fall\| of every one of
+our cells is below its kit cell's at both corners, from 57.7 ps (mi_gp_1)
+to 109.2 ps (mi_prio_1) at tt against 139.1 to 193.9 ps for the kit cells.
+The acceptance report takes the balance over every side state instead
+(doc/sizing.rst), and agrees. Every one of our cells has the larger input
+capacitance (3.58 to 5.32 fF at tt against 2.35 to 3.05 fF). mi_majb_1 is
+smaller than maj3_1 and mi_gp_1 is the size of ha_1, while mi_incb_1, now
+12 sites, and mi_prio_1 are larger than their kit cells.
 
 Leakage can only be compared where both sides rest on one simulation, which
 is our Liberty against the kit's simulated figure. On that basis, at tt,
 mi_majb_1 leaks about half as much as maj3_1 (11.59 against 22.67 pW),
-mi_incb_1 and mi_gp_1 about as much as ha_1 (29.05 and 26.90 against
-28.31 pW), and mi_prio_1 2.3 times as much as a21oi_1 (17.49 against
-7.47 pW). At ss, mi_majb_1 stays below maj3_1 and the other three are 1.3 to
-2.5 times their kit cells. The kit's own Liberty figures come from a bench
+mi_incb_1 and mi_gp_1 about as much as ha_1 (28.76 and 26.74 against
+28.31 pW), and mi_prio_1 2.3 times as much as a21oi_1 (17.28 against
+7.47 pW). At ss, mi_majb_1 stays below maj3_1 and the other three are 1.2 to
+1.8 times their kit cells. The kit's own Liberty figures come from a bench
 that our simulation does not reproduce. At tt they are 3.6 to 10.8 times
 below the kit's simulated figures, and at ss 157 to 303 times above them.

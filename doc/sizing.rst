@@ -142,3 +142,67 @@ never runs publish, so a damaged schematic still reaches LVS.
 
 A tuned cell lands with every view rebuilt from it (``make gds lef-commit
 lib-commit verilog-commit compare``), and CI routes the block with it.
+
+Acceptance
+----------
+
+``mirrorcarrysizer accept`` (``make accept``) judges each central cell's
+tuned balance at tt and ss against two others, measured by one bench. The
+start is the cell drawn at the starting widths of spec/sizing.toml, and the
+kit cell is the nearest cell of sky130_fd_sc_hd that spec/kit.toml names.
+B is taken as the loop takes it: every arc in every side state that
+sensitises it, at the reference slew, with the reference load on every
+output. The kit cell's B covers its own arcs, with the functions that
+spec/kit.toml copies from the kit's Liberty, and spec/kit.toml also says
+which kit pin stands for which of ours so that the report can name the kit's
+worst arc in our terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Cell
+     - Kit cell
+     - Pins, ours to the kit's
+   * - mi_majb_1
+     - sky130_fd_sc_hd__maj3_1
+     - A, B, C to A, B, C; Y to X
+   * - mi_incb_1
+     - sky130_fd_sc_hd__ha_1
+     - A to A, CI to B; CO to COUT, S to SUM
+   * - mi_prio_1
+     - sky130_fd_sc_hd__a21oi_1
+     - REQ to A1, HI to B1; GRANT to Y (HI_OUT has none)
+   * - mi_gp_1
+     - sky130_fd_sc_hd__ha_1
+     - A, B to A, B; G to COUT, P to SUM
+
+Every netlist comes from ``signoff extract``, as signoff simulates them.
+``signoff extract`` refuses a layout that does not match its schematic, and
+the committed schematics hold the tuned widths, so the start is built in a
+run folder of its own (build/accept/tt_ss/start). There each cell's schematic and
+sizing file are copied and published at the starting widths, the GDS and
+the schematic netlist are written, and ``signoff extract -D views=FOLDER``
+extracts them, because signoff/mirrorcarry.toml takes its layout and
+schematic paths from that variable. The comparison therefore never leans on
+a logged figure.
+
+The report gives B for the start, the tuned cell and the kit cell, the
+differences vs start and vs kit (the other B less the tuned B, in ps to
+three decimals) and the worst arc of each. A negative difference is a miss.
+Every miss is listed, and the command exits with status 1 when there is
+one. The same measurement is signoff's ``balance`` bench, which runs
+``accept --figures`` once for each corner with signoff's header and
+netlists and prints the eight differences for the rows balance_vs_kit and
+balance_vs_start of each cell. Misses are then left to signoff.
+
+At tt the bench's figures equal the command's to the last digit. At ss they
+differ by up to 2 ps, for example 284.89 against 286.91 ps for mi_majb_1
+against maj3_1 in the ``signoff run`` and ``make accept`` at 7aae345. Both
+headers bring the same ss model files, but signoff's loads them one by one
+and runs ngspice with a start-up file of its own, and the cause has not been
+pinned down further. No row lies within 2 ps of zero.
+
+The flipped-sign fault patches the sign of the balance term in J, re-sizes
+mi_majb_1 from its start for three iterations, publishes and rebuilds the
+GDS and schematic netlist, and must fail balance_vs_start_mi_majb_1.

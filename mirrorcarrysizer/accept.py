@@ -238,15 +238,15 @@ def accept(corner_names=CORNERS, root=".", out=None, jobs=None, header=None, net
     for corner in corners:
         for cell in cells:
             for version, path in (("tuned", tuned[cell]), ("start", start[cell])):
-                tasks[corner.name, version, cell] = (ours[cell], path, version)
+                tasks[corner.name, version, cell] = (ours[cell], path)
         for kit_cell in kits:
-            tasks[corner.name, "kit", kit_cell] = (kit_records[kit_cell], tuned[kit_cell], "kit")
+            tasks[corner.name, "kit", kit_cell] = (kit_records[kit_cell], tuned[kit_cell])
 
     by_name = {corner.name: corner for corner in corners}
     with ThreadPoolExecutor(max_workers=_jobs(jobs)) as pool:
         futures = {key: pool.submit(measure, cell_record, path, by_name[key[0]], settings, headers[key[0]],
                                     out / key[0] / key[1] / key[2], key[1])
-                   for key, (cell_record, path, _) in tasks.items()}
+                   for key, (cell_record, path) in tasks.items()}
         try:
             found = {key: future.result() for key, future in futures.items()}
         except BaseException:

@@ -335,10 +335,10 @@ def test_bench_names_every_cell_of_ours_in_the_block():
 
 # The routed block
 
-# Listed miss: on the fall edge Magic's top-level capacitors add 0.134 ns at
-# tt and the SPEF 0.066 ns, a ratio of 0.495. It stays in, and signoff/pending
-# lists it.
-WIRING_MISSES = {"fall"}
+# The fall edge sits close to the bound. With the block of stage 4a Magic's
+# top-level capacitors added 0.134 ns at tt and the SPEF 0.066 ns, a ratio of
+# 0.495, and it was a listed miss. The block of stage 4b gives 0.230 and
+# 0.118 ns, a ratio of 0.512.
 
 
 @pytest.fixture(scope="module")
@@ -380,9 +380,7 @@ def test_spliced_cells_against_magic_alone(routed_runs):
         assert spice["spliced"][edge] == pytest.approx(spice["magic"][edge], rel=0.02)
 
 
-@pytest.mark.parametrize("edge", [
-    pytest.param(edge, marks=pytest.mark.xfail(strict=True, reason="listed miss, see WIRING_MISSES"))
-    if edge in WIRING_MISSES else edge for edge in msb_carry.EDGES])
+@pytest.mark.parametrize("edge", msb_carry.EDGES)
 def test_wiring_share_within_a_factor_of_two(routed_runs, edge):
     spice, sta = routed_runs
     by_sta = sta[True][edge] - sta[False][edge]

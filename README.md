@@ -41,7 +41,7 @@ off; SIGNOFF OPEN means that every failing item is a row of signoff/pending.
 On a fresh machine, two commands:
 
     make          # draws every cell, writes its views and runs signoff
-    make test     # the same, then the unit tests, make lvs-kit and signoff
+    make test     # the same, with the kit blocks, unit tests, readback, lvs-kit and accept
 
 Both make a Python environment in .venv with the dependencies of
 pyproject.toml (klayout from PyPI and pytest). The package itself always runs
@@ -60,6 +60,7 @@ from this folder.
 | make cells | all of these |
 | make size CELL=... | cells/CELL/sizing.csv, the log of the sizing loop run on one cell from its starting widths, with run folders in build/sizing/CELL/ |
 | make publish CELL=... | cells/CELL/sizing.toml and the W of cells/CELL/CELL.sch, from the last row of the log; no other target runs it |
+| make accept | build/accept/tt_ss/acceptance.txt, each central cell's balance against its start and its kit cell at tt and ss, with every miss; it fails on a miss |
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty, with the kit cells' leakage simulated as ours on their netlists from `signoff extract` (build/extract-kit, build/extracted, build/compare/leakage/CELL/CORNER) |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/, and its worst path in build/block/worst_path.rpt |
@@ -119,33 +120,68 @@ balance B is the largest \|rise - fall\| of one arc in one side state at the
 reference slew (0.0531 ns) with the reference load (8.87 fF) on every output.
 doc/sizing.rst describes the spec, the figures and the search.
 
-mi_majb_1 has been tuned. The loop shrank all five nfets from 0.65 to 0.42 um,
-the smallest width we draw, and kept the pfets at 1.00 um. The figures below
-are rows 0 and 11 of cells/mi_majb_1/sizing.csv, from the run at 504031e.
+All four central cells have been tuned, each from its starting widths (every
+nfet 0.65 um, every pfet 1.00 um). The loop narrows the nfets wherever the
+rise is the slow edge, and the one-finger limits of 0.42 um for an nfet and
+1.00 um for a pfet stop it well above the spec's bound of 20 ps, so fingers
+and the svt switch of stage 4c are the next levers.
 
-| figure | start, tt | tuned, tt | start, ss | tuned, ss |
-| --- | --- | --- | --- | --- |
-| B (ps), worst arc B to Y with A = 0, C = 1 | 161.74 | 100.86 | 220.37 | 101.69 |
-| mean delay D (ps) | 169.28 | 183.18 | 249.43 | 283.50 |
-| switching energy (fJ a pin edge) | 7.749 | 6.688 | 6.372 | 5.437 |
-| leakage at a gmin of 1e-18 S (pW) | 2.213 | 2.109 | 8.129 | 4.269 |
-| area | 7 sites, 8.7584 um2 | 7 sites, 8.7584 um2 | | |
+| cell | groups moved, start to tuned (um) | iterations, candidates | loop time |
+| --- | --- | --- | --- |
+| mi_majb_1 | n_generate, n_propagate, n_carry 0.65 to 0.42 | 11, 76 | 7 min 27 s |
+| mi_incb_1 | n_sum, n_carry 0.65 to 0.42; p_a_inverter 1.00 to 0.95, p_ci_inverter 1.00 to 0.98 | 16, 153 | 15 min 31 s |
+| mi_prio_1 | n_nor 0.65 to 0.49, n_hi_out 0.65 to 0.48, n_grant 0.65 to 0.42 | 11, 83 | 7 min 46 s |
+| mi_gp_1 | n_nand 0.65 to 0.49, n_g 0.65 to 0.45, p_g 1.00 to 0.96, n_p 0.65 to 0.63, p_p 1.00 to 0.81 | 20 (the spec's limit), 220 | 20 min 45 s |
 
-The fall slows down as the nfets shrink (A to Y 101 to 145 ps at tt) and the
-rise speeds up a little (253 to 236 ps), because Y carries less drain
-capacitance. The mean delay rises by 8% at tt and 14% at ss. Once every nfet
-sits at 0.42 um, only a stronger pull-up could balance further, and the pfets
-are at the one-finger limit of 1.00 um, so fingers and the svt switch of
-stage 4c are the next levers. The log's leakage is taken at a gmin of
-1e-18 S, and the Liberty's with ngspice's default, which is why the two
-differ (doc/sizing.rst).
+The loop time is the sum of the log's wall-time column, each loop on two
+cores of its own (`taskset`, `-j 2`). mi_majb_1 ran alone at 504031e, and the
+other three ran side by side at c3d01e7. A candidate costs about 10 s, most
+of it in loading the combined models.
 
-The loop took 11 iterations and 70 candidates, 7 min 28 s on two cores
-(`taskset -c 0,1`, `-j 2`) and 2 min 45 s on all eight cores of this machine
-(`-j 8`), with logs equal but for the wall-time column. A candidate costs
-about 10 s, most of it in loading the combined models once.
+The balance figures come from `make accept` on the tuned cells, the run
+recorded under Acceptance below. B is in ps, the largest \|rise - fall\| over
+every arc and sensitising side state at 0.0531 ns with 8.87 fF on every
+output. The other figures are rows 0 and the last of cells/CELL/sizing.csv:
+the mean delay D over the weighted arcs, the switching energy a pin edge and
+the leakage at a gmin of 1e-18 S.
 
-The other three central cells are at their starting widths until stage 4b.
+| cell | corner | B start / tuned / kit (ps) | D start / tuned (ps) | energy start / tuned (fJ) | leakage start / tuned (pW) | area start / tuned |
+| --- | --- | --- | --- | --- | --- | --- |
+| mi_majb_1 | tt | 161.744 / 100.863 / 218.701 | 169.28 / 183.18 | 7.749 / 6.688 | 2.213 / 2.109 | 7 / 7 sites |
+| | ss | 220.373 / 101.692 / 388.606 | 249.43 / 283.50 | 6.372 / 5.437 | 8.129 / 4.269 | |
+| mi_incb_1 | tt | 161.900 / 99.417 / 152.926 | 202.29 / 208.59 | 23.780 / 21.539 | 5.996 / 5.776 | 11 / 12 sites |
+| | ss | 216.885 / 99.447 / 269.996 | 295.54 / 312.22 | 19.356 / 17.497 | 27.426 / 20.684 | |
+| mi_prio_1 | tt | 135.797 / 109.166 / 157.599 | 175.59 / 182.57 | 14.849 / 13.473 | 3.803 / 3.594 | 7 / 7 sites |
+| | ss | 195.097 / 144.327 / 227.246 | 255.37 / 270.87 | 12.030 / 10.876 | 16.962 / 9.737 | |
+| mi_gp_1 | tt | 67.042 / 57.644 / 152.926 | 201.56 / 211.27 | 21.999 / 20.731 | 7.177 / 7.044 | 10 / 10 sites |
+| | ss | 86.858 / 58.817 / 269.996 | 296.50 / 315.10 | 17.806 / 16.766 | 23.110 / 19.684 | |
+
+The kit cells are maj3_1 for mi_majb_1, ha_1 for mi_incb_1 and mi_gp_1, and
+a21oi_1 for mi_prio_1. Every tuned cell beats its start and its kit cell at
+both corners. Balance costs delay: D rises by 3% to 14%, since the slow rise
+is balanced mostly by slowing the fall. Energy falls by 6% to 15% with the
+narrower nfets.
+
+mi_incb_1 grew by a site. Its n strip is one piece, and the loop's first move
+narrowed the sum nfets beside the 0.65 um inverter nfets, so each step in
+width needs the wider gate pitch of poly.4 and poly.7. The area term of J
+counted the site (0.25 times 12/11), and the fall in B outweighed it.
+
+mi_majb_1's fall slows down as the nfets shrink (A to Y 101 to 145 ps at tt)
+and its rise speeds up a little (253 to 236 ps), because Y carries less
+drain capacitance. The log's leakage is taken at a gmin of 1e-18 S, and the
+Liberty's with ngspice's default, which is why the two differ
+(doc/sizing.rst).
+
+### Acceptance
+
+`make accept` measures, for each central cell at tt and ss, B of the tuned
+cell, of the cell drawn again at its starting widths in build/accept/tt_ss/start,
+and of its nearest kit cell, all on netlists from `signoff extract`. It
+prints every miss and exits with status 1 when there is one. signoff's
+balance bench runs the same measurement for the eight rows balance_vs_kit
+and balance_vs_start. doc/sizing.rst describes both. The figures above are
+from `make accept` on the landing commit, with no miss.
 
 ## Block
 
@@ -190,23 +226,23 @@ band left for vias on Y and C, which stand one met1 pitch apart, was too short
 to stagger them. The strap now runs one met1 space above the X run, below the
 poly pads, and C's li1 reaches up to the 1.53 um track.
 
-Figures of the block, from `make block` in the CI run on a clean clone of
-8db78e7 (two cores):
+Figures of the block with the four tuned cells, from `make block` on the
+tree committed as the landing of stage 4b:
 
 | figure | value |
 | --- | --- |
-| instances | 20 mi_incb_1, 16 mi_prio_1, 4 mi_majb_1, 4 mi_gp_1, 4 inv_1, 1 buf_2, 1 conb_1 (tie-low for the chain's bit 0), 15 tapvpwrvgnd_1, and 131 fill cells |
-| die, core | 40.2 um by 40.2 um, core 35.88 um by 35.36 um (1268.7 um2) |
-| utilisation | 543 um2 of standard cells, 43% of the core |
-| worst path at tt | a[0] to grant[15], 4.30 ns from input port to output port, slack 0.50 ns at 8 ns. The carry ripples through the CO of inc0 to inc14 (0.22 to 0.28 ns each), then come the S of inc15 (0.22 ns) and the GRANT of prio15 (0.30 ns) |
-| make block time | 1 min 6 s with `taskset -c 0,1`, GDS of the cells included, run again in the same clone after CI |
+| instances | 20 mi_incb_1, 16 mi_prio_1, 4 mi_majb_1, 4 mi_gp_1, 4 inv_1, 1 buf_2, 1 conb_1 (tie-low for the chain's bit 0), 15 tapvpwrvgnd_1, and 125 fill cells |
+| die, core | 41.06 um by 41.06 um, core 36.34 um by 35.36 um (1285.0 um2), sized by the flow for 40% utilisation (40.2 um and 1268.7 um2 before stage 4b) |
+| utilisation | 568 um2 of standard cells, 44% of the core (543 um2 and 43% before stage 4b, when mi_incb_1 took 11 sites) |
+| worst path at tt | a[0] to grant[15], 4.06 ns from input port to output port, slack 0.74 ns at 8 ns. The carry ripples through the CO of inc0 to inc14 (0.22 to 0.26 ns each), then come the S of inc15 (0.19 ns) and the GRANT of prio15 (0.30 ns). Before stage 4b it took 4.30 ns, with a slack of 0.50 ns |
+| make block time | 1 min 21 s on six cores (`taskset -c 2-7`), GDS of the cells included |
 
 The worst path is the one that OpenSTA reports in build/block/worst_path.rpt,
 which block/worst_path.tcl writes at the end of `make block` from the routed
 netlist, the SPEF that OpenROAD extracts, our tt Liberty for our cells and the
 kit's for the others. OpenROAD's final report gives the same path and slack.
 tests/test_block_figures.py looks up every stage of that path in our Liberty
-tables at its reported slew and load. In the timed run of the table the 17
+tables at its reported slew and load. In the CI run of 8db78e7 the 17
 stages agreed within 0.33%, and the test allows 3%. It also adds up the LEF
 areas of the placed cells, taps included and fill left out, which gives the
 flow's design area, and divides by the rows' area for the utilisation. The
@@ -227,45 +263,65 @@ comparison uses the same SPEF as tt. In signoff's run within the CI run of
 | tt | 4.040 / 2.228 | 4.095 / 2.216 | 1.35% / 0.55% |
 | ss | 6.309 / 3.355 | 6.368 / 3.394 | 0.93% / 1.17% |
 
-The MSB carry runs through mi_incb_1 alone, so tuning mi_majb_1 leaves it
-where it was. `make msb-carry` by hand, with our own header, gave the same
-figures to the last digit on the block routed at 4f7b2fa and on the block
-routed with the tuned cell: 4.040 / 2.228 ns by OpenSTA
-and 4.095 / 2.216 ns by ngspice at tt, 6.309 / 3.355 and 6.345 / 3.387 ns
-at ss. The tuning shows in the adder slice, whose carry runs from ci
-through the C pins of the four mi_majb_1 to co. build/block/worst_path.rpt
-gives its slower edge at tt by OpenSTA:
+Stage 4b tuned mi_incb_1, whose CI to CO arc carries the MSB carry. By
+`make msb-carry` from the command line with our own header, on the block
+routed before stage 4b (at 504031e, with mi_majb_1 tuned and the other
+cells at their start) and on the block routed with all four tuned cells in
+the landing of stage 4b:
+
+| block | corner | OpenSTA rise / fall (ns) | ngspice rise / fall (ns) | error rise / fall |
+| --- | --- | --- | --- | --- |
+| before | tt | 4.040 / 2.228 | 4.095 / 2.216 | 1.35% / 0.55% |
+| after | tt | 3.821 / 2.626 | 3.921 / 2.643 | 2.53% / 0.64% |
+| before | ss | 6.309 / 3.355 | 6.345 / 3.387 | 0.56% / 0.95% |
+| after | ss | 5.936 / 4.188 | 6.049 / 4.278 | 1.86% / 2.09% |
+
+The rise, still the slower edge, is 4% faster at tt and 5% at ss by
+ngspice, and the fall is 19% and 26% slower, because the loop balanced CO
+mostly by narrowing the carry nfets. A bit of the ripple now takes about
+0.245 ns to rise and 0.165 ns to fall at tt, where it took 0.256 and 0.139 ns.
+
+The adder slice's carry runs from ci through the C pins of the four
+mi_majb_1 to co. build/block/worst_path.rpt gives its slower edge at tt by
+OpenSTA:
 
 | mi_majb_1 | ci to co (ns) | maj0 to maj3, C to Y (ns) |
 | --- | --- | --- |
 | start, block routed at 4f7b2fa | 0.998 | 0.256 rise, 0.179 fall, 0.262 rise, 0.167 fall |
 | tuned, block routed with the sizing run at 504031e | 1.063 | 0.235 rise, 0.226 fall, 0.257 rise, 0.212 fall |
+| tuned, block routed in the landing of stage 4b | 1.029 | 0.201 rise, 0.209 fall, 0.260 rise, 0.229 fall |
 
-The stages come closer to one another, and the carry gets 7% slower, as the
-loop's mean delay D rose by 8% at tt. The objective weighs D and B alike.
+The stages come closer to one another, and the carry gets 3% to 7% slower,
+as the loop's mean delay D of mi_majb_1 rose by 8% at tt. The objective
+weighs D and B alike. mi_majb_1 is the same in the last two rows, which
+differ by the placement and wiring of the new route.
 
 The wiring is a small part of these arrivals, so the unit tests also hold
 the wiring's share of the arrival at tt on both sides within a factor of 2.
-The rise passes and the fall misses (0.066 ns by OpenSTA against 0.134 ns
-by ngspice), and the miss is listed on signoff/pending.
+On the block of stage 4b both edges pass, the rise at 0.279 ns by OpenSTA
+against 0.443 ns by ngspice and the fall at 0.118 against 0.230 ns (a ratio
+of 0.512). On the block of stage 4a the fall missed at 0.066 against
+0.134 ns and was a listed miss.
 
 The block is also set beside two blocks of kit cells alone, routed by the
 same flow with the same SDC, utilisation and seed: the kit twin, our
 netlist with each of our cells replaced by its nearest kit cells, and the
 behavioural model synthesised onto the kit. doc/block_table.rst, written by
-`make block-table` at 115f437, gives the full table at tt and ss. At tt:
+`make block-table` in the landing of stage 4b, gives the full table at tt
+and ss. At tt:
 
 | block | MSB carry rise / fall, OpenSTA (ns) | a[0] to grant[15] (ns) | design area (um2) | logic cells | die (um2) |
 | --- | --- | --- | --- | --- | --- |
-| ours | 4.040 / 2.228 | 4.298 | 543.0 | 50 | 1616.0 |
+| ours | 3.821 / 2.626 | 4.064 | 568.0 | 50 | 1685.5 |
 | kit twin | 2.245 / 2.868 | 3.976 | 618.1 | 70 | 1824.1 |
 | synthesised | 2.240 / 2.862 | 3.398 | 480.5 | 46 | 1445.5 |
 
-Our MSB carry is slower than the twin's: its slower edge is 1.41 times the
-twin's at tt by OpenSTA and 1.34 times by ngspice, 1.03 and 1.25 times at
-ss. This ratio is what the sizing loop will be judged on in the block. Our
-CI to CO rise takes about 0.25 ns a bit against 0.14 ns for the fall,
-because CO is a NOR whose two pull-ups stand in series. The synthesised
+Our MSB carry is still slower than the twin's: its slower edge is 1.33
+times the twin's at tt by OpenSTA and 1.28 times by ngspice, and 0.97 and
+1.19 times at ss, where it was 1.41, 1.34, 1.03 and 1.25 before stage 4b.
+Our CI to CO rise takes about 0.245 ns a bit against 0.165 ns for the
+fall, because CO is a NOR whose two pull-ups stand in series, and the
+one-finger pfets cannot be made stronger. The synthesised
 block maps the incrementer onto the same ha_1 ripple as the twin, and its
 priority chain onto wider kit gates, so it has the shortest a[0] to
 grant[15] path and the smallest area of the three. On the kit cells, OpenSTA with the kit's
@@ -285,6 +341,11 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 | make msb-carry (tt, then ss) | 115f437 | 2 min 34 s | errors 1.35% / 0.55% at tt and 0.56% / 0.95% at ss; each corner is about 13 s of Magic extraction, 2 s of OpenSTA and 60 s of ngspice |
 | mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 950d0d7 | 2 min 24 s | both Liberty files byte-equal to lib/ |
 | mirrorcarrysizer size mi_majb_1 -j 2 | 504031e | 7 min 28 s | 11 iterations, 70 candidates, B from 220.37 to 101.69 ps; 2 min 45 s with -j 8 on all eight cores |
+| mirrorcarrysizer size mi_incb_1 -j 2 | c3d01e7 | 15 min 31 s | 16 iterations, 153 candidates, B from 216.88 to 99.45 ps; run beside the next two, each on two cores of its own |
+| mirrorcarrysizer size mi_prio_1 -j 2 | c3d01e7 | 7 min 46 s | 11 iterations, 83 candidates, B from 195.10 to 144.33 ps |
+| mirrorcarrysizer size mi_gp_1 -j 2 | c3d01e7 | 20 min 45 s | 20 iterations (the spec's limit), 220 candidates, B from 86.86 to 58.82 ps |
+| make accept, six cores (`taskset -c 2-7`) | 7aae345 | 47 s | no miss; 22 ngspice sessions and three runs of `signoff extract` |
+| signoff run, six cores (`taskset -c 2-7`) | 7aae345 | 4 min 45 s | SIGNOFF OPEN, 13 checks passed, all eight balance rows met at tt and ss, the flipped-sign fault caught at -363.81 ps |
 | make compare | 1aece08 | 39 s | doc/kit_comparison.rst byte-equal to the committed one; six leakage sessions (maj3_1, ha_1 and a21oi_1 at tt and ss) |
 
 The characterisation is 22 ngspice sessions (a drive run a cell and a
@@ -297,10 +358,11 @@ should take about three times as long.
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/ (the spec, the loop's session, the search and publish), record.py (one record of a cell's ports, arcs and kit cell), functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census, readback, MSB carry and the block table), cli.py |
+| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/ (the spec, the loop's session, the search and publish), record.py (one record of a cell's ports and arcs), kit.py (the nearest kit cells), accept.py (the acceptance report), functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census, readback, MSB carry and the block table), cli.py |
 | cells/CELL/ | xschem schematic and symbol, sizing.toml, and sizing.csv for a tuned cell |
 | spec/sizing.toml | the sizing spec of each cell: starting widths with their reason, width groups, arc weights, objective and iteration limit |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
+| spec/kit.toml | the nearest kit cell of each central cell, which kit pin stands for which of ours, and the kit cells' functions |
 | magic/extract.tcl | Magic extraction for make lvs-kit and the sizing loop |
 | spec/characterise.toml | the kit, model file, table grid, reference point and drive ladder of the characterisation |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models, equal to the rebuilt ones |
