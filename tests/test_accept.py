@@ -140,7 +140,7 @@ def test_a_damaged_kit_spec_names_the_cell(tmp_path, edit, message):
 def _extracted(*cells):
     paths = [EXTRACTED / f"{cell}.spice" for cell in cells]
     if not all(path.is_file() for path in paths):
-        pytest.fail("run make extract first, and signoff extract of the kit cells into build/extracted")
+        pytest.fail("run make extract first")
     return paths
 
 
@@ -171,10 +171,17 @@ def test_a_missing_start_names_the_cell(project, tmp_path):
         accept.build_start(["mi_incb_1"], tmp_path / "start", project)
 
 
-def test_a_netlist_without_a_kit_cell_names_the_cells_that_need_it(tmp_path):
+@pytest.fixture(scope="module")
+def kit_netlists(tmp_path_factory):
+    """maj3_1 and a21oi_1 as signoff extracts them, ha_1 left out."""
+    folder = tmp_path_factory.mktemp("kit")
+    kits = ["sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21oi_1"]
+    return list(accept.signoff_extract(kits, folder / "extract", folder / "extracted", ROOT, what="kit").values())
+
+
+def test_a_netlist_without_a_kit_cell_names_the_cells_that_need_it(tmp_path, kit_netlists):
     netlist = tmp_path / "cells.spice"
-    kits = ("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21oi_1")
-    netlist.write_text("\n".join(path.read_text() for path in _extracted(*CELLS, *kits)))
+    netlist.write_text("\n".join(path.read_text() for path in _extracted(*CELLS) + kit_netlists))
     with pytest.raises(accept.AcceptError, match=r"^mi_incb_1, mi_gp_1: .* holds no netlist of the kit cell "
                                                  r"sky130_fd_sc_hd__ha_1$"):
         accept.accept(["tt"], ROOT, tmp_path / "runs", 1, header=_tt(tmp_path)[2], netlist=netlist)

@@ -11,7 +11,6 @@ from mirrorcarrysizer.views import gds, schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("mi_majb_1", "mi_incb_1", "mi_prio_1", "mi_gp_1")
-KITS = ("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__a21oi_1")
 SKIPPED = {".git", ".venv", "build", "tests", "doc"}
 
 
@@ -83,13 +82,12 @@ def test_a_central_cell_left_out_of_the_kit_spec_is_not_passed_silently(sized, m
     assert entry in text
     path.write_text(text.replace(entry, ""))
 
-    extracted = ROOT / "build" / "extracted"
-    netlists = {cell: extracted / f"{cell}.spice" for cell in CELLS + KITS}
-    if not all(path.is_file() for path in netlists.values()):
-        pytest.fail("run make extract first, and signoff extract of the kit cells into build/extracted")
-    monkeypatch.setattr(accept, "signoff_extract", lambda cells, *args, **kwargs: {c: netlists[c] for c in cells})
-    monkeypatch.setattr(accept, "build_start", lambda cells, *args, **kwargs: {c: netlists[c] for c in cells})
-    monkeypatch.setattr(accept, "measure", _fake_measure({}))
+    # the check comes before any drawing, extraction or simulation
+    def unreached(*args, **kwargs):
+        raise AssertionError("acceptance went on without a kit cell for mi_gp_1")
+
+    for name in ("build_tuned", "build_start", "measure"):
+        monkeypatch.setattr(accept, name, unreached)
 
     with pytest.raises(accept.AcceptError, match="^mi_gp_1: spec/kit.toml names no nearest kit cell"):
         accept.accept(("tt",), root=sized, out=sized / "runs", jobs=1)
