@@ -97,6 +97,12 @@ loads tt alone, within 0.5%, and holds the loop's arcs at the committed widths
 to lib/ at the reference point, within 1%. A netlist without wiring
 capacitance is 3% to 6% faster, so a lost capacitance fails that test.
 
+Most of a candidate's 13 s goes into the ``.lib`` line of sky130.lib.spice.
+One acceptance deck of mi_majb_1 at tt took 9.3 s that way, and 0.95 s with
+the header of signoff's balance bench, which includes the same model files
+one by one, for the same printed figures. Neither the loop nor the
+characteriser loads the models that way yet.
+
 The search
 ----------
 

@@ -128,15 +128,16 @@ and the svt switch of stage 4c are the next levers.
 
 | cell | groups moved, start to tuned (um) | iterations, candidates | loop time |
 | --- | --- | --- | --- |
-| mi_majb_1 | n_generate, n_propagate, n_carry 0.65 to 0.42 | 11, 76 | 7 min 27 s |
-| mi_incb_1 | n_sum, n_carry 0.65 to 0.42; p_a_inverter 1.00 to 0.95, p_ci_inverter 1.00 to 0.98 | 16, 153 | 15 min 31 s |
-| mi_prio_1 | n_nor 0.65 to 0.49, n_hi_out 0.65 to 0.48, n_grant 0.65 to 0.42 | 11, 83 | 7 min 46 s |
-| mi_gp_1 | n_nand 0.65 to 0.49, n_g 0.65 to 0.45, p_g 1.00 to 0.96, n_p 0.65 to 0.63, p_p 1.00 to 0.81 | 20 (the spec's limit), 220 | 20 min 45 s |
+| mi_majb_1 | n_generate, n_propagate, n_carry 0.65 to 0.42 | 11, 70 | 7 min 27 s |
+| mi_incb_1 | n_sum, n_carry 0.65 to 0.42; p_a_inverter 1.00 to 0.95, p_ci_inverter 1.00 to 0.98 | 16, 136 | 15 min 31 s |
+| mi_prio_1 | n_nor 0.65 to 0.49, n_hi_out 0.65 to 0.48, n_grant 0.65 to 0.42 | 11, 73 | 7 min 46 s |
+| mi_gp_1 | n_nand 0.65 to 0.49, n_g 0.65 to 0.45, p_g 1.00 to 0.96, n_p 0.65 to 0.63, p_p 1.00 to 0.81 | 20 (the spec's limit), 189 | 20 min 45 s |
 
 The loop time is the sum of the log's wall-time column, each loop on two
-cores of its own (`taskset`, `-j 2`). mi_majb_1 ran alone at 504031e, and the
-other three ran side by side at c3d01e7. A candidate costs about 10 s, most
-of it in loading the combined models.
+cores of its own (`taskset`, `-j 2`), and the candidates are the points
+measured, a point met again being taken from the cache. mi_majb_1 ran alone
+at 504031e, and the other three ran side by side at c3d01e7. A candidate
+costs about 13 s of a core, most of it in loading the combined models.
 
 The balance figures come from `make accept` on the tuned cells, the run
 recorded under Acceptance below. B is in ps, the largest \|rise - fall\| over
@@ -341,9 +342,9 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 | make msb-carry (tt, then ss) | 115f437 | 2 min 34 s | errors 1.35% / 0.55% at tt and 0.56% / 0.95% at ss; each corner is about 13 s of Magic extraction, 2 s of OpenSTA and 60 s of ngspice |
 | mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 950d0d7 | 2 min 24 s | both Liberty files byte-equal to lib/ |
 | mirrorcarrysizer size mi_majb_1 -j 2 | 504031e | 7 min 28 s | 11 iterations, 70 candidates, B from 220.37 to 101.69 ps; 2 min 45 s with -j 8 on all eight cores |
-| mirrorcarrysizer size mi_incb_1 -j 2 | c3d01e7 | 15 min 31 s | 16 iterations, 153 candidates, B from 216.88 to 99.45 ps; run beside the next two, each on two cores of its own |
-| mirrorcarrysizer size mi_prio_1 -j 2 | c3d01e7 | 7 min 46 s | 11 iterations, 83 candidates, B from 195.10 to 144.33 ps |
-| mirrorcarrysizer size mi_gp_1 -j 2 | c3d01e7 | 20 min 45 s | 20 iterations (the spec's limit), 220 candidates, B from 86.86 to 58.82 ps |
+| mirrorcarrysizer size mi_incb_1 -j 2 | c3d01e7 | 15 min 31 s | 16 iterations, 136 candidates, B from 216.88 to 99.45 ps; run beside the next two, each on two cores of its own |
+| mirrorcarrysizer size mi_prio_1 -j 2 | c3d01e7 | 7 min 46 s | 11 iterations, 73 candidates, B from 195.10 to 144.33 ps |
+| mirrorcarrysizer size mi_gp_1 -j 2 | c3d01e7 | 20 min 45 s | 20 iterations (the spec's limit), 189 candidates, B from 86.86 to 58.82 ps |
 | make accept, six cores (`taskset -c 2-7`) | 7aae345 | 47 s | no miss; 22 ngspice sessions and three runs of `signoff extract` |
 | signoff run, six cores (`taskset -c 2-7`) | 7aae345 | 4 min 45 s | SIGNOFF OPEN, 13 checks passed, all eight balance rows met at tt and ss, the flipped-sign fault caught at -363.81 ps |
 | make compare | 1aece08 | 39 s | doc/kit_comparison.rst byte-equal to the committed one; six leakage sessions (maj3_1, ha_1 and a21oi_1 at tt and ss) |
