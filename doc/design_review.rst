@@ -58,8 +58,8 @@ First plan
        start for three iterations. In a hand run at 645386f the patched loop
        raised B from 220.37 to 585.86 ps, where the loop without the patch
        lowered it to 149.49 ps. test_loop_lowers_balance_at_every_corner in
-       tests/test_sizing_runs.py requires the fall at both corners. In a
-       whole ``signoff run`` at 7aae345 the fault was caught by
+       tests/test_sizing_runs.py requires the fall at both corners. In the
+       CI run of 4a97d3d the fault was caught by
        balance_vs_start_mi_majb_1, at -219.46 ps at tt and -363.81 ps at ss.
    * - 3
      - Characterisation with seven loaded copies a transient overruns CI
@@ -172,8 +172,8 @@ Changed order of work
        one finger, because a step in width inside its n strip needs a wider
        gate pitch, and its pins moved. It landed with the other two tuned
        cells and every view rebuilt, ``make block`` routed the block with
-       them before the commit, and the CI run of the landing routed it
-       again and ran signoff's routed and rebuilt checks on it (README,
+       them before the commit, and the CI run of 4a97d3d routed it again
+       and passed signoff's routed and rebuilt checks on it (README,
        Times).
    * - 11
      - Per-arc weights have nowhere to go in the objective
@@ -290,9 +290,9 @@ specification and the changed plan, and tried its cases on a built copy.
        tests/test_accept.py reads the start's widths back from its extracted
        netlist, and test_a_refused_start_names_the_cell_and_the_reason in
        tests/test_accept_review.py shows what a refused start reports. In
-       a whole ``signoff run`` at 7aae345 the balance bench gave every
-       balance_vs_start row a figure at tt and ss, and the flipped-sign fault
-       failed balance_vs_start_mi_majb_1.
+       the CI run of 4a97d3d the balance bench gave every balance_vs_start
+       row a figure at tt and ss, and the flipped-sign fault failed
+       balance_vs_start_mi_majb_1.
    * - 18
      - The loop measures the balance at other loads than acceptance
      - mi_incb_1's CI to CO arc carries its ripple load of about 6.1 fF in

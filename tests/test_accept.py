@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from mirrorcarrysizer import accept, cli, extract, kit, liberty, record, sizing
+from mirrorcarrysizer.sizing import bench
 from mirrorcarrysizer.characterise import session, settings
 from mirrorcarrysizer.characterise.settings import CharacteriseError
 from mirrorcarrysizer.characterise.tables import lookup
@@ -19,7 +20,6 @@ CELLS = ("mi_majb_1", "mi_incb_1", "mi_prio_1", "mi_gp_1")
 
 def _balance(cell, B, worst=("A", "Y", (("B", 1),)), corner="tt"):
     """A made-up balance whose worst arc gives B (ns)."""
-    pin, output, state = worst
     return accept.Balance(cell, corner, B, worst, {worst: {"rise": 0.1 + B, "fall": 0.1}})
 
 
@@ -32,7 +32,6 @@ def _row(cell, tuned, start, kit_B, corner="tt"):
 # B and the misses
 
 def test_balance_takes_the_largest_difference_in_either_order():
-    from mirrorcarrysizer.sizing import bench
     small = {"rise": 0.120, "fall": 0.100}
     large = {"rise": 0.090, "fall": 0.150}
     for first, second in ((small, large), (large, small)):

@@ -109,7 +109,7 @@ def _number(value, unit=""):
 
 def circuit(session, models, header=None):
     """The deck's title, models, supplies, sources, loads and the cell, up to .control. A header
-    file, where given, brings the models and temperature in place of models."""
+    file, where given, brings the models and the temperature instead of the .lib line."""
     corner, vdd = session.corner, session.corner.vdd
     lines = [f"* {session.cell}, {session.where()}, {vdd:.2f} V, {corner.temp:g} C"]
     if header is None:

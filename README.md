@@ -257,12 +257,15 @@ hand, and signoff runs the same command as its msb_carry bench, which feeds
 the rows msb_carry_rise and msb_carry_fall. doc/block.rst describes the
 method. OpenROAD extracts the SPEF with one set of rules, so the ss
 comparison uses the same SPEF as tt. In signoff's run within the CI run of
-115f437:
+4a97d3d, with all four cells tuned:
 
 | corner | OpenSTA rise / fall (ns) | ngspice rise / fall (ns) | error rise / fall |
 | --- | --- | --- | --- |
-| tt | 4.040 / 2.228 | 4.095 / 2.216 | 1.35% / 0.55% |
-| ss | 6.309 / 3.355 | 6.368 / 3.394 | 0.93% / 1.17% |
+| tt | 3.821 / 2.626 | 3.921 / 2.643 | 2.53% / 0.64% |
+| ss | 5.936 / 4.188 | 6.071 / 4.278 | 2.22% / 2.10% |
+
+signoff's header gives 6.071 ns at ss where our own gives 6.049 ns, the same
+small difference at ss as in the balance bench (doc/sizing.rst).
 
 Stage 4b tuned mi_incb_1, whose CI to CO arc carries the MSB carry. By
 `make msb-carry` from the command line with our own header, on the block
@@ -335,7 +338,7 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 
 | command | commit | time | result |
 | --- | --- | --- | --- |
-| .ci/run (make test, with .venv made anew) | eacc969 | 20 min 28 s | 568 tests passed and 2 listed misses, readback passes, all four cells match in make lvs-kit, SIGNOFF OPEN with msb_carry_rise and msb_carry_fall passing at tt and ss (1.347% and 1.168% at worst) |
+| .ci/run (make test, with .venv made anew) | 4a97d3d | 20 min 52 s | 605 tests passed and 1 listed miss, readback passes, all four cells match in make lvs-kit, make accept finds no miss, SIGNOFF OPEN with the eight balance rows met at tt and ss, the flipped-sign fault caught at -363.81 ps, and msb_carry_rise and msb_carry_fall passing (2.532% and 2.100% at worst) |
 | make block | 8db78e7 | 1 min 6 s | routed with no DRC violation left by the router, worst slack 0.50 ns |
 | make block-twin | 115f437 | 1 min 25 s | routed with no DRC violation left by the router |
 | make block-synth | 115f437 | 1 min 49 s | routed with no DRC violation left by the router |
