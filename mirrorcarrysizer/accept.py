@@ -33,14 +33,14 @@ class Balance:
     corner: str
     B: float                    # ns, the largest |rise - fall|
     worst: tuple                # (pin, output, side state) that sets B
-    edges: dict                 # (pin, output, side state) -> {"rise": ns, "fall": ns}
+    edges: dict                 # (pin, output, side state, load) -> {"rise": ns, "fall": ns}
+    load: float                 # pF on every output
 
     def slowest(self, pin, output):
         """The slowest rise and the slowest fall of an arc over its side states, in ns."""
-        pairs = [pair for (p, o, _), pair in self.edges.items() if (p, o) == (pin, output)]
-        if not pairs:
-            raise AcceptError(f"{self.cell} at {self.corner}: no arc from {pin} to {output}")
-        return max(pair["rise"] for pair in pairs), max(pair["fall"] for pair in pairs)
+        def fail(message):
+            raise AcceptError(f"{self.cell} at {self.corner}: {message}")
+        return bench.slowest(self.edges, pin, output, self.load, fail)
 
 
 def _ps(ns):
@@ -102,8 +102,7 @@ def measure(cell_record, netlist, corner, settings, header, folder, version):
 
     edges = bench.output_edges(results)
     largest, worst = bench.largest_difference(edges, settings.reference_load, run.fail)
-    return Balance(cell_record.name, corner.name, largest, worst,
-                   {key[:3]: pair for key, pair in edges.items()})
+    return Balance(cell_record.name, corner.name, largest, worst, edges, settings.reference_load)
 
 
 # Netlists
@@ -228,8 +227,11 @@ def accept(corner_names=CORNERS, root=".", out=None, jobs=None, header=None, net
 
     headers = {}
     for corner in corners:
-        headers[corner.name] = Path(header) if header is not None else \
-            sessions.corner_header(corner, settings.models, _mkdir(out / corner.name) / "header.spice")
+        if header is None:
+            (out / corner.name).mkdir(parents=True, exist_ok=True)
+            headers[corner.name] = sessions.corner_header(corner, settings.models, out / corner.name / "header.spice")
+        else:
+            headers[corner.name] = Path(header)
         sessions.check_header(headers[corner.name], corner)
 
     # one task a version, cell and corner
@@ -256,11 +258,6 @@ def accept(corner_names=CORNERS, root=".", out=None, jobs=None, header=None, net
     return [Row(table[cell], corner.name, found[corner.name, "tuned", cell], found[corner.name, "start", cell],
                 found[corner.name, "kit", table[cell].kit])
             for cell in cells for corner in corners]
-
-
-def _mkdir(path):
-    path.mkdir(parents=True, exist_ok=True)
-    return path
 
 
 def figures(rows):

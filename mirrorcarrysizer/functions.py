@@ -2,12 +2,11 @@
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import pcells
-from .errors import ViewError
+from .errors import ViewError, read_toml
 
 TABLE = Path("spec/functions.toml")
 
@@ -130,12 +129,7 @@ class Function:
 
 def _read(cell, root):
     path = Path(root) / TABLE
-    if not path.is_file():
-        raise FunctionError(f"{cell}: {path} is missing")
-    try:
-        return path, tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise FunctionError(f"{cell}: {path} is not readable as TOML ({error})") from None
+    return path, read_toml(path, FunctionError, prefix=f"{cell}: ")
 
 
 def table(cell, root="."):

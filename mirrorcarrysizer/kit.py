@@ -1,11 +1,10 @@
 """Nearest kit cell of each central cell, with its pin map and functions, from spec/kit.toml."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import functions, pcells
-from .errors import ViewError
+from .errors import ViewError, read_toml
 
 TABLE = Path("spec/kit.toml")
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -33,12 +32,7 @@ class Nearest:
 
 def _read(root):
     path = Path(root) / TABLE
-    if not path.is_file():
-        raise KitError(f"{path} is missing")
-    try:
-        return path, tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise KitError(f"{path} is not readable as TOML ({error})") from None
+    return path, read_toml(path, KitError)
 
 
 def _kit_functions(path, kit, entry):

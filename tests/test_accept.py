@@ -16,11 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 REBUILT_TT = ROOT / "build" / "lib" / "mirrorcarry__tt_025C_1v80.lib"
 CELLS = ("mi_majb_1", "mi_incb_1", "mi_prio_1", "mi_gp_1")
+LOAD = 0.00887357
 
 
 def _balance(cell, B, worst=("A", "Y", (("B", 1),)), corner="tt"):
     """A made-up balance whose worst arc gives B (ns)."""
-    return accept.Balance(cell, corner, B, worst, {worst: {"rise": 0.1 + B, "fall": 0.1}})
+    return accept.Balance(cell, corner, B, worst, {(*worst, LOAD): {"rise": 0.1 + B, "fall": 0.1}}, LOAD)
 
 
 def _row(cell, tuned, start, kit_B, corner="tt"):
@@ -39,6 +40,19 @@ def test_balance_takes_the_largest_difference_in_either_order():
         largest, worst = bench.largest_difference(edges, 0.00887357, pytest.fail)
         assert largest == pytest.approx(0.060)
         assert worst[0] == ("B" if second is large else "A")
+
+
+def test_slowest_edges_of_an_arc_in_either_order():
+    fast_rise = {"rise": 0.100, "fall": 0.200}
+    slow_rise = {"rise": 0.300, "fall": 0.150}
+    for first, second in ((fast_rise, slow_rise), (slow_rise, fast_rise)):
+        edges = {("A", "Y", (("B", 0),), LOAD): first, ("A", "Y", (("B", 1),), LOAD): second}
+        found = accept.Balance("mi_majb_1", "tt", 0.15, ("A", "Y", (("B", 1),)), edges, LOAD)
+        assert found.slowest("A", "Y") == (0.300, 0.200)
+
+    edges = {("A", "Y", (("B", 0),), LOAD): {"rise": 0.1}}
+    with pytest.raises(accept.AcceptError, match="^mi_majb_1 at tt: A to Y at .* both output edges"):
+        accept.Balance("mi_majb_1", "tt", 0.0, ("A", "Y", (("B", 0),)), edges, LOAD).slowest("A", "Y")
 
 
 def test_a_start_or_kit_better_than_the_tuned_cell_is_a_miss_in_both_orders():

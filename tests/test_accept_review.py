@@ -16,7 +16,7 @@ SKIPPED = {".git", ".venv", "build", "tests", "doc"}
 
 def _balance(cell, B, corner):
     worst = ("A", "Y", (("B", 1),))
-    return accept.Balance(cell, corner, B, worst, {worst: {"rise": 0.1 + B, "fall": 0.1}})
+    return accept.Balance(cell, corner, B, worst, {(*worst, 0.00887357): {"rise": 0.1 + B, "fall": 0.1}}, 0.00887357)
 
 
 def _row(cell, tuned, start, kit_B, corner):

@@ -1,6 +1,8 @@
 import os
+import re
 import shutil
 import stat
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,7 +16,7 @@ CELL = "mi_majb_1"
 SOURCES = ("cells", "spec")
 KEPT = ("cells/mi_majb_1/sizing.toml", "cells/mi_majb_1/mi_majb_1.sch", "cells/mi_majb_1/sizing.csv")
 
-# Kept equal to the --iterations of the flipped_balance_sign fault in signoff/mirrorcarry.toml
+# The --iterations of the flipped_balance_sign fault in signoff/mirrorcarry.toml
 ITERATIONS = 3
 
 
@@ -61,6 +63,12 @@ def test_two_runs_write_equal_logs(two_runs):
     assert len(first.log.rows) == ITERATIONS + 1
     assert _rows(first.log.text()) == _rows(second.log.text())
     assert first.log.rows[-1]["J"] < first.log.rows[0]["J"]
+
+
+def test_fault_runs_the_same_iterations():
+    config = tomllib.loads((ROOT / "signoff" / "mirrorcarry.toml").read_text())
+    fault, = [entry for entry in config["fault"] if entry["name"] == "flipped_balance_sign"]
+    assert re.search(rf"\bsize {CELL} --iterations {ITERATIONS}\b", fault["build"]), fault["build"]
 
 
 def _kept(run, row):

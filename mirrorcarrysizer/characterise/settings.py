@@ -1,11 +1,10 @@
 """Corners and table conventions of the characterisation."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import tech
-from ..errors import ViewError
+from ..errors import ViewError, read_toml
 
 SETTINGS = Path("spec/characterise.toml")
 LIMITS = Path("signoff/mirrorcarry.limits.toml")
@@ -49,12 +48,7 @@ class Settings:
 
 
 def _toml(path):
-    if not path.is_file():
-        raise CharacteriseError(f"{path} is missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"{path} is not readable as TOML ({error})") from None
+    return read_toml(path, CharacteriseError)
 
 
 def _numbers(data, path, section, key):

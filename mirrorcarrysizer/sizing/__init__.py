@@ -1,9 +1,9 @@
 """Device widths of each cell: the starting sizing and the cell's own sizing file."""
 
-import tomllib
 from pathlib import Path
 
 from .. import tech
+from ..errors import read_toml
 from ..pcells import definition, finger_widths
 
 SPEC = Path("spec/sizing.toml")
@@ -14,13 +14,7 @@ class SizingError(ValueError):
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: sizing file is missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: not readable as TOML ({error})") from None
+    return read_toml(path, SizingError)
 
 
 def _widths(table, cell, where):

@@ -114,6 +114,14 @@ def largest_difference(edges, load, fail):
     return largest, worst
 
 
+def slowest(edges, pin, output, load, fail):
+    """The slowest rise and the slowest fall (ns) of an arc at load over its side states."""
+    pairs = [pair for (p, o, _, l), pair in edges.items() if (p, o, l) == (pin, output, load)]
+    if not pairs or any(set(pair) != {"rise", "fall"} for pair in pairs):
+        fail(f"{pin} to {output} at {load} pF did not give both output edges in every side state")
+    return max(pair["rise"] for pair in pairs), max(pair["fall"] for pair in pairs)
+
+
 def deck(runs, models):
     """The deck of every corner. The non-typical corner's models are loaded once, and the typical
     corner is reached from them by corner_factor=0, since a second .lib section would be ignored."""
@@ -158,16 +166,10 @@ def figures(cell, spec, runs, measured):
 
         balance[corner], worst[corner] = largest_difference(edges, spec.load, run.fail)
 
-        def slowest(pin, output, load):
-            pairs = [pair for (p, o, _, l), pair in edges.items() if (p, o, l) == (pin, output, load)]
-            if not pairs or any(set(pair) != {"rise", "fall"} for pair in pairs):
-                run.fail(f"{pin} to {output} at {load} pF did not give both output edges in every side state")
-            return max(pair["rise"] for pair in pairs), max(pair["fall"] for pair in pairs)
-
         for pin, output in cell.pairs():
-            arcs[pin, output, corner] = slowest(pin, output, spec.load)
+            arcs[pin, output, corner] = slowest(edges, pin, output, spec.load, run.fail)
         total = sum(arc.weight for arc in spec.arcs)
-        delay[corner] = sum(arc.weight * sum(slowest(arc.pin, arc.output, arc.load)) / 2
+        delay[corner] = sum(arc.weight * sum(slowest(edges, arc.pin, arc.output, arc.load, run.fail)) / 2
                             for arc in spec.arcs) / total
     return Figures(arcs, balance, worst, delay, energy, leakage)
 
