@@ -2,7 +2,7 @@
 
 import os
 from dataclasses import dataclass
-from decimal import Decimal
+from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 
 KIT = "sky130A"
@@ -130,7 +130,6 @@ DEVICES = {
 }
 
 WIDTH_STEP = Decimal("0.01")
-MAX_FINGERS = 4
 
 
 class IllegalWidth(ValueError):
@@ -142,7 +141,12 @@ def _um(value):
 
 
 def fingers(device, width):
-    """Return (finger count, finger width) for a total width, or raise IllegalWidth."""
+    """Finger widths in um, widest first, for a total width, or IllegalWidth.
+
+    A total is drawn in as few fingers as its type allows. Equal fingers would
+    put most totals of three or more fingers off the 5 nm grid, so the fingers
+    differ by one grid step where they must (2.08 um is 0.695, 0.695, 0.690).
+    """
     kind = DEVICES.get(device)
     if kind is None:
         raise IllegalWidth(f"unknown device type '{device}' (known: {', '.join(DEVICES)})")
@@ -151,23 +155,23 @@ def fingers(device, width):
         raise IllegalWidth(f"{device}: width {width} um is not on the {WIDTH_STEP} um grid")
     grid = Decimal(str(GRID))
     low, high = Decimal(str(kind.finger_min)), Decimal(str(kind.finger_max))
-    for count in range(1, MAX_FINGERS + 1):
-        each = total / count
-        if low <= each <= high and each % grid == 0:
-            return count, float(each)
-    raise IllegalWidth(
-        f"{device}: width {width} um cannot be drawn, fingers must be "
-        f"{kind.finger_min} to {kind.finger_max} um on the {GRID} um grid"
-    )
+    count = max(1, int((total / high).to_integral_value(rounding=ROUND_CEILING)))
+    base = (total / count // grid) * grid
+    wide = int((total - count * base) / grid)
+    split = [base + grid] * wide + [base] * (count - wide)
+    if split[-1] < low or split[0] > high:
+        raise IllegalWidth(
+            f"{device}: width {width} um cannot be drawn, fingers must be "
+            f"{kind.finger_min} to {kind.finger_max} um on the {GRID} um grid")
+    return tuple(float(finger) for finger in split)
 
 
-def legal_widths(device, limit=None):
+def legal_widths(device, limit):
     """Every legal total width of a device type up to limit, on the width grid."""
     kind = DEVICES[device]
-    limit = _um(limit if limit is not None else kind.finger_max * MAX_FINGERS)
     widths = []
     width = _um(kind.finger_min)
-    while width <= limit:
+    while width <= _um(limit):
         try:
             fingers(device, width)
         except IllegalWidth:
@@ -179,7 +183,7 @@ def legal_widths(device, limit=None):
 
 
 def check_width(device, width, where=""):
-    """Raise IllegalWidth naming the device unless the width can be drawn."""
+    """Finger widths of a device, or IllegalWidth naming it."""
     try:
         return fingers(device, width)
     except IllegalWidth as error:

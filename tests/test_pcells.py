@@ -62,7 +62,7 @@ def test_cell_refuses_an_illegal_width(cell, width):
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_refuses_a_second_finger(cell):
     device = _first_nfet(cell)
-    with pytest.raises(tech.IllegalWidth, match=f"{device}.*2 fingers"):
+    with pytest.raises(tech.IllegalWidth, match=f"{device}.*2 fingers.*at most 1"):
         pcells.draw(cell, _widths(cell, **{device: 0.84}))
 
 

@@ -17,6 +17,7 @@ class CellDefinition:
     ports: list
     devices: list      # (device, type, gate net, column)
     draw: object
+    fingers: int       # most fingers a device of the cell is drawn with
 
     def device_types(self):
         return {name: kind for name, kind, _, _ in self.devices}
@@ -29,7 +30,7 @@ class CellDefinition:
 
 
 CELLS = {
-    module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw)
+    module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw, module.FINGERS)
     for module in (majb, incb, prio, gp)
 }
 
@@ -86,9 +87,9 @@ class MosPCell(db.PCellDeclarationHelper):
         return f"{self.device} w={self.w}"
 
     def produce_impl(self):
-        count, finger = tech.check_width(self.device, self.w)
+        split = tech.check_width(self.device, self.w)
         kind = tech.DEVICES[self.device]
-        mos(Drawing(self.layout, self.cell), kind.polarity, count, nm(finger),
+        mos(Drawing(self.layout, self.cell), kind.polarity, [nm(finger) for finger in split],
             hvt=self.device.endswith("_hvt"))
 
 
@@ -113,23 +114,19 @@ def library():
 
 
 def finger_widths(spec, widths):
-    """Finger width of every device in nm, or IllegalWidth naming the device.
-
-    The cells are drawn with one finger a device for now, so a legal width
-    that needs more fingers is refused too.
-    """
+    """Finger widths of every device in nm, widest first, or IllegalWidth naming the device."""
     missing = [name for name, *_ in spec.devices if name not in widths]
     extra = sorted(set(widths) - {name for name, *_ in spec.devices})
     if missing or extra:
         raise tech.IllegalWidth(f"{spec.name}: no width for {missing}, unknown devices {extra}")
     result = {}
     for name, kind, _, _ in spec.devices:
-        count, finger = tech.check_width(kind, widths[name], where=f"{spec.name} {name}")
-        if count != 1:
+        split = tech.check_width(kind, widths[name], where=f"{spec.name} {name}")
+        if len(split) > spec.fingers:
             raise tech.IllegalWidth(
-                f"{spec.name} {name}: {widths[name]} um needs {count} fingers, "
-                "and this cell is drawn with one finger a device")
-        result[name] = nm(finger)
+                f"{spec.name} {name}: {widths[name]} um needs {len(split)} fingers, "
+                f"and this cell draws at most {spec.fingers}")
+        result[name] = [nm(finger) for finger in split]
     return result
 
 

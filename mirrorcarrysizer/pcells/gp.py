@@ -16,6 +16,9 @@ from .primitives import Drawing, Strip
 NAME = "mi_gp_1"
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "G", "P"]
 
+# Most fingers a device is drawn with
+FINGERS = 1
+
 # Device, type, gate net, column
 DEVICES = [
     ("MN2", "nfet_01v8", "B", 0),

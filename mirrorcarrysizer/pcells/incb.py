@@ -19,6 +19,9 @@ from .primitives import Drawing, Strip
 NAME = "mi_incb_1"
 PORTS = ["A", "CI", "VGND", "VNB", "VPB", "VPWR", "CO", "S"]
 
+# Most fingers a device is drawn with
+FINGERS = 1
+
 # Device, type, gate net, column
 DEVICES = [
     ("MN1", "nfet_01v8", "A", 0),

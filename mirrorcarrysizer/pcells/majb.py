@@ -14,6 +14,9 @@ from .primitives import Drawing, Strip
 NAME = "mi_majb_1"
 PORTS = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
+# Most fingers a device is drawn with
+FINGERS = 1
+
 # Device, type, gate net, column
 DEVICES = [
     ("MN1", "nfet_01v8", "A", 0),

@@ -198,7 +198,9 @@ def columns(devices, widths, pitches):
     count = len(pitches) + 1
     n, pw = [0] * count, [0] * count
     for name, kind, _, column in devices:
-        (n if kind.startswith("nfet") else pw)[column] = widths[name]
+        if len(widths[name]) != 1:
+            raise ValueError(f"{name}: {len(widths[name])} fingers in a one-finger column")
+        (n if kind.startswith("nfet") else pw)[column] = widths[name][0]
     left = EDGE + END_REACH + HALF_GATE
     centres = [left]
     for index, base in enumerate(pitches):
@@ -310,24 +312,29 @@ def new_layout(name):
     return layout, cell
 
 
-def mos(drawing, polarity, count, finger, hvt=False):
-    """A lone transistor of count fingers, each finger nm wide, with every
-    source and drain contacted and the gates joined by a poly bar above.
+def mos(drawing, polarity, split, hvt=False):
+    """A lone transistor with one finger for each width in split (nm, widest
+    first), every source and drain contacted and the gates joined by a poly
+    bar above.
 
-    Returns the gate centres. The cells draw their own strips; this is the
-    device that wider sizings are built from.
+    Returns the gate centres. Neighbouring fingers of unequal width stand
+    STEP_PITCH apart, so that the diffusion can step between them.
     """
     d = drawing
     to_gate = nm(R.licon_to_gate)
     reach = HALF_GATE + to_gate + LICON // 2
-    gates = [i * 2 * reach for i in range(count)]
-    strip = Strip(polarity, to_gate).island([(x, finger) for x in gates])
+    gates = [0]
+    for left, right in zip(split, split[1:]):
+        gates.append(gates[-1] + pitch(2 * reach, (left, right)))
+    strip = Strip(polarity, to_gate).island(list(zip(gates, split)))
     strip.draw(d)
+    finger = max(split)
+    narrow = min(split)
     y0, y1 = strip.extent(finger)
-    nodes = [gates[0] - reach] + [x + reach for x in gates]
+    nodes = [gates[0] - reach] + [(a + b) // 2 for a, b in zip(gates, gates[1:])] + [gates[-1] + reach]
     for index, x in enumerate(nodes):
         end = index in (0, len(nodes) - 1)
-        lo, hi = contact_window(polarity, finger, end=end)
+        lo, hi = contact_window(polarity, narrow, end=end)
         c0, c1 = contacts(d, x, lo, hi)
         d.li_column(x, c0 - LI_END, c1 + LI_END)
 

@@ -15,6 +15,9 @@ from .primitives import Drawing, Strip
 NAME = "mi_prio_1"
 PORTS = ["REQ", "HI", "VGND", "VNB", "VPB", "VPWR", "GRANT", "HI_OUT"]
 
+# Most fingers a device is drawn with
+FINGERS = 1
+
 # Device, type, gate net, column
 DEVICES = [
     ("MN5", "nfet_01v8", "n1", 0),

@@ -178,5 +178,5 @@ def legal(kind):
     """Widths the PCells draw for a device type, in um: one finger a device for now."""
     device = tech.DEVICES[kind]
     return [width for width in tech.legal_widths(kind, device.finger_max)
-            if tech.fingers(kind, width)[0] == 1]
+            if len(tech.fingers(kind, width)) == 1]
 
