@@ -105,8 +105,19 @@ def _size(args):
 
 def _publish(args):
     from .sizing import loop, publish
-    widths, iteration = loop.chosen(args.cell)
-    for path in publish.publish(args.cell, widths, f"sizing loop, iteration {iteration} of sizing.csv"):
+    if args.set:
+        settings = {}
+        for setting in args.set:
+            group, _, text = setting.partition("=")
+            try:
+                settings[group] = float(text)
+            except ValueError:
+                raise sizing.SizingError(f"{args.cell}: --set {setting} is not GROUP=WIDTH with a width in um") from None
+        paths = publish.publish_groups(args.cell, settings)
+    else:
+        widths, iteration = loop.chosen(args.cell)
+        paths = publish.publish(args.cell, widths, f"sizing loop, iteration {iteration} of sizing.csv")
+    for path in paths:
         print(path)
 
 
@@ -172,8 +183,11 @@ def main(argv=None):
                          help="stop after at most N iterations, 1 up to the spec's count (default: that count)")
     command.set_defaults(run=_size)
 
-    command = commands.add_parser("publish", help="write the widths the loop kept into sizing.toml and the .sch")
+    command = commands.add_parser("publish", help="write the widths the loop kept, or those set here, "
+                                  "into sizing.toml and the .sch")
     command.add_argument("cell")
+    command.add_argument("--set", action="append", metavar="GROUP=WIDTH",
+                         help="a group's total in um, repeatable; the other groups keep the cell's sizing")
     command.set_defaults(run=_publish)
 
     command = commands.add_parser("accept", help="the tuned balance against the start and the kit, with every miss")

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import lvs_kit, sizing
-from mirrorcarrysizer.sizing.publish import publish
+from mirrorcarrysizer import cli, lvs_kit, sizing
+from mirrorcarrysizer.sizing.publish import publish, publish_groups
 from mirrorcarrysizer.views import gds, schematic
 
 REPO = Path(__file__).resolve().parent.parent
@@ -85,8 +85,8 @@ def test_bad_schematic_is_refused(project, garble, message):
     assert not list(SCHEMATIC.parent.glob(".*"))
 
 
-# One step past each end of a one-finger device
-@pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MP1", 1.01)])
+# One step past each end of a device's range, and into the nfet hole
+@pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MN1", 1.31), ("MP1", 2.01)])
 def test_undrawable_width_is_refused(project, device, width):
     before = files()
     with pytest.raises(sizing.SizingError, match=rf"mi_prio_1 {device}:.*{width}"):
@@ -98,6 +98,33 @@ def test_width_list_must_match_the_cell(project):
     before = files()
     with pytest.raises(sizing.SizingError, match="mi_prio_1 has no width for MP5"):
         publish(CELL, {name: width for name, width in NEW.items() if name != "MP5"}, SOURCE)
+    assert files() == before
+
+
+# A sizing set by the designer
+def test_set_groups_are_published_with_their_fingers(project):
+    publish_groups(CELL, {"p_grant": 1.16, "n_nor": 0.84})
+    widths = sizing.current(CELL)
+    assert (widths["MP3"], widths["MP4"], widths["MN1"], widths["MN2"]) == (1.16, 1.16, 0.84, 0.84)
+    assert widths["MP5"] == 1.00 and widths["MN5"] == 0.65
+    assert tomllib.loads(SIZING.read_text())["source"] == "set by the designer: n_nor 0.84 um, p_grant 1.16 um"
+    for name, width, fingers in (("MP3", "1.16", 2), ("MN1", "0.84", 2), ("MP5", "1.00", 1)):
+        block = _block(name)
+        assert f"\nW={width}\n" in block and f"\nnf={fingers}\n" in block, block
+
+
+@pytest.mark.parametrize("setting, message", [
+    ("p_wide=1.16", "mi_prio_1: no width group p_wide"),
+    ("n_nor=0.70", "mi_prio_1 group n_nor at 0.7 um.*cannot be drawn"),
+    ("n_nor=1.31", "mi_prio_1 group n_nor at 1.31 um.*past the group's largest"),
+    ("p_nor=2.01", "mi_prio_1 group p_nor at 2.01 um.*past the group's largest"),
+    ("p_nor=wide", "mi_prio_1: --set p_nor=wide is not GROUP=WIDTH"),
+    ("p_nor", "mi_prio_1: --set p_nor is not GROUP=WIDTH"),
+])
+def test_set_refusals_leave_both_files(project, capsys, setting, message):
+    before = files()
+    assert cli.main(["publish", CELL, "--set", "p_grant=1.16", "--set", setting]) == 1
+    assert re.search(message, capsys.readouterr().err)
     assert files() == before
 
 

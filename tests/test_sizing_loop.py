@@ -64,25 +64,78 @@ def test_arc_of_no_dependence_is_refused(sized):
 
 # Widths and steps
 
-@pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MP1", 1.01)])
+@pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MN1", 0.83), ("MP1", 2.01)])
 def test_width_past_each_end_is_refused(sized, device, width):
     widths = dict(spec.load(CELL).start, **{device: width})
     with pytest.raises(sizing.SizingError, match=device):
         sizing.check(CELL, widths, "candidate")
 
 
-@pytest.mark.parametrize("width, delta, expected", [
-    (0.65, 0.16, None), (0.65, -0.16, 0.49), (0.49, -0.16, 0.42), (0.42, -0.01, None),
-    (0.95, 0.16, 1.00), (0.42, 0.01, 0.43),
+def _group(kind):
+    return next(group for group in spec.load(CELL).groups if group.kind == kind)
+
+
+# Steps on the legal totals: across the nfet hole both ways, onto a second pfet
+# finger and back, and held at each end of a group's range
+@pytest.mark.parametrize("kind, width, delta, expected", [
+    ("nfet_01v8", 0.65, 0.16, 0.84), ("nfet_01v8", 0.84, -0.16, 0.65),
+    ("nfet_01v8", 0.65, 0.01, 0.84), ("nfet_01v8", 0.84, -0.01, 0.65),
+    ("nfet_01v8", 0.64, 0.01, 0.65), ("nfet_01v8", 0.85, -0.01, 0.84),
+    ("nfet_01v8", 0.57, 0.16, 0.84), ("nfet_01v8", 0.92, -0.16, 0.65),
+    ("nfet_01v8", 0.42, -0.01, None), ("nfet_01v8", 1.30, 0.01, None), ("nfet_01v8", 1.22, 0.16, 1.30),
+    ("pfet_01v8_hvt", 1.00, 0.01, 1.01), ("pfet_01v8_hvt", 1.01, -0.01, 1.00),
+    ("pfet_01v8_hvt", 1.00, 0.16, 1.16), ("pfet_01v8_hvt", 2.00, 0.16, None),
 ])
-def test_steps_stay_on_the_legal_widths(width, delta, expected):
-    kind = "pfet_01v8_hvt" if width > 0.65 or expected == 1.00 else "nfet_01v8"
-    assert loop.move(width, delta, spec.legal(kind)) == expected
+def test_steps_stay_on_the_legal_totals(sized, kind, width, delta, expected):
+    assert loop.move(width, delta, spec.load(CELL).legal(_group(kind))) == expected
 
 
-def test_legal_widths_are_one_finger():
-    assert spec.legal("nfet_01v8")[0] == 0.42 and spec.legal("nfet_01v8")[-1] == 0.65
-    assert spec.legal("pfet_01v8_hvt")[-1] == 1.00
+def test_no_step_lands_in_the_hole(sized):
+    legal = spec.load(CELL).legal(_group("nfet_01v8"))
+    for width in legal:
+        for step in loop.STEPS:
+            for sign in (1, -1):
+                found = loop.move(width, sign * step, legal)
+                assert found is None or not 0.655 < found < 0.835, (width, sign * step, found)
+
+
+def test_legal_totals_reach_the_groups_largest(sized):
+    cell_spec = spec.load(CELL)
+    nfets, pfets = cell_spec.legal(_group("nfet_01v8")), cell_spec.legal(_group("pfet_01v8_hvt"))
+    assert (nfets[0], nfets[-1], pfets[0], pfets[-1]) == (0.42, 1.30, 0.42, 2.00)
+    assert 0.65 in nfets and 0.84 in nfets and not [w for w in nfets if 0.655 < w < 0.835]
+
+
+@pytest.mark.parametrize("old, new, names", [
+    ("max = 1.30", "max = 0.75", "n_generate.max.*0.75 um cannot be drawn"),
+    ("max = 1.30", 'max = "wide"', "n_generate.max.*'wide'"),
+    ("max = 1.30", "max = 0.42", "n_generate.max.*below the starting width"),
+    ("max = 1.30\n", "", "n_generate.max.*None"),
+    ("max = 1.30", "max = 1.30\nmin = 0.42", "n_generate.*unknown key min"),
+])
+def test_damaged_group_bound_is_refused(sized, old, new, names):
+    _edit("spec/sizing.toml", old, new)
+    with pytest.raises(sizing.SizingError, match=names):
+        spec.load(CELL)
+
+
+@pytest.mark.parametrize("group, width, names", [
+    ("n_carry", 0.66, "group n_carry at 0.66 um.*cannot be drawn"),
+    ("n_carry", 1.31, "group n_carry at 1.31 um.*past the group's largest"),
+    ("p_carry", 2.01, "group p_carry at 2.01 um.*past the group's largest"),
+])
+def test_refused_candidate_names_its_group(sized, group, width, names):
+    cell_spec = spec.load(CELL)
+    groups = dict(cell_spec.group_widths(cell_spec.start), **{group: width})
+    with pytest.raises(sizing.SizingError, match=names):
+        cell_spec.draw(groups)
+
+
+def test_refused_candidate_stops_the_loop(sized, tmp_path):
+    search = loop.Loop(CELL, out=tmp_path)
+    groups = dict(search.spec.group_widths(search.spec.start), n_carry=0.70)
+    with pytest.raises(sizing.SizingError, match="candidate .*could not be drawn.*n_carry at 0.7 um"):
+        search.evaluate([groups])
 
 
 # Figures from made-up edges

@@ -45,29 +45,28 @@ def _stubbed(monkeypatch):
 
     monkeypatch.setattr(loop.Loop, "_draw", draw)
     monkeypatch.setattr(loop.Loop, "_measure", measure)
+    return drawn
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the svt switch of a whole p strip is stage 4c "
-                   "(signoff/pending spec:sizing:fingers)")
+@pytest.mark.xfail(strict=True, reason="listed miss: the svt switch of a whole p strip is stage 4e "
+                   "(signoff/pending spec:sizing:svt_switch)")
 def test_search_offers_a_strip_switch_to_pfet_01v8(sized, monkeypatch):
-    _stubbed(monkeypatch)
+    drawn = _stubbed(monkeypatch)
     search = loop.Loop(CELL, 1, sized, sized / "build" / "sizing")
     search.spec = dataclasses.replace(search.spec, iterations=1)
-    log = search.run()
+    search.run()
 
-    # every p group starts at 1.00 um, the top of its one-finger range
-    pull_ups = [group.name for group in search.spec.groups if group.name.startswith("p_")]
-    assert all(log.rows[0][f"w_{name}"] == "1.00" for name in pull_ups)
-
-    # six width moves, all downward, and at least one candidate that swaps a p strip to pfet_01v8
-    assert int(log.rows[1]["candidates"]) > len(search.spec.groups)
+    # a candidate that switches a p strip names pfet_01v8 as its group's model
+    assert len(drawn) > 1
+    assert any(value == "pfet_01v8" for groups in drawn.values() for value in groups.values())
 
 
 def test_nfet_below_the_model_bins_is_refused():
     # the kit draws 0.36 um nfets under areaid.sc, but the combined models bin nfet_01v8 from 0.42 um
     with pytest.raises(sizing.SizingError, match="MN1"):
         sizing.check(CELL, dict(spec.load(CELL, ROOT).start, MN1=0.36), "candidate")
-    assert spec.legal("nfet_01v8")[0] == 0.42
+    cell_spec = spec.load(CELL, ROOT)
+    assert all(cell_spec.legal(group)[0] == 0.42 for group in cell_spec.groups)
 
 
 # Figures

@@ -51,6 +51,25 @@ def two_runs(tmp_path_factory):
     return found
 
 
+@pytest.fixture(scope="module")
+def from_committed(tmp_path_factory):
+    """One iteration on mi_majb_1 from its committed widths, where every pfet group stands at 1.00 um."""
+    folder = _copy(tmp_path_factory.mktemp("committed"))
+    search = loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing", 1, start=sizing.current(CELL, folder))
+    search.log = search.run()
+    return search
+
+
+def test_one_iteration_measures_a_second_pfet_finger(from_committed):
+    p_groups = [group.name for group in from_committed.spec.groups if group.kind.startswith("pfet")]
+    assert all(from_committed.start.groups[name] == 1.00 for name in p_groups)
+    fingered = [point for point in from_committed.points.values()
+                if any(point.groups[name] > 1.00 for name in p_groups)]
+    assert fingered, "no candidate took a pfet group past one finger"
+    for point in fingered:
+        assert point.figures.B > 0 and point.figures.D > 0 and point.sites >= from_committed.start.sites
+
+
 def _rows(text):
     lines = text.splitlines()
     header = lines[1].split(",")

@@ -150,6 +150,16 @@ def draw_device(device, width):
     return _flat(device, "mos", {"device": device, "w": width})
 
 
+def sites(layout):
+    """Width of a drawn cell in whole sites, from its prBoundary."""
+    boundary = layout.layer(*tech.LAYERS["prBoundary.boundary"])
+    box = layout.top_cell().bbox_per_layer(boundary)
+    width = box.width() * tech.DBU / tech.SITE_WIDTH
+    if box.empty() or abs(width - round(width)) > 1e-9:
+        raise ValueError(f"{layout.top_cell().name}: prBoundary {box} is not a whole number of sites")
+    return round(width)
+
+
 def draw(cell, widths):
     """Draw a cell at the given widths (um) and return a layout whose only cell is named cell."""
     finger_widths(definition(cell), widths)

@@ -14,7 +14,6 @@ from .. import extract, pcells, record, tech
 from ..characterise import arcs as arc_table
 from ..characterise.settings import CharacteriseError, load as load_settings
 from ..errors import ViewError
-from ..views import lef
 
 RUNS = Path("build/sizing")
 LOG = "sizing.csv"
@@ -45,9 +44,10 @@ def log_path(cell, root="."):
 
 
 class Loop:
-    def __init__(self, cell, jobs=1, root=".", out=RUNS, iterations=None):
+    def __init__(self, cell, jobs=1, root=".", out=RUNS, iterations=None, start=None):
         self.root = Path(root)
         self.spec = sizing_spec.load(cell, root)
+        self.begin = self.spec.start if start is None else check(cell, start, "start")
         self.iterations = self.spec.iterations if iterations is None else iterations
         if (isinstance(self.iterations, bool) or not isinstance(self.iterations, int)
                 or not 1 <= self.iterations <= self.spec.iterations):
@@ -59,7 +59,7 @@ class Loop:
         except CharacteriseError as error:
             raise SizingError(f"{cell}: {error}") from None
         self.corners = list(self.settings.corners.values())
-        self.legal = {group.name: sizing_spec.legal(group.kind) for group in self.spec.groups}
+        self.legal = {group.name: self.spec.legal(group) for group in self.spec.groups}
         self.jobs = max(1, jobs)
         self.folder = Path(out) / cell
         self.points = {}
@@ -72,14 +72,11 @@ class Loop:
 
     def _draw(self, groups, folder):
         """GDS of a candidate in its run folder, and its width in sites."""
-        widths = check(self.cell.name, self.spec.widths(groups), "candidate")
-        layout = pcells.draw(self.cell.name, widths)
-        top = layout.top_cell()
-        box = lef.outline(layout, top)
+        layout = self.spec.draw(groups)
         folder.mkdir(parents=True)
         gds = folder / f"{self.cell.name}.gds"
         layout.write(str(gds))
-        return gds, round(box.width() * tech.DBU / tech.SITE_WIDTH)
+        return gds, pcells.sites(layout)
 
     def _measure(self, gds, folder):
         netlist = extract.extract(gds, self.cell.name, folder, mode="pex")
@@ -100,7 +97,7 @@ class Loop:
             folder = self.folder / f"candidate_{len(self.points) + len(new):04d}"
             try:
                 gds, sites = self._draw(groups, folder)
-            except (tech.IllegalWidth, ViewError, RuntimeError, ValueError) as error:
+            except (SizingError, RuntimeError, ValueError) as error:
                 raise SizingError(f"{self.cell.name}: candidate ({self._describe(groups)}) "
                                   f"could not be drawn: {error}") from None
             new.append((groups, gds, sites))
@@ -142,7 +139,7 @@ class Loop:
         writer = Log(self, log)
 
         began = time.monotonic()
-        self.start, = self.evaluate([self.spec.group_widths(self.spec.start)])
+        self.start, = self.evaluate([self.spec.group_widths(self.begin)])
         figures = self.start.figures
         for name, value in (("D", figures.D), ("B", figures.B), ("energy", figures.E), ("leakage", figures.L),
                             ("area", self.start.sites)):

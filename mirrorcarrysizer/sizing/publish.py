@@ -7,8 +7,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from .. import pcells
-from . import SizingError, check
+from .. import pcells, tech
+from . import SizingError, check, current, spec as sizing_spec
 
 TRANSISTOR_SYMBOL = re.compile(r"sky130_fd_pr/[np]fet")
 
@@ -97,8 +97,9 @@ def _number(cell, name, width):
 
 
 def schematic_text(text, cell, widths):
-    """The schematic text with the W of every transistor set from widths (um by device name)."""
-    devices = {name for name, *_ in pcells.definition(cell).devices}
+    """The schematic text with the W (total) and nf of every transistor set from widths (um by device name)."""
+    types = pcells.definition(cell).device_types()
+    devices = set(types)
     edits = {}
     for symbol, start, end in _instances(text, cell):
         attributes = list(_attributes(text, start, end))
@@ -111,28 +112,31 @@ def schematic_text(text, cell, widths):
         if len(names) > 1:
             raise SizingError(f"{cell}: one instance is named {' and '.join(names)}")
         name = names[0]
-        if name in edits:
-            raise SizingError(f"{cell}: {name} is named twice in the schematic")
-        values = [(value_start, value_end) for key, value_start, value_end in attributes if key == "W"]
-        if not values:
-            raise SizingError(f"{cell}: {name} has no W in the schematic")
-        if len(values) > 1:
-            raise SizingError(f"{cell}: {name} has {len(values)} W in the schematic")
         if name not in widths:
             raise SizingError(f"{cell}: {name} of the schematic has no width to publish")
-        edits[name] = values[0]
+        if name in edits:
+            raise SizingError(f"{cell}: {name} is named twice in the schematic")
+        edits[name] = []
+        for attribute, value in (("W", _number(cell, name, widths[name])),
+                                 ("nf", str(len(tech.fingers(types[name], widths[name]))))):
+            values = [(start, end) for key, start, end in attributes if key == attribute]
+            if not values:
+                raise SizingError(f"{cell}: {name} has no {attribute} in the schematic")
+            if len(values) > 1:
+                raise SizingError(f"{cell}: {name} has {len(values)} {attribute} in the schematic")
+            edits[name].append((*values[0], value))
 
     missing = sorted(set(widths) - set(edits))
     if missing:
         raise SizingError(f"{cell}: {', '.join(missing)} not in the schematic")
 
-    # Keep the quotes of a quoted W
+    # Keep the quotes of a quoted value
     pieces = []
     last = 0
-    for name, (start, end) in sorted(edits.items(), key=lambda item: item[1]):
+    for start, end, value in sorted(edit for each in edits.values() for edit in each):
         if text[start] == '"':
             start, end = start + 1, end - 1
-        pieces += [text[last:start], _number(cell, name, widths[name])]
+        pieces += [text[last:start], value]
         last = end
     pieces.append(text[last:])
     return "".join(pieces)
@@ -207,3 +211,27 @@ def publish(cell, widths, source, root="."):
 
     _replace({schematic_path: schematic, sizing_path: sizing}, cell)
     return sizing_path, schematic_path
+
+
+def publish_groups(cell, settings, root="."):
+    """Publish the cell's current sizing with some groups set by the designer, without a log.
+
+    settings maps group names to totals in um. Each is refused, and both files
+    left as they were, unless the group exists and the PCell draws the total
+    within the group's largest.
+    """
+    if not settings:
+        raise SizingError(f"{cell}: publish --set names no group")
+    cell_spec = sizing_spec.load(cell, root)
+    known = {group.name for group in cell_spec.groups}
+    unknown = sorted(set(settings) - known)
+    if unknown:
+        raise SizingError(f"{cell}: no width group {', '.join(unknown)} (groups: {', '.join(sorted(known))})")
+    for name, width in settings.items():
+        if isinstance(width, bool) or not isinstance(width, (int, float)):
+            raise SizingError(f"{cell} group {name}: {width!r} is not a width in um")
+
+    groups = dict(cell_spec.group_widths(current(cell, root)), **settings)
+    cell_spec.draw(groups)
+    source = "set by the designer: " + ", ".join(f"{name} {settings[name]:.2f} um" for name in sorted(settings))
+    return publish(cell, cell_spec.widths(groups), source, root)

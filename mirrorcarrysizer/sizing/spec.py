@@ -17,6 +17,7 @@ class Group:
     devices: tuple
     kind: str                   # device type, such as nfet_01v8
     reason: str
+    largest: float              # um, the largest total the loop may try
 
 
 @dataclass(frozen=True)
@@ -46,6 +47,29 @@ class CellSpec:
 
     def group_widths(self, device_widths):
         return {group.name: device_widths[group.devices[0]] for group in self.groups}
+
+    def draw(self, group_widths):
+        """The cell drawn at group widths (um), refused with the group and width named."""
+        most = pcells.definition(self.cell).fingers
+        for group in self.groups:
+            width = group_widths[group.name]
+            where = f"{self.cell} group {group.name} at {width} um"
+            try:
+                split = tech.check_width(group.kind, width)
+            except tech.IllegalWidth as error:
+                raise SizingError(f"{where}: {error}") from None
+            if width > group.largest + 1e-9:
+                raise SizingError(f"{where}: past the group's largest total of {group.largest:.2f} um in {SPEC}")
+            if len(split) > most:
+                raise SizingError(f"{where}: needs {len(split)} fingers, and the cell draws at most {most}")
+        try:
+            return pcells.draw(self.cell, self.widths(group_widths))
+        except tech.IllegalWidth as error:
+            raise SizingError(f"{self.cell}: {error}") from None
+
+    def legal(self, group):
+        """Totals the loop may give a group, in um: every legal total up to its largest."""
+        return tech.legal_widths(group.kind, group.largest)
 
 
 def _number(value):
@@ -99,7 +123,20 @@ def load(cell, root="."):
         widths = {start[device] for device in devices}
         if len(widths) != 1:
             fail(f"{key}.devices", "the devices start at different widths")
-        groups.append(Group(name, tuple(devices), kinds.pop(), reason))
+        kind = kinds.pop()
+        largest = group.get("max")
+        if not _number(largest):
+            fail(f"{key}.max", f"{largest!r} is not a largest total in um")
+        try:
+            tech.check_width(kind, largest)
+        except tech.IllegalWidth as error:
+            fail(f"{key}.max", str(error))
+        if largest < min(widths):
+            fail(f"{key}.max", f"{largest} um lies below the starting width {min(widths)} um")
+        unknown = sorted(set(group) - {"devices", "max", "reason"})
+        if unknown:
+            fail(key, f"unknown key {', '.join(unknown)}")
+        groups.append(Group(name, tuple(devices), kind, reason, float(largest)))
     loose = [device for device in types if device not in owner]
     if loose:
         fail("group", f"{', '.join(loose)} in no group")
@@ -172,11 +209,4 @@ def load(cell, root="."):
 
     return CellSpec(cell, start, tuple(groups), tuple(arcs), weights, bound / 1000, float(penalty),
                     iterations, slew, reference_load)
-
-
-def legal(kind):
-    """Widths the PCells draw for a device type, in um: one finger a device for now."""
-    device = tech.DEVICES[kind]
-    return [width for width in tech.legal_widths(kind, device.finger_max)
-            if len(tech.fingers(kind, width)) == 1]
 

@@ -13,7 +13,7 @@ the library guide.
 | cell | function | sites | nearest kit cell |
 | --- | --- | --- | --- |
 | mi_majb_1 | Y = !(A&B \| B&C \| A&C), ten-transistor mirror carry gate | 7 | sky130_fd_sc_hd__maj3_1 (8 sites) |
-| mi_incb_1 | CO = A & CI, S = A ^ CI | 11 | sky130_fd_sc_hd__ha_1 (10 sites) |
+| mi_incb_1 | CO = A & CI, S = A ^ CI | 12 | sky130_fd_sc_hd__ha_1 (10 sites) |
 | mi_prio_1 | GRANT = REQ & !HI, HI_OUT = HI \| REQ | 7 | sky130_fd_sc_hd__a21oi_1 (4 sites) |
 | mi_gp_1 | G = A & B, P = A ^ B | 10 | sky130_fd_sc_hd__ha_1 (10 sites) |
 
