@@ -8,7 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import extract, kit, record, sizing
+from . import extract
+from .cell import kit, record
+from .cell import widths as sizing_file
 from .characterise import session as sessions
 from .characterise import settings as characterise_settings
 from .errors import ViewError
@@ -162,8 +164,8 @@ def draw(cells, folder, root=".", widths=None):
 def build_start(cells, folder, root="."):
     """Draw each cell at its starting widths, with a copy of its schematic at the same widths, in
     folder, and extract them there as signoff extracts the tuned cells."""
-    widths = {cell: sizing.starting(cell, root)[0] for cell in cells}
-    draw(cells, folder, root, widths)
+    starting = {cell: sizing_file.starting(cell, root)[0] for cell in cells}
+    draw(cells, folder, root, starting)
     return signoff_extract(cells, Path(folder) / "extract", Path(folder) / "extracted", root, views=folder,
                            what="start")
 
@@ -194,7 +196,7 @@ def accept(corner_names=CORNERS, root=".", out=None, jobs=None, header=None, net
     root, out = Path(root), Path(out or default_out(corner_names))
     settings = characterise_settings.load(root)
     table = kit.table(root)
-    cells = sizing.cells(root)
+    cells = sizing_file.cells(root)
     missing = [cell for cell in cells if cell not in table]
     if missing:
         raise AcceptError(f"{', '.join(missing)}: {kit.TABLE} names no nearest kit cell, so acceptance "

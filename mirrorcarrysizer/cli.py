@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import pcells, sizing, tech
+from . import pcells, tech
+from .cell.widths import SizingError
 from .block import census, msb_carry, readback
 from .errors import ViewError
 from .views import gds, lef, schematic, verilog
@@ -38,9 +39,8 @@ def _lvs_kit(args):
 
 
 def _characterise(args):
-    from . import characterise
-    for path in characterise.characterise(args.cells, args.corner or ["tt", "ss"], args.jobs,
-                                          out=args.out, lib_dir=args.lib):
+    from .views import liberty
+    for path in liberty.write(args.cells, args.corner or ["tt", "ss"], args.jobs, out=args.out, lib_dir=args.lib):
         print(path)
 
 
@@ -112,7 +112,7 @@ def _publish(args):
             try:
                 settings[group] = float(text)
             except ValueError:
-                raise sizing.SizingError(f"{args.cell}: --set {setting} is not GROUP=WIDTH with a width in um") from None
+                raise SizingError(f"{args.cell}: --set {setting} is not GROUP=WIDTH with a width in um") from None
         paths = publish.publish_groups(args.cell, settings)
     else:
         widths, iteration = loop.chosen(args.cell)
@@ -237,7 +237,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         status = args.run(args)
-    except (pcells.UnknownCell, sizing.SizingError, tech.IllegalWidth, tech.MissingKit,
+    except (pcells.UnknownCell, SizingError, tech.IllegalWidth, tech.MissingKit,
             ViewError, readback.ReadbackError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"mirrorcarrysizer: {message}", file=sys.stderr)

@@ -9,7 +9,7 @@ from . import characterise, liberty, tech
 from .characterise import settings as characterise_settings
 from .characterise.tables import lookup
 from .errors import ViewError
-from .kit import table as kit_table
+from .cell.kit import table as kit_table
 
 CORNERS = ("tt", "ss")
 KIT_LIBRARY = "sky130_fd_sc_hd"

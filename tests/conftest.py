@@ -38,7 +38,7 @@ def liberty_project(project):
 @pytest.fixture
 def prio_at_start(project):
     """The project copy with mi_prio_1 published at its starting widths, which the edit tests expect."""
-    from mirrorcarrysizer import sizing
+    from mirrorcarrysizer.cell import widths as sizing_file
     from mirrorcarrysizer.sizing.publish import publish
-    publish("mi_prio_1", sizing.starting("mi_prio_1")[0], "starting sizing of spec/sizing.toml")
+    publish("mi_prio_1", sizing_file.starting("mi_prio_1")[0], "starting sizing of spec/sizing.toml")
     return project

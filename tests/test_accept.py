@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import accept, cli, extract, kit, liberty, record, sizing
+from mirrorcarrysizer import accept, cli, extract, liberty
+from mirrorcarrysizer.cell import kit, record
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.sizing import bench
 from mirrorcarrysizer.characterise import session, settings
 from mirrorcarrysizer.characterise.settings import CharacteriseError
@@ -165,14 +167,14 @@ def _tt(folder):
 
 def test_start_is_drawn_and_extracted_at_its_starting_widths(tmp_path):
     paths = accept.build_start(["mi_majb_1"], tmp_path / "start", ROOT)
-    widths, _ = sizing.starting("mi_majb_1", ROOT)
+    widths, _ = sizing_file.starting("mi_majb_1", ROOT)
     found = {}
     for line in extract.statements(paths["mi_majb_1"].read_text()):
         if line.startswith("X") and "sky130_fd_pr__" in line:
             found.setdefault(line.split()[5], []).append(float(re.search(r"\bw=(\S+)", line).group(1)))
     assert sorted(width for values in found.values() for width in values) == sorted(widths.values())
     assert (tmp_path / "start" / "cells" / "mi_majb_1" / "sizing.toml").read_text().count(accept.START_SOURCE) == 1
-    assert sizing.current("mi_majb_1", ROOT) != widths, "the tuned cell should differ from its start"
+    assert sizing_file.current("mi_majb_1", ROOT) != widths, "the tuned cell should differ from its start"
 
 
 def test_a_missing_start_names_the_cell(project, tmp_path):
@@ -180,7 +182,7 @@ def test_a_missing_start_names_the_cell(project, tmp_path):
     text = path.read_text()
     head, tail = text.split("[mi_incb_1.width]", 1)
     path.write_text(head + "[mi_incb_1.sideways]" + tail)
-    with pytest.raises(sizing.SizingError, match="mi_incb_1"):
+    with pytest.raises(sizing_file.SizingError, match="mi_incb_1"):
         accept.build_start(["mi_incb_1"], tmp_path / "start", project)
 
 

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import accept, cli, extract, kit, sizing
+from mirrorcarrysizer import accept, cli, extract
+from mirrorcarrysizer.cell import kit
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.sizing import publish
 from mirrorcarrysizer.views import gds, schematic
 
@@ -99,8 +101,8 @@ def test_tuned_netlist_is_drawn_at_the_published_widths(tmp_path, monkeypatch):
     project = _copy(tmp_path / "project")
 
     # publish the starting widths but leave build/gds and build/schematic as they were
-    widths, _ = sizing.starting("mi_majb_1", project)
-    assert widths != sizing.current("mi_majb_1", project)
+    widths, _ = sizing_file.starting("mi_majb_1", project)
+    assert widths != sizing_file.current("mi_majb_1", project)
     publish.publish("mi_majb_1", widths, "starting widths, published without a rebuild", root=project)
 
     seen = {}

@@ -6,7 +6,9 @@ from pathlib import Path
 import pytest
 
 from mirrorcarrysizer import tech
-from mirrorcarrysizer.characterise import arcs, characterise, drive_session, measure, session, settings, tables
+from mirrorcarrysizer.cell import arcs
+from mirrorcarrysizer.characterise import drive_session, measure, session, settings, tables
+from mirrorcarrysizer.views import liberty as liberty_view
 from mirrorcarrysizer.characterise.settings import CharacteriseError, Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -388,7 +390,7 @@ def test_corner_name_below_zero():
 # Run failures
 
 def _characterise(root, corners=("tt",)):
-    return characterise(["mi_majb_1"], list(corners), jobs=1, root=root,
+    return liberty_view.write(["mi_majb_1"], list(corners), jobs=1, root=root,
                         out=root / "build" / "char", lib_dir=root / "build" / "lib")
 
 

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, compare, kit, liberty
+from mirrorcarrysizer import cli, compare, liberty
+from mirrorcarrysizer.cell import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "liberty" / "mirrorcarry__tt_025C_1v80.lib"

@@ -1,6 +1,6 @@
 import pytest
 
-from mirrorcarrysizer import functions
+from mirrorcarrysizer.cell import functions
 
 
 def _vectors(names):

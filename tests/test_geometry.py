@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mirrorcarrysizer import pcells, sizing, tech
+from mirrorcarrysizer import pcells, tech
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.pcells import primitives as p
 
 CELLS = sorted(pcells.CELLS)
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="module", params=CELLS)
 def drawn(request):
     cell = request.param
-    return cell, pcells.draw(cell, sizing.current(cell, root=ROOT))
+    return cell, pcells.draw(cell, sizing_file.current(cell, root=ROOT))
 
 
 def _shapes(layout, name):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import compare, functions, liberty, pcells
+from mirrorcarrysizer import compare, liberty, pcells
+from mirrorcarrysizer.cell import functions
 from mirrorcarrysizer.characterise import leakage_states, settings, simulate_leakage
 from mirrorcarrysizer.characterise.settings import CharacteriseError
 

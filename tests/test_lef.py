@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mirrorcarrysizer import pcells, sizing, tech
+from mirrorcarrysizer import pcells, tech
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.views import lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,7 +15,7 @@ KIT_CELL = "sky130_fd_sc_hd__inv_1"
 
 
 def drawn(cell):
-    layout = pcells.draw(cell, sizing.current(cell, ROOT))
+    layout = pcells.draw(cell, sizing_file.current(cell, ROOT))
     return layout, layout.cell(cell)
 
 

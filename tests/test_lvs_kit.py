@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mirrorcarrysizer import lvs_kit, sizing, tech
+from mirrorcarrysizer import lvs_kit, tech
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.extract import extract
 from mirrorcarrysizer.lvs_kit import LvsError, compare, read_report
 from mirrorcarrysizer.views import gds as gds_view
@@ -157,7 +158,7 @@ def build(root, cell):
     """Draw cell into root/build/gds and write its device list to root/build/schematic."""
     gds_view.write(cell, root / "build" / "gds", root=REPO)
     ports, devices = DEVICES[cell]
-    widths = sizing.current(cell, REPO)
+    widths = sizing_file.current(cell, REPO)
     lines = [f"* {cell} device list", f".subckt {cell} {' '.join(ports)}"]
     for device in devices.split("\n")[1:]:
         name, *nets = device.split()

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, lvs_kit, sizing
+from mirrorcarrysizer import cli, lvs_kit
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.sizing.publish import publish, publish_groups
 from mirrorcarrysizer.views import gds, schematic
 
@@ -47,7 +48,7 @@ def test_published_widths_read_back(project):
     before = SCHEMATIC.read_text().splitlines()
     assert publish(CELL, NEW, SOURCE) == (SIZING, SCHEMATIC)
 
-    assert sizing.current(CELL) == NEW
+    assert sizing_file.current(CELL) == NEW
     text = SIZING.read_text()
     assert "publish step" in text.splitlines()[0]
     assert tomllib.loads(text)["source"] == SOURCE
@@ -79,7 +80,7 @@ def _add_mn6():
 def test_bad_schematic_is_refused(project, garble, message):
     garble()
     before = files()
-    with pytest.raises(sizing.SizingError, match=message):
+    with pytest.raises(sizing_file.SizingError, match=message):
         publish(CELL, NEW, SOURCE)
     assert files() == before
     assert not list(SCHEMATIC.parent.glob(".*"))
@@ -89,14 +90,14 @@ def test_bad_schematic_is_refused(project, garble, message):
 @pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MN1", 1.31), ("MP1", 2.01)])
 def test_undrawable_width_is_refused(project, device, width):
     before = files()
-    with pytest.raises(sizing.SizingError, match=rf"mi_prio_1 {device}:.*{width}"):
+    with pytest.raises(sizing_file.SizingError, match=rf"mi_prio_1 {device}:.*{width}"):
         publish(CELL, {**NEW, device: width}, SOURCE)
     assert files() == before
 
 
 def test_width_list_must_match_the_cell(project):
     before = files()
-    with pytest.raises(sizing.SizingError, match="mi_prio_1 has no width for MP5"):
+    with pytest.raises(sizing_file.SizingError, match="mi_prio_1 has no width for MP5"):
         publish(CELL, {name: width for name, width in NEW.items() if name != "MP5"}, SOURCE)
     assert files() == before
 
@@ -104,7 +105,7 @@ def test_width_list_must_match_the_cell(project):
 # A sizing set by the designer
 def test_set_groups_are_published_with_their_fingers(project):
     publish_groups(CELL, {"p_grant": 1.16, "n_nor": 0.84})
-    widths = sizing.current(CELL)
+    widths = sizing_file.current(CELL)
     assert (widths["MP3"], widths["MP4"], widths["MN1"], widths["MN2"]) == (1.16, 1.16, 0.84, 0.84)
     assert widths["MP5"] == 1.00 and widths["MN5"] == 0.65
     assert tomllib.loads(SIZING.read_text())["source"] == "set by the designer: n_nor 0.84 um, p_grant 1.16 um"

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import pcells, sizing
+from mirrorcarrysizer import pcells
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.views import schematic
 
 CELLS = sorted(pcells.CELLS)
@@ -28,7 +29,7 @@ def test_netlist_matches_the_cell(project, cell):
     subcircuit = schematic.read_netlist(path, cell)
     assert subcircuit.ports == spec.ports
     assert sorted(subcircuit.devices) == sorted(f"X{name}" for name, *_ in spec.devices)
-    widths = sizing.current(cell)
+    widths = sizing_file.current(cell)
     for name, kind, _, _ in spec.devices:
         device = subcircuit.devices[f"X{name}"]
         assert device.model == MODELS[kind]

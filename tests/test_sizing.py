@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, pcells, sizing
+from mirrorcarrysizer import cli, pcells
+from mirrorcarrysizer.cell import widths as sizing_file
 
 
 def test_cells_are_at_their_start_or_at_the_loops_last_row(project):
@@ -11,28 +12,28 @@ def test_cells_are_at_their_start_or_at_the_loops_last_row(project):
 
     tuned = 0
     for cell in sorted(pcells.CELLS):
-        start, reason = sizing.starting(cell)
+        start, reason = sizing_file.starting(cell)
         assert reason
         if loop.log_path(cell).is_file():
             widths, iteration = loop.chosen(cell)
-            assert sizing.current(cell) == widths
+            assert sizing_file.current(cell) == widths
             assert f"iteration {iteration} of sizing.csv" in Path(f"cells/{cell}/sizing.toml").read_text()
             tuned += 1
         else:
-            assert sizing.current(cell) == start
+            assert sizing_file.current(cell) == start
     assert tuned >= 1
 
 
 def test_missing_sizing_file(project):
     Path("cells/mi_prio_1/sizing.toml").unlink()
-    with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.current("mi_prio_1")
+    with pytest.raises(sizing_file.SizingError, match="missing"):
+        sizing_file.current("mi_prio_1")
 
 
 def test_garbled_sizing_file(project):
     Path("cells/mi_prio_1/sizing.toml").write_text("[width\nMN1 = ")
-    with pytest.raises(sizing.SizingError, match="TOML"):
-        sizing.current("mi_prio_1")
+    with pytest.raises(sizing_file.SizingError, match="TOML"):
+        sizing_file.current("mi_prio_1")
 
 
 def _edit(path, old, new):
@@ -51,14 +52,14 @@ def _edit(path, old, new):
 ])
 def test_damaged_sizing_is_refused(prio_at_start, old, new, names):
     _edit("cells/mi_prio_1/sizing.toml", old, new)
-    with pytest.raises(sizing.SizingError, match=names):
-        sizing.current("mi_prio_1")
+    with pytest.raises(sizing_file.SizingError, match=names):
+        sizing_file.current("mi_prio_1")
 
 
 def test_start_needs_a_reason(project):
     _edit("spec/sizing.toml", 'reason = "the kit', 'why = "the kit')
-    with pytest.raises(sizing.SizingError, match="reason"):
-        sizing.starting("mi_majb_1")
+    with pytest.raises(sizing_file.SizingError, match="reason"):
+        sizing_file.starting("mi_majb_1")
 
 
 @pytest.mark.parametrize("content", [None, "cell = [", ""])

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, record, sizing
+from mirrorcarrysizer import cli
+from mirrorcarrysizer.cell import record
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.characterise.settings import Corner
 from mirrorcarrysizer.sizing import bench, loop, spec
 
@@ -46,19 +48,19 @@ def test_every_central_cell_has_a_spec(sized):
 ])
 def test_damaged_spec_is_refused(sized, old, new, names):
     _edit("spec/sizing.toml", old, new)
-    with pytest.raises(sizing.SizingError, match=names):
+    with pytest.raises(sizing_file.SizingError, match=names):
         spec.load(CELL)
 
 
 def test_garbled_spec_is_refused(sized):
     Path("spec/sizing.toml").write_text("[mi_majb_1\niterations = ")
-    with pytest.raises(sizing.SizingError, match="TOML"):
+    with pytest.raises(sizing_file.SizingError, match="TOML"):
         spec.load(CELL)
 
 
 def test_arc_of_no_dependence_is_refused(sized):
     _edit("spec/sizing.toml", 'pin = "REQ"\noutput = "GRANT"', 'pin = "REQ"\noutput = "GRANT"\nload_pf = 0')
-    with pytest.raises(sizing.SizingError, match=r"mi_prio_1 arc\[2\].load_pf"):
+    with pytest.raises(sizing_file.SizingError, match=r"mi_prio_1 arc\[2\].load_pf"):
         spec.load("mi_prio_1")
 
 
@@ -67,8 +69,8 @@ def test_arc_of_no_dependence_is_refused(sized):
 @pytest.mark.parametrize("device, width", [("MN1", 0.41), ("MN1", 0.66), ("MN1", 0.83), ("MP1", 2.01)])
 def test_width_past_each_end_is_refused(sized, device, width):
     widths = dict(spec.load(CELL).start, **{device: width})
-    with pytest.raises(sizing.SizingError, match=device):
-        sizing.check(CELL, widths, "candidate")
+    with pytest.raises(sizing_file.SizingError, match=device):
+        sizing_file.check(CELL, widths, "candidate")
 
 
 def _group(kind):
@@ -115,7 +117,7 @@ def test_legal_totals_reach_the_groups_largest(sized):
 ])
 def test_damaged_group_bound_is_refused(sized, old, new, names):
     _edit("spec/sizing.toml", old, new)
-    with pytest.raises(sizing.SizingError, match=names):
+    with pytest.raises(sizing_file.SizingError, match=names):
         spec.load(CELL)
 
 
@@ -127,14 +129,14 @@ def test_damaged_group_bound_is_refused(sized, old, new, names):
 def test_refused_candidate_names_its_group(sized, group, width, names):
     cell_spec = spec.load(CELL)
     groups = dict(cell_spec.group_widths(cell_spec.start), **{group: width})
-    with pytest.raises(sizing.SizingError, match=names):
+    with pytest.raises(sizing_file.SizingError, match=names):
         cell_spec.draw(groups)
 
 
 def test_refused_candidate_stops_the_loop(sized, tmp_path):
     search = loop.Loop(CELL, out=tmp_path)
     groups = dict(search.spec.group_widths(search.spec.start), n_carry=0.70)
-    with pytest.raises(sizing.SizingError, match="candidate .*could not be drawn.*n_carry at 0.7 um"):
+    with pytest.raises(sizing_file.SizingError, match="candidate .*could not be drawn.*n_carry at 0.7 um"):
         search.evaluate([groups])
 
 
@@ -266,13 +268,13 @@ def test_deck_refuses_two_other_processes(sized):
 
 def test_missing_or_garbled_log_is_refused(sized):
     Path("cells/mi_majb_1/sizing.csv").unlink(missing_ok=True)
-    with pytest.raises(sizing.SizingError, match="no sizing log"):
+    with pytest.raises(sizing_file.SizingError, match="no sizing log"):
         loop.chosen(CELL)
     Path("cells/mi_majb_1/sizing.csv").write_text("# log\niteration,w_n_generate\n0,0.65,0.49\n")
-    with pytest.raises(sizing.SizingError, match="row 0"):
+    with pytest.raises(sizing_file.SizingError, match="row 0"):
         loop.chosen(CELL)
     Path("cells/mi_majb_1/sizing.csv").write_text("# log\niteration,w_n_generate\n0,0.65\n")
-    with pytest.raises(sizing.SizingError, match="n_propagate"):
+    with pytest.raises(sizing_file.SizingError, match="n_propagate"):
         loop.chosen(CELL)
 
 
@@ -282,7 +284,7 @@ def test_start_that_cannot_normalise_is_refused(sized, zero):
     start = _point(run.spec, _flat())
     setattr(start.figures, zero, {name: 0.0 for name in getattr(start.figures, zero)})
     run.evaluate = lambda candidates: [start]
-    with pytest.raises(sizing.SizingError, match="cannot normalise"):
+    with pytest.raises(sizing_file.SizingError, match="cannot normalise"):
         run.run()
     assert not Path("cells/mi_majb_1/sizing.csv.new").exists()
 

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, compare, extract, liberty, record, sizing
+from mirrorcarrysizer import cli, compare, extract, liberty
+from mirrorcarrysizer.cell import record
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.characterise import session
 from mirrorcarrysizer.characterise.settings import CharacteriseError
 from mirrorcarrysizer.sizing import bench, loop, spec
@@ -63,8 +65,8 @@ def test_search_offers_a_strip_switch_to_pfet_01v8(sized, monkeypatch):
 
 def test_nfet_below_the_model_bins_is_refused():
     # the kit draws 0.36 um nfets under areaid.sc, but the combined models bin nfet_01v8 from 0.42 um
-    with pytest.raises(sizing.SizingError, match="MN1"):
-        sizing.check(CELL, dict(spec.load(CELL, ROOT).start, MN1=0.36), "candidate")
+    with pytest.raises(sizing_file.SizingError, match="MN1"):
+        sizing_file.check(CELL, dict(spec.load(CELL, ROOT).start, MN1=0.36), "candidate")
     cell_spec = spec.load(CELL, ROOT)
     assert all(cell_spec.legal(group)[0] == 0.42 for group in cell_spec.groups)
 
@@ -84,7 +86,7 @@ def _leakage(folder, runs, models, gmin):
 def test_leakage_is_the_devices_and_not_gmin(sized):
     search = loop.Loop(CELL, 1, sized, sized / "build" / "sizing")
     folder = sized / "build" / "leakage"
-    gds, _ = search._draw(search.spec.group_widths(sizing.current(CELL)), folder / "cell")
+    gds, _ = search._draw(search.spec.group_widths(sizing_file.current(CELL)), folder / "cell")
     netlist = extract.extract(gds, CELL, folder / "cell", mode="pex")
     ports = extract.subcircuit_ports(netlist)[CELL]
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, compare, extract, liberty, sizing
+from mirrorcarrysizer import cli, compare, extract, liberty
+from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.characterise import session
 from mirrorcarrysizer.sizing import bench, loop
 
@@ -55,7 +56,7 @@ def two_runs(tmp_path_factory):
 def from_committed(tmp_path_factory):
     """One iteration on mi_majb_1 from its committed widths, where every pfet group stands at 1.00 um."""
     folder = _copy(tmp_path_factory.mktemp("committed"))
-    search = loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing", 1, start=sizing.current(CELL, folder))
+    search = loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing", 1, start=sizing_file.current(CELL, folder))
     search.log = search.run()
     return search
 
@@ -133,7 +134,7 @@ def test_loop_agrees_with_the_tt_liberty(tmp_path):
     without wiring capacitance is 3% to 6% faster, and a swapped edge is off by more than half."""
     folder = _copy(tmp_path, iterations=1)
     run = loop.Loop(CELL, _jobs(), folder, folder / "build" / "sizing")
-    current = sizing.current(CELL, folder)
+    current = sizing_file.current(CELL, folder)
     point, = run.evaluate([run.spec.group_widths(current)])
     library = liberty.read(ROOT / "lib" / "mirrorcarry__tt_025C_1v80.lib")
     figures = compare.figures(library, CELL, (run.spec.slew, run.spec.load))
@@ -155,7 +156,7 @@ def test_publish_takes_the_last_row(two_runs):
     os.chdir(folder)
     try:
         assert cli.main(["publish", CELL]) == 0
-        widths = sizing.current(CELL)
+        widths = sizing_file.current(CELL)
     finally:
         os.chdir(cwd)
     last = run.log.rows[-1]

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import functions, liberty, pcells
+from mirrorcarrysizer import liberty, pcells
+from mirrorcarrysizer.cell import functions
 from mirrorcarrysizer.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import cli, functions, pcells
+from mirrorcarrysizer import cli, pcells
+from mirrorcarrysizer.cell import functions
 from mirrorcarrysizer.views import verilog
 
 CELLS = sorted(pcells.CELLS)

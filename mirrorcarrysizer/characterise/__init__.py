@@ -1,19 +1,18 @@
-"""Characterisation of the cells into Liberty, by ngspice on the netlists from signoff extract."""
+"""Characterisation of the cells into Liberty tables, by ngspice on the netlists from signoff extract."""
 
 import itertools
 import os
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from .. import extract, functions, pcells
-from ..views import liberty
-from . import arcs, session, tables
+from .. import extract
+from ..cell import arcs, record
+from . import session, tables
 from .settings import CharacteriseError, load
 
 EXTRACTED = Path("build/extracted")
 DRIVE_CORNER = "tt"
 MARGIN = 0.2                      # ns added to every settling estimate
-LIBRARIES = "mirrorcarry__*.lib"
 
 
 def extracted(cell, root):
@@ -28,13 +27,13 @@ def extracted(cell, root):
 
 def _session(cell, corner, name, root, out):
     netlist, ports = extracted(cell, root)
-    spec = pcells.definition(cell)
-    outputs = {f.output: f for f in functions.table(cell, root)}
-    missing = sorted((set(spec.inputs()) | set(outputs)) - set(ports))
+    cell_record = record.resolve(cell, root)
+    missing = sorted((set(cell_record.inputs) | set(cell_record.outputs)) - set(ports))
     if missing:
         raise CharacteriseError(f"{cell}: the extracted netlist lacks port {', '.join(missing)}")
     folder = Path(out) / cell / corner.name / name
-    return session.Session(cell, corner, name, netlist, ports, spec.inputs(), outputs, folder)
+    return session.Session(cell, corner, name, netlist, ports, list(cell_record.inputs),
+                           dict(cell_record.functions), folder)
 
 
 def _states(cell_session, pin, switching=True):
@@ -112,13 +111,8 @@ def pin_session(cell, corner, pin, settings, index, settle, root, out, leakage):
     return run
 
 
-def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib_dir="build/lib"):
-    """Characterise cells at the named corners and write one Liberty file a corner."""
-
-    # a failed run leaves no Liberty behind, old or partial
-    for path in Path(lib_dir).glob(LIBRARIES):
-        path.unlink()
-
+def characterise(cells, corner_names, jobs=None, root=".", out="build/char"):
+    """The tables of cells at the named corners, as (corner, tables of each cell) a corner."""
     settings = load(root)
     unknown = [name for name in corner_names if name not in settings.corners]
     if unknown:
@@ -127,9 +121,8 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
     if DRIVE_CORNER not in settings.corners:
         raise CharacteriseError(f"the limits have no {DRIVE_CORNER} corner for the drive runs")
     corners = [settings.corners[name] for name in corner_names]
-    libraries = [Path(lib_dir) / f"{corner.library}.lib" for corner in corners]
+    records = {cell: record.resolve(cell, root) for cell in cells}
     for cell in cells:
-        pcells.definition(cell)
         extracted(cell, root)
     jobs = jobs or len(os.sched_getaffinity(0))
 
@@ -146,12 +139,12 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
                     leakage, found = future.result()
                     if kind == "drive":
                         ladder = settings.ladder
-                        outputs = [f.output for f in functions.table(cell, root)]
+                        outputs = list(records[cell].outputs)
                         limits, settle[cell] = tables.drive(found, outputs, ladder, settings.max_transition, cell)
                         index[cell] = {o: tables.load_index(settings.light_loads, settings.reference_load,
                                                             limits[o]) for o in outputs}
                         for corner in corners:
-                            for number, pin in enumerate(pcells.definition(cell).inputs()):
+                            for number, pin in enumerate(records[cell].inputs):
                                 run = pin_session(cell, corner, pin, settings, index[cell], settle[cell],
                                                   root, out, leakage=number == 0)
                                 pending[pool.submit(session.run, run, settings.models)] = ("pin", cell, corner, pin)
@@ -162,7 +155,7 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
                 future.cancel()
             raise
 
-    texts = []
+    made_tables = []
     for corner in corners:
         cell_tables = []
         for cell in cells:
@@ -173,12 +166,8 @@ def characterise(cells, corner_names, jobs=None, root=".", out="build/char", lib
                     leakage.update(states)
             made = tables.CellTables(cell, corner, settings.slews, index[cell], leakage=leakage)
             reference = (settings.reference_slew, settings.light_loads.index(settings.reference_load))
-            tables.assemble(made, arcs.arcs(cell, root), found, reference)
+            tables.assemble(made, records[cell].arcs, found, reference)
             tables.max_capacitance(made, settings.max_transition)
             cell_tables.append(made)
-        texts.append(liberty.text(corner, settings, cell_tables, root))
-
-    for path, text in zip(libraries, texts):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    return libraries
+        made_tables.append((corner, cell_tables))
+    return made_tables

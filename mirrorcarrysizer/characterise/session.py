@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import functions
+from ..cell import functions
 from . import measure
 from .settings import CharacteriseError
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .arcs import POSITIVE, pick_slowest
+from ..cell.arcs import POSITIVE, pick_slowest
 from .settings import CharacteriseError
 
 

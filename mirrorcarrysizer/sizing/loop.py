@@ -9,9 +9,10 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import SPEC, SizingError, bench, check, spec as sizing_spec
-from .. import extract, pcells, record, tech
-from ..characterise import arcs as arc_table
+from . import bench, spec as sizing_spec
+from .. import extract, pcells, tech
+from ..cell import arcs as arc_table, record
+from ..cell.widths import SPEC, SizingError, check
 from ..characterise.settings import CharacteriseError, load as load_settings
 from ..errors import ViewError
 

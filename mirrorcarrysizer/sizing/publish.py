@@ -8,7 +8,8 @@ import tomllib
 from pathlib import Path
 
 from .. import pcells, tech
-from . import SizingError, check, current, spec as sizing_spec
+from ..cell.widths import SizingError, check, current
+from . import spec as sizing_spec
 
 TRANSISTOR_SYMBOL = re.compile(r"sky130_fd_pr/[np]fet")
 

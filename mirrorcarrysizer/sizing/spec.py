@@ -4,8 +4,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import SPEC, SizingError, _read, starting
-from .. import functions, pcells, record, tech
+from .. import pcells, tech
+from ..cell import functions, record
+from ..cell.widths import SPEC, SizingError, _read, starting
 from ..characterise.settings import CharacteriseError, reference
 
 WEIGHTS = ("w_delay", "w_balance", "w_energy", "w_leakage", "w_area")

@@ -2,11 +2,12 @@
 
 from pathlib import Path
 
-from .. import pcells, sizing
+from .. import pcells
+from ..cell.widths import current
 
 
 def write(cell, out_dir="build/gds", root="."):
-    widths = sizing.current(cell, root)
+    widths = current(cell, root)
     layout = pcells.draw(cell, widths)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)

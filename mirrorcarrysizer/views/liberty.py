@@ -3,11 +3,15 @@
 import re
 from pathlib import Path
 
-from .. import functions, pcells
-from ..characterise.arcs import condition
+from .. import pcells
+from ..cell import functions
+from ..cell.arcs import condition
+from ..characterise import characterise
+from ..characterise.settings import load
 from ..errors import ViewError
 
 LEF = "lef/{cell}.lef"
+LIBRARIES = "mirrorcarry__*.lib"
 SUPPLY_PINS = [
     ("VGND", "primary_ground"),
     ("VNB", "pwell"),
@@ -195,3 +199,20 @@ def text(corner, settings, cell_tables, root="."):
         _cell(lines, tables, root)
     lines += ["}", ""]
     return "\n".join(lines)
+
+
+def write(cells, corner_names, jobs=None, root=".", out="build/char", lib_dir="build/lib"):
+    """Characterise cells at the named corners and write one Liberty file a corner."""
+
+    # a failed run leaves no Liberty behind, old or partial
+    for path in Path(lib_dir).glob(LIBRARIES):
+        path.unlink()
+
+    settings = load(root)
+    made = characterise(cells, corner_names, jobs, root, out)
+    texts = [text(corner, settings, cell_tables, root) for corner, cell_tables in made]
+    libraries = [Path(lib_dir) / f"{corner.library}.lib" for corner, _ in made]
+    for path, library in zip(libraries, texts):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(library)
+    return libraries

@@ -10,7 +10,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import pcells, sizing, tech
+from .. import pcells, tech
+from ..cell.widths import SizingError, current
 from ..errors import ViewError
 
 
@@ -153,7 +154,7 @@ def netlist(cell, out_dir="build/schematic", root="."):
         raise SchematicError(f"{schematic_path(cell, root)}: schematic is missing")
     if not symbol_path(cell, root).is_file():
         raise SchematicError(f"{symbol_path(cell, root)}: symbol is missing, and it sets the port order")
-    sized = sizing.current(cell, root)
+    sized = current(cell, root)
     xschem = shutil.which("xschem")
     if xschem is None:
         raise SchematicError("xschem is not on PATH")
@@ -207,7 +208,7 @@ def main(argv=None):
     try:
         for cell in args.cells:
             print(netlist(cell, args.out, args.root))
-    except (SchematicError, pcells.UnknownCell, sizing.SizingError, tech.IllegalWidth) as error:
+    except (SchematicError, pcells.UnknownCell, SizingError, tech.IllegalWidth) as error:
         message = error.args[0] if error.args else str(error)
         print(f"schematic: {message}", file=sys.stderr)
         return 1

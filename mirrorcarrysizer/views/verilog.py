@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import functions, liberty, pcells
-from ..characterise import arcs as side
+from .. import liberty, pcells
+from ..cell import arcs as side, functions
 from ..characterise import settings
 from ..errors import ViewError
 

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-from . import functions, pcells
+from .. import pcells
+from . import arcs as arc_table, functions
 from .kit import KitError
-from .characterise import arcs as arc_table
 
 
 @dataclass(frozen=True)
@@ -15,7 +15,7 @@ class CellRecord:
     outputs: tuple
     devices: tuple              # (device, type, gate net, column)
     functions: dict             # output -> functions.Function
-    arcs: tuple                 # characterise.arcs.Arc, a sense of one pin to one output each
+    arcs: tuple                 # arcs.Arc, a sense of one pin to one output each
 
     def device_types(self):
         return {name: kind for name, kind, _, _ in self.devices}

@@ -3,7 +3,8 @@
 import itertools
 from dataclasses import dataclass
 
-from .. import functions, pcells
+from .. import pcells
+from . import functions
 
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"

@@ -5,8 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import pcells
-from .errors import ViewError, read_toml
+from .. import pcells
+from ..errors import ViewError, read_toml
 
 TABLE = Path("spec/functions.toml")
 

@@ -3,8 +3,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import functions, pcells
-from .errors import ViewError, read_toml
+from .. import pcells
+from . import functions
+from ..errors import ViewError, read_toml
 
 TABLE = Path("spec/kit.toml")
 KIT_PREFIX = "sky130_fd_sc_hd__"

@@ -1,0 +1,1 @@
+"""What the package knows of a cell: its widths, functions, arcs, kit cell and record."""
