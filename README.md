@@ -362,7 +362,7 @@ should take about three times as long.
 
 | path | holds |
 | --- | --- |
-| mirrorcarrysizer/ | the package: tech.py, pcells/, views/, sizing/ (the spec, the loop's session, the search and publish), record.py (one record of a cell's ports and arcs), kit.py (the nearest kit cells), accept.py (the acceptance report), functions.py, liberty.py, characterise/, compare.py, extract.py, lvs_kit.py, block/ (census, readback, MSB carry and the block table), cli.py |
+| mirrorcarrysizer/ | the package, by floor: tech.py and pcells/; cell/ (the sizing file's reader, functions, arcs and side states, the nearest kit cell, and the record that resolves a cell into all of them); extract.py, liberty.py (the Liberty reader) and lvs_kit.py; the two producers, characterise/ and sizing/ (the spec, the loop's session, the search and publish); views/ (GDS, LEF, Liberty, Verilog, schematic netlist); accept.py, compare.py, block/ (census, readback, MSB carry and the block table) and cli.py on top. tests/test_floors.py holds every import to its floor |
 | cells/CELL/ | xschem schematic and symbol, sizing.toml, and sizing.csv for a tuned cell |
 | spec/sizing.toml | the sizing spec of each cell: starting widths with their reason, width groups, arc weights, objective and iteration limit |
 | spec/functions.toml | the logic function of every output, in Liberty's syntax |
