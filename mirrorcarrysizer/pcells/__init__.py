@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from . import gp, incb, majb, prio
-from .primitives import Drawing, mos, new_layout, nm
+from . import device, gp, incb, majb, prio
+from .primitives import Drawing, new_layout, nm
 
 LIBRARY = "mirrorcarry"
 
@@ -75,7 +75,7 @@ def declaration(cell):
 
 
 class MosPCell(db.PCellDeclarationHelper):
-    """A lone transistor, split into fingers as tech.fingers gives them."""
+    """A lone transistor in a row cell, split into fingers as tech.fingers gives them."""
 
     def __init__(self):
         super().__init__()
@@ -88,9 +88,10 @@ class MosPCell(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         split = tech.check_width(self.device, self.w)
-        kind = tech.DEVICES[self.device]
-        mos(Drawing(self.layout, self.cell), kind.polarity, [nm(finger) for finger in split],
-            hvt=self.device.endswith("_hvt"))
+        if self.device == "pfet_01v8":
+            raise tech.IllegalWidth("pfet_01v8: the row's hvtp covers every p strip, so the lone device is hvt only")
+        device.draw(Drawing(self.layout, self.cell), tech.DEVICES[self.device].polarity,
+                    [nm(finger) for finger in split])
 
 
 class Library(db.Library):
@@ -144,10 +145,10 @@ def _flat(name, pcell, parameters):
     return layout
 
 
-def draw_device(device, width):
-    """A layout holding one transistor drawn by the mos PCell, in a cell named after it."""
-    tech.check_width(device, width)
-    return _flat(device, "mos", {"device": device, "w": width})
+def draw_device(kind, width, name=None):
+    """A row cell holding one transistor drawn by the mos PCell, named name or after the type."""
+    tech.check_width(kind, width)
+    return _flat(name or kind, "mos", {"device": kind, "w": width})
 
 
 def sites(layout):
