@@ -9,7 +9,8 @@ stage 2b was reviewed from a written plan of it (a drive run that sets each
 output's load index and max_capacitance, the stop rule, the step, and the
 energy split). The plan gained the MSB carry comparison and the kit blocks
 after stage 3a, and was reviewed again, as were the MSB carry bench, the
-sizing loop and the acceptance report as built.
+sizing loop and the acceptance report as built, and the change that put
+fingers ahead of the svt switch.
 Each finding was shown with a failing case, and the plan was
 fixed. The last column names the test or run that
 covers the fix, or the stage of the order of work that will add it. A stage
@@ -79,8 +80,12 @@ First plan
      - A width is a finger count by a finger width. tech.py lists the legal
        totals, the PCells refuse any other, and the search steps from 0.65 to
        0.84 um.
-     - tests/test_tech.py, and tests/test_pcells.py at 0.65, 0.66, 0.83 and
-       0.84 um on every cell of the library. The search itself is stage 4.
+     - tests/test_tech.py, and
+       test_each_group_at_the_edges_is_drawn_or_refused_by_name in
+       tests/test_cell_fingers.py, which sets every group of every central
+       cell to 0.65, 0.66, 0.83, 0.84, 1.30 and 1.31 um (nfets) or 2.00,
+       2.01 and 2.08 um (pfets). The search's step across the hole is
+       covered under finding 37.
    * - 5
      - The DEF map as planned drops the die and every cell pin
      - KLayout 0.30 reads ``OUTLINE ALL 235 4`` with "No mapping for purpose
@@ -215,7 +220,7 @@ Changed order of work
        switch is one more candidate judged by it.
      - J has the w_leakage term, and cells/mi_majb_1/sizing.csv records the
        leakage at tt and ss of every iteration. The svt switch itself is stage
-       4c and not built yet.
+       4e, with a leakage budget of its own, and not built yet.
 
 Characterisation
 ----------------
@@ -440,11 +445,11 @@ rule.
        can only offer narrower pull-ups, and B ends at 101.65 ps against a
        bound of 20 ps.
      - high
-     - None in this stage. The switch of a whole p strip and fingered
-       devices are stage 4c of the order of work.
+     - Fingered devices came in stage 4c, so every p group can now grow to
+       2.00 um. The switch of a whole p strip is stage 4e.
      - test_search_offers_a_strip_switch_to_pfet_01v8 in
        tests/test_sizing_review.py, a strict xfail listed on
-       signoff/pending (spec:sizing:fingers).
+       signoff/pending (spec:sizing:svt_switch).
    * - 26
      - The nfets stop at 0.42 um, where the kit draws 0.36 um
      - All three n groups of mi_majb_1 end at 0.42 um while the pull-down
@@ -556,3 +561,66 @@ signoff judges.
      - The error gives signoff's FAIL line, its cell and whether the start
        or the tuned cell was refused.
      - test_a_refused_start_names_the_cell_and_the_reason.
+
+Fingers, the model header and the deferred svt switch
+-----------------------------------------------------
+
+Before stage 4c the plan moved fingers ahead of the svt switch, included the
+model files one by one in every deck and deferred the switch to stage 4e.
+One fresh reviewer read the specification, the whole plan and that change.
+The three findings below were fixed in the plan before work started, and
+stage 4c built them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 25 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - A fingered device in a series stack is not a parallel pair
+     - mi_majb_1's A and B pull-up stack at 1.16 um, drawn on one strip as
+       VPWR, A, u1, B, Y, B, u2, A, VPWR, holds four 0.58 um devices and an
+       extra net against two 1.16 um devices in the schematic. Neither
+       netgen setup merges them, so lvs, ``make lvs-kit`` and
+       ``signoff extract`` all refuse the cell.
+     - high
+     - The PCell joins every inner node that fingering splits with an li1
+       strap, and the loop draws that same layout.
+     - In tests/test_cell_fingers.py, the stacked sizing (every nfet group
+       at 0.84 um, every pfet group at 1.16 um) passes signoff's lvs, and
+       test_stacked_fingers_match_with_one_net_a_node runs ``make
+       lvs-kit``'s check on each central cell and counts as many nets in
+       Magic's extraction as in the schematic.
+   * - 37
+     - The change dropped the search rules
+     - Without the pattern-search paragraph a loop steps by 0.01 um, needs
+       100 iterations from 1.00 to 2.00 um, and has no rule for a total
+       such as 0.74 um that the PCell refuses.
+     - medium
+     - The paragraph is back and applies to legal totals. A step into the
+       nfet hole goes on to the next legal total in its own direction, and
+       a refused or failed candidate stops the loop with an error.
+     - test_steps_stay_on_the_legal_totals (0.65 and 0.84 um both ways,
+       1.00 and 1.01 um, both ends held), test_no_step_lands_in_the_hole,
+       test_refused_candidate_names_its_group and
+       test_refused_candidate_stops_the_loop in tests/test_sizing_loop.py.
+       The logs of the re-tuned cells are stage 4d.
+   * - 38
+     - Above two fingers most totals cannot be drawn
+     - With equal fingers on the 5 nm grid, 2.08 and 2.24 um split into
+       thirds of 0.6933 and 0.7467 um, which are either refused and stop
+       the loop or drawn off the grid.
+     - medium
+     - A total is split into fingers that differ by at most 5 nm, each on
+       the grid (2.08 um is 0.695, 0.695 and 0.690 um), so only the nfet
+       hole from 0.66 to 0.83 um is left.
+     - test_every_total_splits_on_the_grid in tests/test_tech.py.
+       tests/test_device_fingers.py draws every total from 0.42 to 3.00 um
+       of nfet_01v8 and pfet_01v8_hvt as its fingers, runs signoff's drc on
+       each end of every finger count (and 2.08 um), and sums the fingers
+       of Magic's extraction.
