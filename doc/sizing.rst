@@ -106,10 +106,16 @@ characteriser loads the models that way yet.
 The search
 ----------
 
-The search is a pattern search on the widths the PCells draw, one finger a
-device for now (nfets 0.42 to 0.65 um, pfets 0.42 to 1.00 um). In each
-iteration every group tries one step up and one step down, held at the ends
-of its range. The candidates run in parallel, each in its own folder
+The search is a pattern search on the totals the PCells draw. A total up to
+0.65 um (nfet) or 1.00 um (pfet) is one finger, and a wider one is split into
+the fewest fingers that fit the row, differing by 5 nm at most. Two nfet
+fingers start at 0.84 um, so nfet totals from 0.66 to 0.83 um do not exist.
+Each group's ``max`` in spec/sizing.toml is the largest total the search may
+give it (1.30 um for every nfet group and 2.00 um for every pfet group, two
+fingers, which is as many as the central cells draw). In each iteration every
+group tries one step up and one step down, held at the ends of its range. A
+step that lands in the nfet hole goes on to the next legal total in its own
+direction, so 0.65 um steps up to 0.84 um and 0.84 um steps down to 0.65 um. The candidates run in parallel, each in its own folder
 (build/sizing/CELL/candidate_NNNN) with one ngspice thread, and the best one
 is kept if it lowers J. On equal J the first candidate in the spec's group
 order wins, so the path never depends on which run ends first. The step
@@ -119,7 +125,10 @@ A point already measured is not run again.
 
 A candidate that cannot be drawn, extracted or simulated stops the loop with
 an error that names its widths, because a candidate dropped in silence would
-bias the search. cells/CELL/ is then left as it was.
+bias the search. A refused total names its group (``mi_majb_1 group n_carry
+at 0.7 um: ...``). cells/CELL/ is then left as it was. The area that J scores
+is the candidate's prBoundary in whole sites, as the PCell drew it, straps
+for split stack nodes included.
 
 The log and the publish step
 ----------------------------
@@ -140,11 +149,19 @@ cell. The flipped-sign fault in signoff/mirrorcarry.toml re-sizes mi_majb_1
 from its starting widths with ``--iterations 3``.
 
 ``mirrorcarrysizer publish CELL`` (``make publish CELL=...``) writes the
-widths of the log's last row into cells/CELL/sizing.toml and into the ``W`` of
-the named devices in cells/CELL/CELL.sch. Nothing else in the schematic
-changes, so LVS still compares the drawn topology with the PCell's. Both
-files are written only after both new texts have been checked. The build
-never runs publish, so a damaged schematic still reaches LVS.
+widths of the log's last row into cells/CELL/sizing.toml and into the ``W``
+(the total) and ``nf`` (the finger count) of the named devices in
+cells/CELL/CELL.sch. Nothing else in the schematic changes, so LVS still
+compares the drawn topology with the PCell's. Both files are written only
+after both new texts have been checked. The build never runs publish, so a
+damaged schematic still reaches LVS.
+
+``mirrorcarrysizer publish CELL --set GROUP=WIDTH ...`` publishes a sizing
+that the designer chose, without a log. The named groups take the given
+totals and every other group keeps the cell's sizing file. An unknown group,
+a total in the nfet hole or past the group's ``max``, and a width that is not
+a number are refused, and both files are left as they were. The source line
+of sizing.toml then reads ``set by the designer: p_carry 1.16 um``.
 
 A tuned cell lands with every view rebuilt from it (``make gds lef-commit
 lib-commit verilog-commit compare``), and CI routes the block with it.
