@@ -60,10 +60,12 @@ def test_cell_refuses_an_illegal_width(cell, width):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_refuses_a_second_finger(cell):
+def test_cell_refuses_a_finger_more_than_it_draws(cell):
     device = _first_nfet(cell)
-    with pytest.raises(tech.IllegalWidth, match=f"{device}.*2 fingers.*at most 1"):
-        pcells.draw(cell, _widths(cell, **{device: 0.84}))
+    most = pcells.definition(cell).fingers
+    width = {1: 0.84, 2: 1.31}[most]
+    with pytest.raises(tech.IllegalWidth, match=f"{device}.*{most + 1} fingers.*at most {most}"):
+        pcells.draw(cell, _widths(cell, **{device: width}))
 
 
 def test_cell_draws_narrow_devices():

@@ -18,6 +18,7 @@ class CellDefinition:
     devices: list      # (device, type, gate net, column)
     draw: object
     fingers: int       # most fingers a device of the cell is drawn with
+    check: object = None  # refuses finger counts the layout has no place for
 
     def device_types(self):
         return {name: kind for name, kind, _, _ in self.devices}
@@ -30,7 +31,8 @@ class CellDefinition:
 
 
 CELLS = {
-    module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw, module.FINGERS)
+    module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw, module.FINGERS,
+                                getattr(module, "check_fingers", None))
     for module in (majb, incb, prio, gp)
 }
 
@@ -127,6 +129,11 @@ def finger_widths(spec, widths):
                 f"{spec.name} {name}: {widths[name]} um needs {len(split)} fingers, "
                 f"and this cell draws at most {spec.fingers}")
         result[name] = [nm(finger) for finger in split]
+
+    # A cell's draw runs inside KLayout, which reports an exception there and
+    # carries on with an empty cell, so the cell's own limits are checked here
+    if spec.check is not None:
+        spec.check(result)
     return result
 
 

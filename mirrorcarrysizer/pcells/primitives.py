@@ -368,3 +368,49 @@ def mos(drawing, polarity, split, hvt=False):
             reach = nm(R.hvtp_enclose_gate)
             d.box("hvtp.drawing", left - reach, y0 - reach, right + reach, y1 + reach)
     return gates
+
+
+# Stacks mirrored about their output
+
+# A two-finger stack drawn as X a u b Y b u a X has two pieces of every inner
+# node u. The pieces are joined by a li1 strap in the licon row nearest the
+# rail, and the output contact between them is lifted clear of that row onto
+# a tab of diffusion, so that the strap passes it on li1 at any finger width.
+LIFT_REACH = HALF_GATE + POLY_TO_DIFF + LICON // 2 + DIFF_END
+
+
+def strap_row(polarity):
+    """y span of the licons in the row nearest the rail."""
+    if polarity == "n":
+        return N_BOTTOM + DIFF_END, N_BOTTOM + DIFF_END + LICON
+    return P_TOP - DIFF_END - LICON, P_TOP - DIFF_END
+
+
+def strap(drawing, polarity, xs):
+    """One licon at each x of the rail-side row, joined by one li1 strap."""
+    y0, y1 = strap_row(polarity)
+    half = LICON // 2
+    for x in xs:
+        drawing.box("licon1.drawing", x - half, y0, x + half, y1)
+    drawing.li(min(xs) - half - LI_END, y0, max(xs) + half + LI_END, y1)
+
+
+def lifted_contact(drawing, polarity, x):
+    """A licon one li1 space clear of the strap row, on a tab of diffusion.
+
+    The li1 around it encloses it sideways, so it stops flush with the licon
+    on the strap side. Returns the licon's y span. Gates stand at least
+    LIFT_REACH from x.
+    """
+    half = LICON // 2
+    tab = half + DIFF_END
+    y0, y1 = strap_row(polarity)
+    if polarity == "n":
+        low = y1 + LI_SPACE
+        drawing.box("diff.drawing", x - tab, N_BOTTOM, x + tab, low + LICON + DIFF_SIDE)
+    else:
+        low = y0 - LI_SPACE - LICON
+        drawing.box("diff.drawing", x - tab, low - DIFF_SIDE, x + tab, P_TOP)
+    drawing.box("licon1.drawing", x - half, low, x + half, low + LICON)
+    drawing.li(x - half - LI_END, low, x + half + LI_END, low + LICON)
+    return low, low + LICON
