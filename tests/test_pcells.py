@@ -1,3 +1,4 @@
+import dataclasses
 import klayout.db as db
 import pytest
 
@@ -100,3 +101,16 @@ def test_each_width_reaches_its_own_device(cell):
         heights = _gate_columns(layout, kind[0])
         assert heights[column] == 420, f"{cell} {name}: narrowed, but column {column} is {heights}"
         assert heights.count(420) == 1, f"{cell} {name}: {heights}"
+
+
+def test_an_error_inside_the_pcell_is_raised(monkeypatch):
+    # KLayout itself only prints an exception raised in produce_impl and returns an empty cell
+    definition = pcells.definition("mi_prio_1")
+
+    def broken(drawing, widths):
+        raise ValueError("gates at 100 and 200 nm differ in width")
+
+    declaration = pcells.library().layout().pcell_declaration("mi_prio_1")
+    monkeypatch.setattr(declaration, "definition", dataclasses.replace(definition, draw=broken))
+    with pytest.raises(ValueError, match="gates at 100 and 200 nm"):
+        pcells.draw("mi_prio_1", _widths("mi_prio_1"))

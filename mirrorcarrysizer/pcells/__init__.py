@@ -10,6 +10,10 @@ from .primitives import Drawing, new_layout, nm
 
 LIBRARY = "mirrorcarry"
 
+# KLayout reports an exception raised while a PCell draws and carries on with
+# an empty cell, so each one is kept here and raised again by _flat
+_failures = []
+
 
 @dataclass(frozen=True)
 class CellDefinition:
@@ -63,7 +67,11 @@ class CellPCell(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         widths = {name: getattr(self, name) for name, *_ in self.definition.devices}
-        self.definition.draw(Drawing(self.layout, self.cell), finger_widths(self.definition, widths))
+        try:
+            self.definition.draw(Drawing(self.layout, self.cell), finger_widths(self.definition, widths))
+        except Exception as error:
+            _failures.append(error)
+            raise
 
 
 def declaration(cell):
@@ -89,11 +97,15 @@ class MosPCell(db.PCellDeclarationHelper):
         return f"{self.device} w={self.w}"
 
     def produce_impl(self):
-        split = tech.check_width(self.device, self.w)
-        if self.device == "pfet_01v8":
-            raise tech.IllegalWidth("pfet_01v8: the row's hvtp covers every p strip, so the lone device is hvt only")
-        device.draw(Drawing(self.layout, self.cell), tech.DEVICES[self.device].polarity,
-                    [nm(finger) for finger in split])
+        try:
+            split = tech.check_width(self.device, self.w)
+            if self.device == "pfet_01v8":
+                raise tech.IllegalWidth("pfet_01v8: the row's hvtp covers every p strip, so the lone device is hvt only")
+            device.draw(Drawing(self.layout, self.cell), tech.DEVICES[self.device].polarity,
+                        [nm(finger) for finger in split])
+        except Exception as error:
+            _failures.append(error)
+            raise
 
 
 class Library(db.Library):
@@ -142,9 +154,14 @@ def _flat(name, pcell, parameters):
     """A layout whose only cell, named name, is a flattened variant of a library PCell."""
     layout, top = new_layout(name)
     lib = library()
+    _failures.clear()
     variant = layout.create_cell(pcell, LIBRARY, parameters)
+    if _failures:
+        raise _failures.pop()
     if variant is None:
         raise RuntimeError(f"{name}: the PCell library {lib.name()} did not give a variant")
+    if variant.bbox().empty():
+        raise RuntimeError(f"{name}: the PCell {pcell} drew nothing")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)
     for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
