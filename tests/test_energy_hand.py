@@ -8,6 +8,7 @@ import pytest
 from library_views import (SUPPLIES, corner, evaluate, functions, kit_models, netlist, ngspice, ngspice_trouble,
                            output_pin)
 from mirrorcarrysizer import liberty
+from mirrorcarrysizer.spice_models import corner_lines
 
 CORNER = "tt"
 SLEW = 0.01                 # ns, the first row of the tables
@@ -294,7 +295,7 @@ def test_kit_constants_as_ngspice_reads_them(kit, tmp_path):
     for cell in EVENTS:
         for device in netlist(cell).devices:
             sizes.setdefault(device.model, device.values)
-    lines = [f"* capacitance constants, {where.name}", f'.lib "{kit_models()}" {where.process}',
+    lines = [f"* capacitance constants, {where.name}", *corner_lines(kit_models(), where.process),
              f".temp {where.temp:g}"]
     shown = []
     for number, (model, values) in enumerate(sorted(sizes.items())):

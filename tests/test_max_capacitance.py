@@ -5,6 +5,7 @@ import pytest
 
 from library_views import (SUPPLIES, corner, functions, kit_models, netlist, ngspice, ngspice_trouble, output_pin,
                            sensitising)
+from mirrorcarrysizer.spice_models import corner_lines
 
 CORNERS = ("tt", "ss")
 SLEW = 1.5                  # ns, 20% to 80%, the largest of the tables
@@ -23,7 +24,7 @@ def deck(where, library):
     """
     ramp = SLEW / 0.6
     vdd = where.vdd
-    lines = [f"* output slews at max_capacitance, {where.name}", f'.lib "{kit_models()}" {where.process}']
+    lines = [f"* output slews at max_capacitance, {where.name}", *corner_lines(kit_models(), where.process)]
     instances, cases = [], []
 
     # an instance for each input and side state

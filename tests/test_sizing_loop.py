@@ -191,11 +191,24 @@ def test_flipped_pin_edge_would_not_pass_as_balance(sized):
 
 # The deck
 
+def _library(folder):
+    """A model library of two sections, each with a parameter and a file of its own."""
+    for process in ("tt", "ss"):
+        (folder / f"{process}.spice").write_text(f"* {process} models\n")
+    sections = [f".lib {process}\n.param corner_factor=1 {process}_only=1\n.include {process}.spice\n.endl {process}\n"
+                for process in ("tt", "ss")]
+    path = folder / "models.lib"
+    path.write_text("\n".join(sections))
+    return path
+
+
 def test_deck_loads_ss_once_and_reaches_tt_by_corner_factor(sized):
     cell = record.resolve(CELL)
     runs = bench.plan(cell, spec.load(CELL), "cell.spice", list(cell.ports), [TT, SS], "unused")
-    text = bench.deck(runs, "models.lib")
-    assert text.count(".lib ") == 1 and '.lib "models.lib" ss' in text
+    text = bench.deck(runs, _library(sized))
+    assert not [line for line in text.splitlines() if line.lower().startswith(".lib")]
+    assert text.count(".param corner_factor=1 ss_only=1") == 1 and "tt_only" not in text
+    assert text.count(".include") == 2 and f'.include "{sized / "ss.spice"}"' in text
     tt = text.index("* corner tt")
     assert text.index("* corner ss") < tt < text.index("alterparam corner_factor=0") < text.index("reset")
     assert "option temp=25" in text[tt:] and "alter vvpwr dc=1.8" in text[tt:]

@@ -79,6 +79,14 @@ def _kept(run, row):
     return found[0]
 
 
+def test_loop_deck_has_no_lib_line(two_runs):
+    """The loop's own session loads the ss section's files one by one, not through `.lib`."""
+    folder, _ = two_runs[0]
+    text = (folder / "build" / "sizing" / CELL / "candidate_0000" / "ngspice" / "session.sp").read_text()
+    assert not [line for line in text.splitlines() if line.strip().lower().startswith(".lib")]
+    assert "parameters_fet_ss.spice" in text and "parameters_fet_tt.spice" not in text
+
+
 def test_loop_lowers_balance_at_every_corner(two_runs):
     """The unpatched loop lowers B within the fault's iterations, so a rise in the fault's copy comes from the sign."""
     _, run = two_runs[0]
@@ -97,7 +105,7 @@ def test_loop_session_equals_a_tt_deck(two_runs):
     tt = run.settings.corners["tt"]
     alone = bench.plan(run.cell, run.spec, netlist, ports, [tt], folder / "build" / "tt_alone")
     text = bench.deck(alone, run.settings.models)
-    assert ".lib" in text and " ss\n" not in text and "alterparam" not in text
+    assert "parameters_fet_tt.spice" in text and "parameters_fet_ss.spice" not in text and "alterparam" not in text
     session.execute(alone[0].folder, text, alone[0].fail)
     figures = bench.figures(run.cell, run.spec, alone, {"tt": session.collect(alone[0])})
 

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import functions
+from .. import functions, spice_models
 from . import measure
 from .settings import CharacteriseError
 
@@ -109,11 +109,13 @@ def _number(value, unit=""):
 
 def circuit(session, models, header=None):
     """The deck's title, models, supplies, sources, loads and the cell, up to .control. A header
-    file, where given, brings the models and the temperature instead of the .lib line."""
+    file, where given, brings the models and the temperature instead of the corner's section of
+    the model library."""
     corner, vdd = session.corner, session.corner.vdd
     lines = [f"* {session.cell}, {session.where()}, {vdd:.2f} V, {corner.temp:g} C"]
     if header is None:
-        lines += [f'.lib "{models}" {corner.process}', f'.include "{session.netlist}"', f".temp {corner.temp:g}"]
+        lines += spice_models.corner_lines(models, corner.process)
+        lines += [f'.include "{session.netlist}"', f".temp {corner.temp:g}"]
     else:
         lines += [f'.include "{Path(header).resolve()}"', f'.include "{session.netlist}"']
     lines += [
@@ -138,8 +140,9 @@ def circuit(session, models, header=None):
 
 def corner_header(corner, models, path):
     """Models, temperature and vdd of a corner, as signoff's header gives them."""
-    Path(path).write_text(f"* {corner.condition}\n.lib \"{models}\" {corner.process}\n"
-                          f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+    lines = [f"* {corner.condition}", *spice_models.corner_lines(models, corner.process),
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]
+    Path(path).write_text("\n".join(lines))
     return Path(path)
 
 

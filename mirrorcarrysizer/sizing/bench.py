@@ -124,7 +124,7 @@ def slowest(edges, pin, output, load, fail):
 
 def deck(runs, models):
     """The deck of every corner. The non-typical corner's models are loaded once, and the typical
-    corner is reached from them by corner_factor=0, since a second .lib section would be ignored."""
+    corner is reached from them by corner_factor=0, since a second corner's models would be ignored."""
     others = {run.corner.process for run in runs if run.corner.process != TYPICAL}
     if len(others) > 1:
         raise CharacteriseError(f"one session reaches only tt and one other process, not {sorted(others)}")
