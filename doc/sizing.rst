@@ -97,11 +97,22 @@ loads tt alone, within 0.5%, and holds the loop's arcs at the committed widths
 to lib/ at the reference point, within 1%. A netlist without wiring
 capacitance is 3% to 6% faster, so a lost capacitance fails that test.
 
-Most of a candidate's 13 s goes into the ``.lib`` line of sky130.lib.spice.
-One acceptance deck of mi_majb_1 at tt took 9.3 s that way, and 0.95 s with
-the header of signoff's balance bench, which includes the same model files
-one by one, for the same printed figures. Neither the loop nor the
-characteriser loads the models that way yet.
+No deck of ours holds a ``.lib`` line, because for ``.lib FILE ss`` ngspice
+reads every section of sky130.lib.spice and all that they include, about 8 s
+a deck. mirrorcarrysizer/spice_models.py reads the corner's section from the
+library named in spec/characterise.toml whenever a deck is written, and gives
+its ``.param`` lines as they stand and its ``.include`` lines with whole
+paths, in the section's order. Any other line in the section, or a missing
+library, section or ``.endl``, stops the run. One loop candidate of mi_majb_1
+(``Loop.evaluate`` on two cores) took 7.5 to 10.0 s at 2631fd0 and 1.5 to
+2.0 s at c8c619a, with the same figures.
+
+At ss we still differ from signoff by about 2 ps of balance and 22 ps of MSB
+carry rise (make accept and make msb-carry against ``signoff run --only
+spec`` at c8c619a). signoff starts ngspice with the kit's ``set
+ngbehavior=hsa``, and in that mode ngspice puts our 1 um pfet_01v8_hvt in bin
+32 instead of bin 40, on whose common edge it lies. The two bins agree at tt
+but not at ss.
 
 The search
 ----------
