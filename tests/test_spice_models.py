@@ -160,9 +160,15 @@ def _arc(found, corner, folder, through_lib):
 
 
 @pytest.mark.parametrize("name", ["tt", "ss"])
-def test_one_arc_agrees_with_a_lib_deck(found, tmp_path, name):
+def test_one_arc_agrees_with_a_lib_deck(found, tmp_path, monkeypatch, name):
     corner = found.corners[name]
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
     included = _arc(found, corner, tmp_path / "included", through_lib=False)
     library = _arc(found, corner, tmp_path / "library", through_lib=True)
     for edge in ("rise", "fall"):
         assert included[edge] == pytest.approx(library[edge], rel=AGREEMENT), edge
+
+    # ngspice writes the model check (bsim4v5.out at ss) into its working directory, which must be the run folder
+    assert not list(elsewhere.iterdir())
