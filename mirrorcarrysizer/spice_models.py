@@ -5,9 +5,9 @@ from pathlib import Path
 
 from .errors import ViewError
 
-# ngspice reads every section of the file, and every file that they include, for a `.lib FILE SECTION`
-# line, about 8 s a deck on sky130.lib.spice. The section's own lines, with the paths made whole,
-# load the same models in under half a second.
+# For a `.lib FILE SECTION` line ngspice reads every section of the file and every file that they
+# include, about 8 s a deck on sky130.lib.spice. The section's own lines, with the paths made whole,
+# load the same models in a small fraction of that.
 SECTION = re.compile(r"\.lib\s+(\S+)\s*$", re.IGNORECASE)
 END = re.compile(r"\.endl\b(\s+(\S+))?\s*$", re.IGNORECASE)
 PARAMETER = re.compile(r"\.param\s", re.IGNORECASE)

@@ -75,6 +75,12 @@ def test_missing_section_names_file_and_corner(tmp_path):
         corner_lines(library, "ff")
 
 
+def test_section_given_twice_is_refused(tmp_path):
+    library = _library(tmp_path, SECTIONS + SECTIONS.split("* slow corner\n")[1])
+    with pytest.raises(ModelLibraryError, match=r", corner ss: the library has 2 sections \.lib ss, on lines 9, 18$"):
+        corner_lines(library, "ss")
+
+
 def test_section_without_its_end_names_file_and_corner(tmp_path):
     _model_files(tmp_path, "continuous/parameters_ss.spice", "continuous/models.spice", "corners/ss.spice")
     library = _library(tmp_path, SECTIONS.replace(".endl ss\n", ""))
