@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import functions, pcells, record
+from mirrorcarrysizer import pcells
+from mirrorcarrysizer.cell import functions, record
 from mirrorcarrysizer.characterise import extracted, session, settings
 from mirrorcarrysizer.sizing import bench, spec
 from mirrorcarrysizer.spice_models import ModelLibraryError, corner_lines
