@@ -232,10 +232,9 @@ balance_vs_start of each cell. Misses are then left to signoff.
 
 At tt the bench's figures equal the command's to the last digit. At ss they
 differ by up to 2 ps, for example 284.89 against 286.91 ps for mi_majb_1
-against maj3_1 in the ``signoff run`` and ``make accept`` at 7aae345. Both
-headers bring the same ss model files, but signoff's loads them one by one
-and runs ngspice with a start-up file of its own, and the cause has not been
-pinned down further. No row lies within 2 ps of zero.
+against maj3_1 (``signoff run --only spec`` and ``make accept`` at c8c619a).
+Both now load the same model lines, and the difference is the bin choice
+under ``ngbehavior=hsa`` described above. No row lies within 2 ps of zero.
 
 The flipped-sign fault patches the sign of the balance term in J, re-sizes
 mi_majb_1 from its start for three iterations, publishes and rebuilds the
