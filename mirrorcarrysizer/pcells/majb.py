@@ -14,7 +14,8 @@ second finger, the column crosses that strip alone and the other strip runs
 on under it. The propagate devices grow outward (VGND -A- X at the left end,
 VGND -B- X at the right). The carry device takes X -C- Y right of its first
 finger, and a break follows. A two-finger generate stack splits as A A and
-B B, each pair sharing its inner node, with a break between:
+B B, each pair sharing its inner node, with a break between. Mirrored about
+Y instead, the stack would leave its second A gate out of reach of the A bar.
 
     n strip   VGND -A- X -A- VGND -A- n1 -A- VGND | Y -B- n1 -B- Y -C- X -C- Y | X -B- VGND -B- X
 
@@ -79,6 +80,8 @@ PAIR_PITCHES = {
     ("a_second", "b_second"): p.BREAK_PITCH,
     ("a_generate", "b_second"): p.BREAK_PITCH,
     ("b_second", "b_generate"): p.REACH + N1_TO_B,
+    # A second A finger with no second B finger: the break, then an n1 end
+    # that reaches back from the B gate to its contact
     ("a_second", "b_generate"): p.HALF_GATE + p.END_REACH + p.nm(p.R.diff_space)
     + p.DIFF_END + p.LICON // 2 + N1_TO_B,
     ("c", "c_second"): p.CONTACTED_PITCH,
