@@ -59,11 +59,17 @@ def test_cell_refuses_an_illegal_width(cell, width):
         pcells.draw(cell, _widths(cell, **{device: width}))
 
 
+# Narrowest nfet total that needs one finger more than the cell draws
+ONE_FINGER_TOO_MANY = {1: 0.84, 2: 1.31}
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_refuses_a_second_finger(cell):
+def test_cell_refuses_a_finger_too_many(cell):
     device = _first_nfet(cell)
-    with pytest.raises(tech.IllegalWidth, match=f"{device}.*2 fingers.*at most 1"):
-        pcells.draw(cell, _widths(cell, **{device: 0.84}))
+    most = pcells.definition(cell).fingers
+    width = ONE_FINGER_TOO_MANY[most]
+    with pytest.raises(tech.IllegalWidth, match=f"{device}.*{width}.*{most + 1} fingers.*at most {most}"):
+        pcells.draw(cell, _widths(cell, **{device: width}))
 
 
 def test_cell_draws_narrow_devices():

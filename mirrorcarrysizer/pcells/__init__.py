@@ -18,6 +18,7 @@ class CellDefinition:
     devices: list      # (device, type, gate net, column)
     draw: object
     fingers: int       # most fingers a device of the cell is drawn with
+    check: object = None  # finger widths -> None, or IllegalWidth for a mix the cell cannot draw
 
     def device_types(self):
         return {name: kind for name, kind, _, _ in self.devices}
@@ -30,7 +31,8 @@ class CellDefinition:
 
 
 CELLS = {
-    module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw, module.FINGERS)
+    module.NAME: CellDefinition(module.NAME, module.PORTS, module.DEVICES, module.draw, module.FINGERS,
+                                getattr(module, "check", None))
     for module in (majb, incb, prio, gp)
 }
 
@@ -127,6 +129,10 @@ def finger_widths(spec, widths):
                 f"{spec.name} {name}: {widths[name]} um needs {len(split)} fingers, "
                 f"and this cell draws at most {spec.fingers}")
         result[name] = [nm(finger) for finger in split]
+    # KLayout logs and drops an error raised while a PCell is produced, so a
+    # cell's own refusal is raised here, before the PCell runs
+    if spec.check is not None:
+        spec.check(result)
     return result
 
 
