@@ -11,12 +11,12 @@ row and xn on met1.
 
 A second finger is drawn as a second gate column beside the first, crossing
 only the strip whose device has it, so the n and p groups keep sharing
-columns whatever their finger counts. We mirror each series stack about its
-output, which keeps one output contact between the halves and needs only a
-strap for the inner node. The OAI21 pull-down mirrors its parallel pair in
-place and puts its second x gate on the right, under the x bar, and each
-inverter adds its finger on the outer side, so that G and P stay single
-columns. With every group at two fingers:
+columns whatever their finger counts. We mirror each series stack about the
+node its halves can share (x on n, VPWR on p), so that only the inner node
+needs a strap. The OAI21 pull-down mirrors its parallel pair in place and
+puts its second x gate on the right, under the x bar, and each inverter adds
+its finger on the outer side, so that G and P stay single columns. With every
+group at two fingers:
 
     n strip   VGND -B- n1 -A- x -A- n1 -B- VGND | n2 -B- VGND -B- n2 -A- VGND -A- n2 -x- xn -x- n2 |
               VGND -x- G -x- VGND -xn- P -xn- VGND
