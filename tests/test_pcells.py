@@ -60,10 +60,12 @@ def test_cell_refuses_an_illegal_width(cell, width):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_refuses_a_second_finger(cell):
+def test_cell_refuses_a_finger_too_many(cell):
     device = _first_nfet(cell)
-    with pytest.raises(tech.IllegalWidth, match=f"{device}.*2 fingers.*at most 1"):
-        pcells.draw(cell, _widths(cell, **{device: 0.84}))
+    fingers = pcells.definition(cell).fingers
+    width = round(max(fingers * 0.65 + 0.01, (fingers + 1) * 0.42), 2)
+    with pytest.raises(tech.IllegalWidth, match=f"{device}.*{fingers + 1} fingers.*at most {fingers}"):
+        pcells.draw(cell, _widths(cell, **{device: width}))
 
 
 def test_cell_draws_narrow_devices():
