@@ -70,7 +70,7 @@ STRAP_TRACK = p.ROW - p.RAIL - p.nm(p.R.met1_space) - p.M1_SIDE - p.MCON // 2
 @dataclass
 class Gate:
     device: str
-    left: str    # node on each side
+    left: str    # nodes either side
     right: str
     finger: int = 0
 
@@ -98,9 +98,11 @@ def _gate(row, flip=False):
 def _group(rows, fingers):
     """Columns of one group, left to right.
 
-    A fingered n device is mirrored about its output, so that both ends stay
-    on VGND. A fingered p stack repeats each device beside itself, which
-    leaves its inner node at both ends and in the middle.
+    A second finger goes on the outer side of its device. A fingered n
+    device, like the inverter's p device, is mirrored about its output so
+    that both ends stay on the rail. A fingered p stack keeps each device's
+    orientation on the inner column, which leaves the inner node at both
+    ends and in the middle. A device at one finger takes the inner column.
     """
     if len(rows) == 1:
         gate, n, p_ = rows[0]
