@@ -44,8 +44,8 @@ def _widths(table, cell, where):
 def check(cell, widths, where):
     """Widths of a cell as floats, refused unless the PCell can draw every device at them.
 
-    The cells are drawn with one finger a device, so a width that tech takes
-    only as two fingers (a pfet of 1.01 um) is refused here as well.
+    A total that tech can split but the cell cannot draw, such as one that
+    needs more fingers than the cell's FINGERS, is refused here as well.
     """
     checked = _widths(widths, cell, where)
     try:
