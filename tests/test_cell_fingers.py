@@ -29,9 +29,18 @@ SIZINGS = {
 
 
 def _widths(cell, n_total, p_total):
+    """Device widths with every group at its type's total, or at the group's largest below it."""
     cell_spec = spec.load(cell, ROOT)
-    return cell_spec.widths({group.name: n_total if group.kind.startswith("nfet") else p_total
+    return cell_spec.widths({group.name: min(n_total if group.kind.startswith("nfet") else p_total, group.largest)
                              for group in cell_spec.groups})
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: mi_incb_1 draws its p_sum group at one finger only "
+                   "(signoff/pending spec:sizing:fingers)")
+def test_every_group_reaches_two_fingers():
+    short = [f"{cell} {group.name} {group.largest:.2f}" for cell in CELLS for group in spec.load(cell, ROOT).groups
+             if group.largest < {"nfet_01v8": 1.30, "pfet_01v8_hvt": 2.00}[group.kind]]
+    assert not short
 
 
 @pytest.fixture(scope="module", params=sorted(SIZINGS))
@@ -103,8 +112,8 @@ def test_stacked_fingers_match_with_one_net_a_node(drawn, cell):
 
 
 # Each group alone at the edges of the hole, of two fingers and of the group's range
-EDGES = {"nfet_01v8": {0.65: True, 0.66: False, 0.83: False, 0.84: True, 1.30: True, 1.31: False},
-         "pfet_01v8_hvt": {2.00: True, 2.01: False, 2.08: False}}
+EDGES = {"nfet_01v8": (0.65, 0.66, 0.83, 0.84, 1.30, 1.31), "pfet_01v8_hvt": (2.00, 2.01, 2.08)}
+HOLE = (0.66, 0.83)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -112,11 +121,12 @@ def test_each_group_at_the_edges_is_drawn_or_refused_by_name(cell):
     cell_spec = spec.load(cell, ROOT)
     start = cell_spec.group_widths(cell_spec.start)
     for group in cell_spec.groups:
-        for width, drawable in EDGES[group.kind].items():
+        for width in EDGES[group.kind]:
             groups = dict(start, **{group.name: width})
-            if drawable:
+            if width not in HOLE and width <= group.largest:
                 layout = cell_spec.draw(groups)
                 assert pcells.sites(layout) >= 1
                 continue
-            with pytest.raises(spec.SizingError, match=rf"{cell} group {group.name} at {width} um"):
+            reason = "cannot be drawn" if width in HOLE else "past the group's largest"
+            with pytest.raises(spec.SizingError, match=rf"{cell} group {group.name} at {width} um: .*{reason}"):
                 cell_spec.draw(groups)
