@@ -114,17 +114,20 @@ tolerance leaves the models unchanged.
 The sizing loop draws a candidate with the PCell, extracts it with
 magic/extract.tcl keeping every wiring capacitance, and measures every arc at
 tt and ss in one ngspice session. It then moves the width groups of
-spec/sizing.toml by a pattern search on the widths the PCells draw, judged by
+spec/sizing.toml by a pattern search on the totals the PCells draw, judged by
 a weighted sum of delay, rise-fall balance, energy, leakage and area. The
 balance B is the largest \|rise - fall\| of one arc in one side state at the
 reference slew (0.0531 ns) with the reference load (8.87 fF) on every output.
 doc/sizing.rst describes the spec, the figures and the search.
 
-All four central cells have been tuned, each from its starting widths (every
-nfet 0.65 um, every pfet 1.00 um). The loop narrows the nfets wherever the
-rise is the slow edge, and the one-finger limits of 0.42 um for an nfet and
-1.00 um for a pfet stop it well above the spec's bound of 20 ps, so fingers
-and the svt switch of stage 4c are the next levers.
+All four central cells have been tuned on one finger a device, each from its
+starting widths (every nfet 0.65 um, every pfet 1.00 um). The loop narrows
+the nfets wherever the rise is the slow edge, and the one-finger limits of
+0.42 um for an nfet and 1.00 um for a pfet stopped it well above the spec's
+bound of 20 ps. The PCells now draw every group at one or two fingers (nfets
+to 1.30 um, pfets to 2.00 um, with the nfet hole from 0.66 to 0.83 um), except
+mi_incb_1's sum pull-ups, which stay at one finger. The cells are tuned again
+over those totals in stage 4d, and the svt switch of a p strip is stage 4e.
 
 | cell | groups moved, start to tuned (um) | iterations, candidates | loop time |
 | --- | --- | --- | --- |
@@ -137,7 +140,9 @@ The loop time is the sum of the log's wall-time column, each loop on two
 cores of its own (`taskset`, `-j 2`), and the candidates are the points
 measured, a point met again being taken from the cache. mi_majb_1 ran alone
 at 504031e, and the other three ran side by side at c3d01e7. A candidate
-costs about 13 s of a core, most of it in loading the combined models.
+then cost about 13 s of a core, most of it in loading the combined models
+through a `.lib` line. Every deck now includes the model files of its
+corner one by one, and a candidate costs about 2 s (see Times).
 
 The balance figures come from `make accept` on the tuned cells, the run
 recorded under Acceptance below. B is in ps, the largest \|rise - fall\| over
