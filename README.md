@@ -348,20 +348,20 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 | make block-twin | 115f437 | 1 min 25 s | routed with no DRC violation left by the router |
 | make block-synth | 115f437 | 1 min 49 s | routed with no DRC violation left by the router |
 | make msb-carry (tt, then ss) | 115f437 | 2 min 34 s | errors 1.35% / 0.55% at tt and 0.56% / 0.95% at ss; each corner is about 13 s of Magic extraction, 2 s of OpenSTA and 60 s of ngspice |
-| mirrorcarrysizer characterise (the four cells at tt and ss, after make extract) | 950d0d7 | 2 min 24 s | both Liberty files byte-equal to lib/ |
+| mirrorcarrysizer characterise -j 2 (the four cells at tt and ss, after make extract) | 0984ccd | 2 min 4 s | both Liberty files byte-equal to lib/; 2 min 24 s at 950d0d7 with a `.lib` line in every deck |
+| mirrorcarrysizer size mi_majb_1 -j 2 --iterations 1 | 0984ccd | 14 s | the start and twelve candidates, 23 core-seconds in all, so about 1.8 s of a core a candidate (13 s at 504031e) |
 | mirrorcarrysizer size mi_majb_1 -j 2 | 504031e | 7 min 28 s | 11 iterations, 70 candidates, B from 220.37 to 101.69 ps; 2 min 45 s with -j 8 on all eight cores |
 | mirrorcarrysizer size mi_incb_1 -j 2 | c3d01e7 | 15 min 31 s | 16 iterations, 136 candidates, B from 216.88 to 99.45 ps; run beside the next two, each on two cores of its own |
 | mirrorcarrysizer size mi_prio_1 -j 2 | c3d01e7 | 7 min 46 s | 11 iterations, 73 candidates, B from 195.10 to 144.33 ps |
 | mirrorcarrysizer size mi_gp_1 -j 2 | c3d01e7 | 20 min 45 s | 20 iterations (the spec's limit), 189 candidates, B from 86.86 to 58.82 ps |
-| make accept, six cores (`taskset -c 2-7`) | 7aae345 | 47 s | no miss; 22 ngspice sessions and three runs of `signoff extract` |
+| make accept | 0984ccd | 18 s | no miss; 22 ngspice sessions and three runs of `signoff extract`; 47 s on six cores at 7aae345 |
 | signoff run, six cores (`taskset -c 2-7`) | 7aae345 | 4 min 45 s | SIGNOFF OPEN, 13 checks passed, all eight balance rows met at tt and ss, the flipped-sign fault caught at -363.81 ps |
 | make compare | 1aece08 | 39 s | doc/kit_comparison.rst byte-equal to the committed one; six leakage sessions (maj3_1, ha_1 and a21oi_1 at tt and ss) |
 
 The characterisation is 22 ngspice sessions (a drive run a cell and a
-session a cell, corner and input) with 2019 transients in all. Loading the
-combined models costs about 7 s a session, so about 150 of its 267
-core-seconds go to model loads and the rest to the transients. Eleven cells
-should take about three times as long.
+session a cell, corner and input) with 2019 transients in all. A session
+loads the models in about 0.4 s, so nearly all of its 224 core-seconds go to
+the transients. Eleven cells should take about three times as long.
 
 ## Layout
 
