@@ -46,6 +46,20 @@ so that the kit's tap cells in the row (sky130_fd_sc_hd__tapvpwrvgnd_1, for
 example) bias them, and a row of our cells needs taps at the kit's spacing like
 any other row.
 
+Every transistor is an nfet_01v8 or a pfet_01v8_hvt with L = 0.15 um. The
+row leaves room for 0.65 um of nfet and 1.00 um of pfet in one finger, and a
+wider device is drawn as two fingers of equal width. The central cells draw
+at most two, so an nfet runs from 0.42 to 0.65 um and from 0.84 to 1.30 um
+(the totals in between would need fingers under the 0.42 um model bins), and
+a pfet from 0.42 to 2.00 um. A second finger gets a gate column of its own
+beside the first. Where only one strip is fingered, that column stops at the
+pad row and the other strip runs on under it. A fingered series stack splits
+its inner node into pieces, and each cell joins them with a strap, on li1
+where it can pass and on met1 where a column of another net is in the way,
+so that LVS sees one stack. A cell grows by whole sites. mi_majb_1, for
+example, is 7 sites at one finger and 14 with every group at two.
+mi_incb_1's sum pull-ups have no room for a second finger and stay at one.
+
 Cells
 -----
 
@@ -112,11 +126,11 @@ lib/mirrorcarry__ss_100C_1v60.lib, one a corner of the limits file.
      - Supply
      - Temperature
    * - tt
-     - sky130.lib.spice, section tt
+     - the files of sky130.lib.spice's section tt, included one by one
      - 1.80 V
      - 25 C
    * - ss
-     - sky130.lib.spice, section ss
+     - the files of sky130.lib.spice's section ss, included one by one
      - 1.60 V
      - 100 C
 
