@@ -19,6 +19,7 @@ GROUPS = {
     "n_ci_inverter": ["MN2"],
     "p_ci_inverter": ["MP2"],
     "n_sum": ["MN3", "MN4", "MN5", "MN6"],
+    "p_sum": ["MP3", "MP4", "MP5", "MP6"],
     "n_carry": ["MN7", "MN8"],
     "p_carry": ["MP7", "MP8"],
 }
@@ -27,7 +28,7 @@ NARROWEST = {("n", 1): 0.42, ("n", 2): 0.84, ("p", 1): 0.42, ("p", 2): 1.01}
 
 
 def _widths(counts, table):
-    widths = {name: table[("p", 1)] for name in incb.P_SUM}
+    widths = {}
     for group, devices in GROUPS.items():
         for name in devices:
             widths[name] = table[(name[1].lower(), counts[group])]
@@ -38,6 +39,7 @@ COMBINATIONS = [dict(zip(GROUPS, bits)) for bits in itertools.product((1, 2), re
 CASES = [(_widths(counts, table), label)
          for counts in COMBINATIONS
          for table, label in ((WIDEST, "widest"), (NARROWEST, "narrowest"))]
+ONE_FINGER = dict.fromkeys(GROUPS, 1)
 
 
 def _layer(layout, pair):
@@ -79,7 +81,7 @@ def test_fingers_add_up_per_device(widths, label):
         assert sum(per_device[device]) == p.nm(total)
 
 
-@pytest.mark.parametrize("widths,label", CASES[::17], ids=lambda value: value if isinstance(value, str) else "")
+@pytest.mark.parametrize("widths,label", CASES[::33], ids=lambda value: value if isinstance(value, str) else "")
 def test_width_is_whole_sites(widths, label):
     layout = pcells.draw(CELL, widths)
     box = _layer(layout, BOUNDARY).bbox()
@@ -87,11 +89,13 @@ def test_width_is_whole_sites(widths, label):
     assert box.width() == incb.Plan(pcells.finger_widths(pcells.definition(CELL), widths)).width
 
 
-def test_one_finger_keeps_eleven_sites_and_all_second_fingers_take_twenty():
-    ones = _widths(dict.fromkeys(GROUPS, 1), WIDEST)
-    twos = _widths(dict.fromkeys(GROUPS, 2), WIDEST)
+def test_one_finger_keeps_eleven_sites_and_second_fingers_take_twenty_or_twenty_seven():
+    ones = _widths(ONE_FINGER, WIDEST)
+    twos = _widths(dict(dict.fromkeys(GROUPS, 2), p_sum=1), WIDEST)
+    all_twos = _widths(dict.fromkeys(GROUPS, 2), WIDEST)
     assert _layer(pcells.draw(CELL, ones), BOUNDARY).bbox().width() == 11 * p.SITE
     assert _layer(pcells.draw(CELL, twos), BOUNDARY).bbox().width() == 20 * p.SITE
+    assert _layer(pcells.draw(CELL, all_twos), BOUNDARY).bbox().width() == 27 * p.SITE
 
 
 def test_stacks_at_two_fingers_beside_tuned_widths():
@@ -113,15 +117,22 @@ def test_third_finger_is_refused(device, width):
         pcells.draw(CELL, widths)
 
 
-def test_p_sum_second_finger_is_refused():
-    widths = _widths(dict.fromkeys(GROUPS, 1), WIDEST)
+def test_p_sum_at_two_fingers_is_drawn_in_whole_sites():
+    widths = _widths(ONE_FINGER, WIDEST)
     widths.update(dict.fromkeys(incb.P_SUM, 1.16))
-    with pytest.raises(tech.IllegalWidth, match=f"{CELL} MP3: 1.16 um needs 2 fingers"):
-        pcells.draw(CELL, widths)
+    layout = pcells.draw(CELL, widths)
+    gates = _gates(layout)
+    assert len(gates) == 16 + 4
+    assert [w for _, strip, w in gates if strip == "p"].count(580) == 8
+    assert sum(w for _, strip, w in gates if strip == "p") == p.nm(4 * 1.16 + 4 * 1.00)
+    box = _layer(layout, BOUNDARY).bbox()
+    assert box.width() % p.SITE == 0
+    assert box.width() == incb.Plan(pcells.finger_widths(pcells.definition(CELL), widths)).width
 
 
-def test_stack_with_mixed_finger_counts_is_refused():
-    widths = _widths(dict.fromkeys(GROUPS, 1), WIDEST)
-    widths["MN4"] = 0.84
-    with pytest.raises(tech.IllegalWidth, match="MN4 0.84 um.*same number of fingers"):
+@pytest.mark.parametrize("device,width", [("MN4", 0.84), ("MP5", 1.01)])
+def test_stack_with_mixed_finger_counts_is_refused(device, width):
+    widths = _widths(ONE_FINGER, WIDEST)
+    widths[device] = width
+    with pytest.raises(tech.IllegalWidth, match=f"{device} {width:g} um.*same number of fingers"):
         pcells.draw(CELL, widths)

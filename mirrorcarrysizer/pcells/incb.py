@@ -31,9 +31,21 @@ that row onto a tab of diffusion. The CO pull-down takes its second fingers in
 the second p break (CO -cin- VGND -an- CO), and both CO contacts go up to the
 CO track.
 
-The p sum stacks keep one finger (1.00 um at most). Mirrored, their second A
-gate would sit in the second p break, and no A wire can reach it past the cin
-leg, which takes the only li1 and met1 room between c4 and c5.
+The p sum stacks at two fingers do not fit that plan. Mirrored about S, the
+second A gate of the A and cin stack sits beyond c5, and no A wire can get past
+the cin leg, which takes the last li1 and met1 room between c4 and c5. So in
+this case the CI inverter's pull-up leaves c3 for the right end of the cell,
+the cin leg goes with it, and the A row runs on to the new A gate:
+
+    p strip   ... VPWR -A- p2 -cin- S -cin- p2 -A- VPWR | ... VPWR -an- p1 -CI- S -CI- p1 -an- VPWR -CI- cin
+
+Both stacks are mirrored about their S contact, the A and cin stack into the
+second p break (W, Z) and the an and CI stack past c7 (R7, Q), followed by the
+CI pull-up (M, and M2 when it has two fingers). The p2 and p1 pieces are
+strapped over lifted S contacts as above. The S via moves beyond Z so that the
+A row passes under the S contacts, and the CO contacts move with it. The second
+cin gate of the CO pull-down can then no longer share the c5 poly, so it takes
+a pad of its own down to the cin track.
 """
 
 from .. import tech
@@ -96,6 +108,12 @@ CIN_DROP = p.REACH + STRAP_END + p.LI_SPACE + p.nm(p.R.li_width) // 2
 X4_PITCH = -(-(PAD_SHIFT + VIA_PITCH + p.LIFT_REACH) // 10) * 10
 ISLAND_GAP = 2 * (p.HALF_GATE + p.END_REACH) + p.nm(p.R.diff_space)
 
+# Pitches of the p sum stacks at two fingers. A strap licon one REACH from a
+# gate keeps a li1 space from the flush VPWR contact beyond the next gate.
+FLUSH_SIDE = p.LI_HALF + p.LI_END
+STRAP_PITCH = STRAP_END + p.LI_SPACE + FLUSH_SIDE
+S_DROP_PITCH = p.LI_PITCH + VIA_PITCH + p.LI_PITCH
+
 # Tracks, y of mcon centres, from the lowest met1 clear of the VGND rail
 TRACK_PITCH = p.MCON + 2 * p.M1_SIDE + M1_SPACE
 CIN_TRACK = p.RAIL + M1_SPACE + p.MCON // 2 + p.M1_SIDE
@@ -129,15 +147,10 @@ def _riser(d, x, y0, y1):
 def check_fingers(widths):
     """Refuse finger counts that the layout has no place for, naming the devices."""
     count = {name: len(split) for name, split in widths.items()}
-    for group in (N_SUM, N_CARRY, P_CARRY):
+    for group in (N_SUM, N_CARRY, P_CARRY, P_SUM):
         if len({count[name] for name in group}) > 1:
             listed = ", ".join(f"{name} {sum(widths[name]) / p.NM:g} um" for name in group)
             raise tech.IllegalWidth(f"{NAME}: {listed} are fingered together and need the same number of fingers")
-    for name in P_SUM:
-        if count[name] > 1:
-            raise tech.IllegalWidth(
-                f"{NAME} {name}: {sum(widths[name]) / p.NM:g} um needs {count[name]} fingers, "
-                f"and the p sum stacks are drawn with one (at most 1.00 um)")
     return {name: value > 1 for name, value in count.items()}
 
 
@@ -145,7 +158,9 @@ class Plan:
     """Gate columns left to right, each with the finger it draws on either strip.
 
     A finger is (device, width in nm), or None where the column does not cross
-    that strip. Columns c0 to c7 hold the first fingers, the others the second.
+    that strip. Columns c0 to c7 hold the first fingers and the others the
+    second, except M, which takes the CI pull-up off c3 when the p sum stacks
+    have two fingers.
     """
 
     def __init__(self, widths):
@@ -153,6 +168,8 @@ class Plan:
         self.a_n, self.a_p = two["MN1"], two["MP1"]
         self.ci_n, self.ci_p = two["MN2"], two["MP2"]
         self.sum_n, self.carry_n, self.carry_p = two["MN3"], two["MN7"], two["MP7"]
+        self.sum_p = two["MP3"]
+        ci_p_left = self.ci_p and not self.sum_p
         order = []
 
         def first(name):
@@ -181,31 +198,50 @@ class Plan:
                    CIN_DROP + p.PAD_PITCH if self.sum_n else p.CONTACTED_PITCH)
             column("X2", "an", second("MN6", self.sum_n), second("MP7", self.carry_p))
             if self.sum_n:
-                both = self.carry_p and self.ci_p
+                both = self.carry_p and ci_p_left
                 gap(max(p.PAD_PITCH, ISLAND_GAP - p.CONTACTED_PITCH) if both else p.PAD_PITCH)
                 column("X3", "A", second("MN4"), None, p.CONTACTED_PITCH)
-                column("X4", "CI", second("MN3"), second("MP2", self.ci_p), X4_PITCH)
+                column("X4", "CI", second("MN3"), second("MP2", ci_p_left), X4_PITCH)
             else:
                 gap(ISLAND_GAP)
         else:
             gap(PITCHES[2])
-        if self.ci_p and not self.sum_n:
+        if ci_p_left and not self.sum_n:
             column("L3", "CI", None, second("MP2"), p.CONTACTED_PITCH)
-        column("c3", "CI", first("MN3"), first("MP2"), PITCHES[3])
-        column("c4", "A", first("MN4"), first("MP6"), PITCHES[4])
+        column("c3", "CI", first("MN3"), None if self.sum_p else first("MP2"), PITCHES[3])
+        column("c4", "A", first("MN4"), first("MP6"), STRAP_PITCH if self.sum_p else PITCHES[4])
         column("c5", "cin", first("MN8"), first("MP5"))
+
+        # Second halves of the A and cin stack, mirrored about S, with the
+        # S via and the CO contacts beyond them
+        if self.sum_p:
+            gap(LIFT_PITCH)
+            column("W", "cin", None, second("MP5"), STRAP_PITCH)
+            column("Z", "A", None, second("MP6"), S_DROP_PITCH)
 
         # Second p break: the CO contact clear of the S via and the cin drop,
         # then the CO' contact clear of the an pad
         if self.carry_n:
-            gap(p.REACH + VIA_PITCH + p.REACH)
-            column("Y1", "cin", second("MN8"), None, p.CONTACTED_PITCH)
+            if not self.sum_p:
+                gap(p.REACH + VIA_PITCH + p.REACH)
+            column("Y1", "cin", second("MN8"), None, p.LI_PITCH + p.REACH if self.sum_p else p.CONTACTED_PITCH)
             column("Y2", "an", second("MN7"), None, p.REACH + p.LI_PITCH)
-        else:
+        elif not self.sum_p:
             gap(PITCHES[5])
-        column("c6", "an", first("MN7"), first("MP4"), PITCHES[6])
+        column("c6", "an", first("MN7"), first("MP4"), STRAP_PITCH if self.sum_p else PITCHES[6])
         column("c7", "CI", first("MN2"), first("MP3"))
-        if self.ci_n:
+
+        # Second halves of the an and CI stack, mirrored about S, then the CI
+        # inverter's pull-up, which leaves c3 so that the A row can reach Z
+        if self.sum_p:
+            gap(LIFT_PITCH)
+            column("R7", "CI", second("MN2", self.ci_n), second("MP3"), p.CONTACTED_PITCH)
+            column("Q", "an", None, second("MP4"), p.PAD_PITCH)
+            column("M", "CI", None, first("MP2"))
+            if self.ci_p:
+                gap(p.LI_PITCH + p.REACH)
+                column("M2", "CI", None, second("MP2"))
+        elif self.ci_n:
             gap(p.CONTACTED_PITCH)
             column("R7", "CI", second("MN2"), None)
 
@@ -216,6 +252,8 @@ class Plan:
             pairs = [(a[1], b[1]) for a, b in ((n0, n1), (p0, p1)) if a and b]
             centres.append(centres[-1] + p.pitch(base, *pairs))
         right = centres[-1] + p.HALF_GATE + p.END_REACH + p.EDGE
+        if self.sum_p and not self.ci_p:
+            right = max(right, centres[-1] + p.LI_PITCH + p.LICON // 2 + p.DIFF_END + p.EDGE)
         self.width = p.sites(right)
         slack = (self.width - right) // 2 // 5 * 5
         self.x = {key: x + slack for (key, *_), x in zip(order, centres)}
@@ -242,10 +280,11 @@ def draw(d: Drawing, widths):
 
     # Diffusion and gates
     island1 = {"L0", "c0", "c1", "c2", "X1", "X2"}
-    island2 = {"L3", "X4", "c3", "c4", "c5"}
+    island2 = {"L3", "X4", "c3", "c4", "c5", "W", "Z"}
+    island3 = {"c6", "c7", "R7", "Q", "M", "M2"}
     Strip("n").island(plan.strip("n")).draw(d)
     (Strip("p").island(plan.strip("p", island1)).island(plan.strip("p", island2))
-     .island(plan.strip("p", {"c6", "c7"})).draw(d))
+     .island(plan.strip("p", island3)).draw(d))
     for key, _, n, pw in plan.columns:
         if n and pw:
             p.gate_column(d, plan[key])
@@ -262,7 +301,9 @@ def draw(d: Drawing, widths):
     an_x = cols[0] - p.REACH
     end_x = cols[7] + p.REACH
     cin_p = cols[3] - p.REACH
-    s_p = cols[5] + p.REACH
+    lift = p.LIFT_REACH if plan.sum_p else p.REACH
+    s_p = cols[5] + lift
+    s_end = cols[7] + lift
     vgnd = [(cols[0] + cols[1]) // 2, (cols[4] + cols[5]) // 2, (cols[6] + cols[7]) // 2]
     vpwr = [(cols[0] + cols[1]) // 2, (cols[3] + cols[4]) // 2, cols[6] - p.REACH]
 
@@ -273,9 +314,13 @@ def draw(d: Drawing, widths):
     if plan.carry_p:
         s_low = max(s_low, plan["X2"] + p.LI_PITCH)
     s_n = None if plan.sum_n else _middle(s_low, pads[3] - VIA_PITCH)
-    co_high = plan["Y1"] - p.REACH if plan.carry_n else pads[6] - p.LI_PITCH
-    co_n = _middle(s_p + VIA_PITCH, co_high)
-    leg = _middle(pads[4] + p.LI_PITCH, s_p - p.LI_PITCH)
+    s_drop = plan["Z"] + p.LI_PITCH if plan.sum_p else s_p
+    if plan.carry_n:
+        co_high = plan["Y1"] - (p.LI_PITCH if plan.sum_p else p.REACH)
+    else:
+        co_high = pads[6] - p.LI_PITCH
+    co_n = _middle(s_drop + VIA_PITCH, co_high)
+    leg = None if plan.sum_p else _middle(pads[4] + p.LI_PITCH, s_p - p.LI_PITCH)
     drop = vgnd[1] + p.LI_PITCH
 
     n_min = min(w for _, w in plan.strip("n"))
@@ -311,31 +356,39 @@ def draw(d: Drawing, widths):
     if plan.sum_n:
         vgnd_contact((plan["X2"] + plan["X3"]) // 2)
     if plan.carry_n:
-        vgnd_contact((plan["Y1"] + plan["Y2"]) // 2)
+        vgnd_contact(plan["Y1"] + p.LI_PITCH if plan.sum_p else (plan["Y1"] + plan["Y2"]) // 2)
 
     # VPWR contacts, above the A row and the upper row
     vpwr_contact(vpwr[0])
-    for x, end in ((vpwr[1], False), (vpwr[2], True)):
+    for x, end in ((vpwr[1], plan.sum_p), (vpwr[2], True)):
         lo, hi = p.contact_window("p", p_min, low=UPPER_ROW[1] + p.LI_SPACE + p.LICON // 2, end=end)
         _flush_contact(d, x, lo, hi)
+    if plan.sum_p:
+        lo, hi = p.contact_window("p", p_min, low=UPPER_ROW[1] + p.LI_SPACE + p.LICON // 2, end=True)
+        _flush_contact(d, plan["Z"] + p.REACH, lo, hi)
+        vpwr_contact((plan["Q"] + plan["M"]) // 2)
+        if plan.ci_p:
+            vpwr_contact(plan["M2"] + p.REACH, end=True)
 
     # Second fingers of the inverters, with a rail contact beyond them
     if plan.a_n:
         vgnd_contact(plan["L0"] - p.REACH, end=True)
     if plan.a_p:
         vpwr_contact(plan["L0"] - p.REACH, end=True)
-    if plan.ci_p:
+    if plan.ci_p and not plan.sum_p:
         vpwr_contact(plan["X4" if plan.sum_n else "L3"] - p.REACH, end=True)
     if plan.ci_n:
         vgnd_contact(plan["R7"] + p.REACH, end=True)
 
-    # A, first and fifth pads joined by the A row
+    # A, first and fifth pads joined by the A row, which runs on to Z when
+    # the p sum stacks are mirrored
     a_left = plan["L0"] - p.HALF_GATE if "L0" in plan else None
     p.poly_pad(d, pads[0], left=a_left, right=cols[0] + p.HALF_GATE)
     p.poly_pad(d, pads[4])
-    for x in (pads[0], pads[4]):
+    a_end = plan["Z"] if plan.sum_p else pads[4]
+    for x in (pads[0], pads[4], a_end):
         d.li_column(x, p.PAD[0], A_ROW[1])
-    d.li(pads[0] - p.LI_HALF, A_ROW[0], pads[4] + p.LI_HALF, A_ROW[1])
+    d.li(pads[0] - p.LI_HALF, A_ROW[0], a_end + p.LI_HALF, A_ROW[1])
     d.li_pin("A", pads[0] - p.LI_HALF, p.PAD[0], pads[0] + p.LI_HALF, A_ROW[1])
 
     # an, both contacts at the left end, up the edge on met1
@@ -354,25 +407,37 @@ def draw(d: Drawing, widths):
         p.poly_pad(d, x, left=left)
         d.li_column(x, pad_drop, p.PAD[1])
         d.mcon(x, AN_TRACK)
-    d.met1_run(an_x, pads[6], AN_TRACK)
+    an_end = pads[6]
+    if plan.sum_p:
+        an_end = plan["Q"]
+        p.poly_pad(d, an_end)
+        d.li_column(an_end, pad_drop, p.PAD[1])
+        d.mcon(an_end, AN_TRACK)
+    d.met1_run(an_x, an_end, AN_TRACK)
 
     # CI, fourth and eighth pads
     ci_left = next((plan[key] - p.HALF_GATE for key in ("X4", "L3") if key in plan), None)
-    ci_right = plan["R7"] + p.HALF_GATE if plan.ci_n else None
+    ci_right = plan["R7"] + p.HALF_GATE if "R7" in plan else None
     p.poly_pad(d, pads[3], left=ci_left, right=cols[3] + p.HALF_GATE)
     p.poly_pad(d, pads[7], left=cols[7] - p.HALF_GATE, right=ci_right)
     for x in (pads[3], pads[7]):
         d.mcon(x, CI_TRACK)
-    d.met1_run(pads[3], pads[7], CI_TRACK)
+    ci_end = pads[7]
+    if plan.sum_p:
+        ci_end = plan["M"]
+        p.poly_pad(d, ci_end, right=plan["M2"] + p.HALF_GATE if plan.ci_p else None)
+        d.mcon(ci_end, CI_TRACK)
+    d.met1_run(pads[3], ci_end, CI_TRACK)
     d.li_pin("CI", pads[7] - p.LI_HALF, p.PAD[0], pads[7] + p.LI_HALF, p.PAD[1])
 
     # cin, n contact at the right end and p contact beside the first break
     bottom, top = n_contact(end_x, under_pad, end=not plan.ci_n)
     d.li_column(end_x, bottom, max(top, CIN_TRACK + p.MCON // 2))
     d.mcon(end_x, CIN_TRACK)
-    _, top = p_contact(cin_p, UPPER_ROW[0], end=not plan.ci_p)
-    d.li_column(cin_p, UPPER_ROW[0], top)
-    d.li(cin_p - p.LI_HALF, UPPER_ROW[0], leg + p.LI_HALF, UPPER_ROW[1])
+    if not plan.sum_p:
+        _, top = p_contact(cin_p, UPPER_ROW[0], end=not plan.ci_p)
+        d.li_column(cin_p, UPPER_ROW[0], top)
+        d.li(cin_p - p.LI_HALF, UPPER_ROW[0], leg + p.LI_HALF, UPPER_ROW[1])
 
     # cin to the third pad, dropped to its track
     cin_right = plan["X1"] + p.HALF_GATE if "X1" in plan else None
@@ -381,12 +446,38 @@ def draw(d: Drawing, widths):
     d.mcon(pads[2], CIN_TRACK)
 
     # cin to the sixth pad, down the leg and on to the track beside VGND
-    p.poly_pad(d, pads[5], right=plan["Y1"] + p.HALF_GATE if plan.carry_n else None)
-    d.li_column(leg, p.PAD[0], UPPER_ROW[1])
-    d.li(leg - p.LI_HALF, p.PAD[0], drop + p.LI_HALF, p.PAD[1])
+    cin_right = plan["Y1"] + p.HALF_GATE if plan.carry_n else None
+    if plan.sum_p:
+        cin_right = plan["W"] + p.HALF_GATE
+    p.poly_pad(d, pads[5], right=cin_right)
+    if plan.sum_p:
+        d.li(pads[5] - p.LI_HALF, p.PAD[0], drop + p.LI_HALF, p.PAD[1])
+    else:
+        d.li_column(leg, p.PAD[0], UPPER_ROW[1])
+        d.li(leg - p.LI_HALF, p.PAD[0], drop + p.LI_HALF, p.PAD[1])
     d.li_column(drop, CIN_TRACK - p.MCON // 2, p.PAD[1])
     d.mcon(drop, CIN_TRACK)
-    d.met1_run(pads[2], end_x, CIN_TRACK)
+    cin_end = end_x
+
+    # cin with the p sum stacks at two fingers: the CO' cin gate drops to the
+    # track on a pad of its own, and the CI pull-up's output at the right end
+    # drops beside the CI pad. Without a second finger beyond it, that contact
+    # needs diffusion past the strip's end.
+    if plan.sum_p:
+        if plan.carry_n:
+            y1 = plan["Y1"]
+            p.poly_pad(d, y1)
+            d.li_column(y1, CIN_TRACK - p.MCON // 2, p.PAD[1])
+            d.mcon(y1, CIN_TRACK)
+        cin_end = plan["M"] + p.LI_PITCH
+        lo, hi = p.contact_window("p", p_min, high=highest, end=not plan.ci_p)
+        _, top = p.contacts(d, cin_end, lo, hi, from_top=True)
+        d.li_column(cin_end, CIN_TRACK - p.MCON // 2, top + p.LI_END)
+        d.mcon(cin_end, CIN_TRACK)
+        if not plan.ci_p:
+            finger = widths["MP2"][0]
+            d.box("diff.drawing", plan["M"], p.P_TOP - finger, cin_end + p.LICON // 2 + p.DIFF_END, p.P_TOP)
+    d.met1_run(pads[2], cin_end, CIN_TRACK)
 
     # S, n side up to a via in the pad row, at both ends of the mirrored n sum
     # stacks when they have two fingers
@@ -403,15 +494,22 @@ def draw(d: Drawing, widths):
         d.mcon(x, CI_TRACK)
         _riser(d, x, CI_TRACK, S_TRACK)
 
-    # S, p sides joined by the upper row
-    _, top = p_contact(s_p, A_ROW[0], end=True)
-    d.li_column(s_p, A_ROW[0], top)
-    d.mcon(s_p, S_TRACK)
-    d.met1_run(s_vias[0], s_p, S_TRACK)
-    _, top = p_contact(end_x, UPPER_ROW[0], end=True)
-    d.li_column(end_x, UPPER_ROW[0], top)
-    d.li(s_p - p.LI_HALF, UPPER_ROW[0], end_x + p.LI_HALF, UPPER_ROW[1])
-    d.li_pin("S", s_p - p.LI_HALF, UPPER_ROW[0], end_x + p.LI_HALF, UPPER_ROW[1])
+    # S, p sides joined by the upper row, lifted clear of the straps when the
+    # p sum stacks are mirrored
+    if plan.sum_p:
+        for x in (s_p, s_end):
+            _, top = p.lifted_contact(d, "p", x)
+            d.li_column(x, UPPER_ROW[0], top)
+        d.li_column(s_drop, A_ROW[0], UPPER_ROW[1])
+    else:
+        _, top = p_contact(s_p, A_ROW[0], end=True)
+        d.li_column(s_p, A_ROW[0], top)
+        _, top = p_contact(s_end, UPPER_ROW[0], end=True)
+        d.li_column(s_end, UPPER_ROW[0], top)
+    d.mcon(s_drop, S_TRACK)
+    d.met1_run(s_vias[0], s_drop, S_TRACK)
+    d.li(s_p - p.LI_HALF, UPPER_ROW[0], s_end + p.LI_HALF, UPPER_ROW[1])
+    d.li_pin("S", s_p - p.LI_HALF, UPPER_ROW[0], s_end + p.LI_HALF, UPPER_ROW[1])
 
     # CO, n side straight up through the second break, twice when the
     # pull-down has two fingers
@@ -452,4 +550,8 @@ def draw(d: Drawing, widths):
     if plan.carry_p:
         vpwr_contact(plan["X2"] + p.REACH, end=True)
         p.strap(d, "p", [(cols[1] + cols[2]) // 2, plan["X1"] + p.REACH])
+    if plan.sum_p:
+        p.poly_pad(d, plan["Z"])
+        p.strap(d, "p", [cols[5] - p.REACH, plan["W"] + p.REACH])
+        p.strap(d, "p", [cols[7] - p.REACH, plan["R7"] + p.REACH])
     return width
