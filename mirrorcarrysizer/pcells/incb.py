@@ -509,7 +509,13 @@ def draw(d: Drawing, widths):
     d.mcon(s_drop, S_TRACK)
     d.met1_run(s_vias[0], s_drop, S_TRACK)
     d.li(s_p - p.LI_HALF, UPPER_ROW[0], s_end + p.LI_HALF, UPPER_ROW[1])
-    d.li_pin("S", s_p - p.LI_HALF, UPPER_ROW[0], s_end + p.LI_HALF, UPPER_ROW[1])
+
+    # The CO track runs further over the upper row when the p sum stacks are
+    # mirrored, so the S pin then starts past the last CO via
+    pin_left = s_p - p.LI_HALF
+    if plan.sum_p:
+        pin_left = (plan["Y2"] + p.REACH if plan.carry_n else co_n) + VIA_HALF
+    d.li_pin("S", pin_left, UPPER_ROW[0], s_end + p.LI_HALF, UPPER_ROW[1])
 
     # CO, n side straight up through the second break, twice when the
     # pull-down has two fingers
