@@ -57,8 +57,8 @@ pad row and the other strip runs on under it. A fingered series stack splits
 its inner node into pieces, and each cell joins them with a strap, on li1
 where it can pass and on met1 where a column of another net is in the way,
 so that LVS sees one stack. A cell grows by whole sites. mi_majb_1, for
-example, is 7 sites at one finger and 14 with every group at two.
-mi_incb_1's sum pull-ups have no room for a second finger and stay at one.
+example, is 7 sites at one finger and 14 with every group at two, and
+mi_incb_1 is 12 and 27.
 
 Cells
 -----

@@ -35,8 +35,6 @@ def _widths(cell, n_total, p_total):
                              for group in cell_spec.groups})
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: mi_incb_1 draws its p_sum group at one finger only "
-                   "(signoff/pending spec:sizing:fingers)")
 def test_every_group_reaches_two_fingers():
     short = [f"{cell} {group.name} {group.largest:.2f}" for cell in CELLS for group in spec.load(cell, ROOT).groups
              if group.largest < {"nfet_01v8": 1.30, "pfet_01v8_hvt": 2.00}[group.kind]]

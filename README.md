@@ -125,9 +125,8 @@ starting widths (every nfet 0.65 um, every pfet 1.00 um). The loop narrows
 the nfets wherever the rise is the slow edge, and the one-finger limits of
 0.42 um for an nfet and 1.00 um for a pfet stopped it well above the spec's
 bound of 20 ps. The PCells now draw every group at one or two fingers (nfets
-to 1.30 um, pfets to 2.00 um, with the nfet hole from 0.66 to 0.83 um), except
-mi_incb_1's sum pull-ups, which stay at one finger. The cells are tuned again
-over those totals in stage 4d, and the svt switch of a p strip is stage 4e.
+to 1.30 um, pfets to 2.00 um, with the nfet hole from 0.66 to 0.83 um). The
+cells are tuned again over those totals in stage 4d, and the svt switch of a p strip is stage 4e.
 
 | cell | groups moved, start to tuned (um) | iterations, candidates | loop time |
 | --- | --- | --- | --- |
