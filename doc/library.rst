@@ -244,7 +244,7 @@ Inputs and run folders
    * - lef/CELL.lef
      - the area
    * - $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
-     - the device models
+     - the device models, as the files of each corner's section
 
 Each session runs in its own folder, build/char/CELL/CORNER/PIN, and the
 drive run in build/char/CELL/tt/drive. A folder keeps the deck (session.sp)

@@ -268,8 +268,12 @@ comparison uses the same SPEF as tt. In signoff's run within the CI run of
 | tt | 3.821 / 2.626 | 3.921 / 2.643 | 2.53% / 0.64% |
 | ss | 5.936 / 4.188 | 6.071 / 4.278 | 2.22% / 2.10% |
 
-signoff's header gives 6.071 ns at ss where our own gives 6.049 ns, the same
-small difference at ss as in the balance bench (doc/sizing.rst).
+signoff's run gives 6.071 ns at ss where `make msb-carry` gives 6.049 ns.
+Both load the same model lines, but signoff starts ngspice with
+`set ngbehavior=hsa`, and in that mode ngspice puts a 1.00 um
+pfet_01v8_hvt in the next model bin up, on whose edge it lies. The two bins
+agree at tt and not at ss, which also moves the balance bench by up to 2 ps
+(doc/sizing.rst).
 
 Stage 4b tuned mi_incb_1, whose CI to CO arc carries the MSB carry. By
 `make msb-carry` from the command line with our own header, on the block
