@@ -143,8 +143,7 @@ def finger_widths(spec, widths):
                 f"and this cell draws at most {spec.fingers}")
         result[name] = [nm(finger) for finger in split]
 
-    # A cell's draw runs inside KLayout, which reports an exception there and
-    # carries on with an empty cell, so the cell's own limits are checked here
+    # finger counts that the cell's layout has no place for
     if spec.check is not None:
         spec.check(result)
     return result

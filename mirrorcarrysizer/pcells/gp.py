@@ -399,28 +399,28 @@ def draw(d: Drawing, widths):
 
         # B, the two pads joined on met1 above the pad row, which leaves the A
         # pad open to a via from above
-        b_top = X_TRACK + half
-        d.li_column(b_first, p.PAD[0], b_top)
-        d.li_pin("B", b_first - p.LI_HALF, p.PAD[0], b_first + p.LI_HALF, b_top)
-        d.li_pin("B", last_pad - p.LI_HALF, p.PAD[0], last_pad + p.LI_HALF, p.PAD[1])
-        d.mcon(b_first, X_TRACK)
-        d.met1_run(b_first, last_pad, X_TRACK)
-        d.mcon(last_pad, PAD_TRACK)
-        d.met1(last_pad - spine, PAD_TRACK, last_pad + spine, X_TRACK)
+        _over_the_pads(d, "B", b_first, last_pad, spine)
         return width
 
     # Fingered stacks: the pads alternate B A B A. B joins on met1 in the pad
     # row, and A above it, reaching its first pad by li left of the x column.
-    a_top = X_TRACK + half
-    d.li_column(a_first, p.PAD[0], a_top)
-    d.li_pin("A", a_first - p.LI_HALF, p.PAD[0], a_first + p.LI_HALF, a_top)
-    d.li_pin("A", last_pad - p.LI_HALF, p.PAD[0], last_pad + p.LI_HALF, p.PAD[1])
-    d.mcon(a_first, X_TRACK)
-    d.met1_run(a_first, last_pad, X_TRACK)
-    d.mcon(last_pad, PAD_TRACK)
-    d.met1(last_pad - spine, PAD_TRACK, last_pad + spine, X_TRACK)
+    _over_the_pads(d, "A", a_first, last_pad, spine)
     for x in (b_first, middle_pad):
         d.li_pin("B", x - p.LI_HALF, p.PAD[0], x + p.LI_HALF, p.PAD[1])
         d.mcon(x, PAD_TRACK)
     d.met1_run(b_first, middle_pad, PAD_TRACK)
     return width
+
+
+def _over_the_pads(d, name, first, last, spine):
+    """An input whose first pad rises on li1 to the X track, and whose last pad
+    joins it there through a met1 spine from the pad row."""
+    half = p.MCON // 2
+    top = X_TRACK + half
+    d.li_column(first, p.PAD[0], top)
+    d.li_pin(name, first - p.LI_HALF, p.PAD[0], first + p.LI_HALF, top)
+    d.li_pin(name, last - p.LI_HALF, p.PAD[0], last + p.LI_HALF, p.PAD[1])
+    d.mcon(first, X_TRACK)
+    d.met1_run(first, last, X_TRACK)
+    d.mcon(last, PAD_TRACK)
+    d.met1(last - spine, PAD_TRACK, last + spine, X_TRACK)
