@@ -114,3 +114,12 @@ def test_an_error_inside_the_pcell_is_raised(monkeypatch):
     monkeypatch.setattr(declaration, "definition", dataclasses.replace(definition, draw=broken))
     with pytest.raises(ValueError, match="gates at 100 and 200 nm"):
         pcells.draw("mi_prio_1", _widths("mi_prio_1"))
+
+
+def test_cells_drawn_from_several_threads_at_once():
+    # without the drawing lock, two threads in create_cell crashed the interpreter
+    from concurrent.futures import ThreadPoolExecutor
+    expected = _gates(pcells.draw("mi_gp_1", _widths("mi_gp_1")))
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        found = list(pool.map(lambda _: _gates(pcells.draw("mi_gp_1", _widths("mi_gp_1"))), range(16)))
+    assert found == [expected] * 16

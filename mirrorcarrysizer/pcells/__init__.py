@@ -1,5 +1,6 @@
 """The library's PCells, registered in a klayout.db library named mirrorcarry."""
 
+import threading
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -13,6 +14,10 @@ LIBRARY = "mirrorcarry"
 # KLayout reports an exception raised while a PCell draws and carries on with
 # an empty cell, so each one is kept here and raised again by _flat
 _failures = []
+
+# Two threads that draw from the PCell library at once crash KLayout, so every
+# drawing takes this lock
+_drawing = threading.Lock()
 
 
 @dataclass(frozen=True)
@@ -151,20 +156,21 @@ def finger_widths(spec, widths):
 
 def _flat(name, pcell, parameters):
     """A layout whose only cell, named name, is a flattened variant of a library PCell."""
-    layout, top = new_layout(name)
-    lib = library()
-    _failures.clear()
-    variant = layout.create_cell(pcell, LIBRARY, parameters)
-    if _failures:
-        raise _failures.pop()
-    if variant is None:
-        raise RuntimeError(f"{name}: the PCell library {lib.name()} did not give a variant")
-    if variant.bbox().empty():
-        raise RuntimeError(f"{name}: the PCell {pcell} drew nothing")
-    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
-    top.flatten(True)
-    for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
-        layout.delete_cell(index)
+    with _drawing:
+        layout, top = new_layout(name)
+        lib = library()
+        _failures.clear()
+        variant = layout.create_cell(pcell, LIBRARY, parameters)
+        if _failures:
+            raise _failures.pop()
+        if variant is None:
+            raise RuntimeError(f"{name}: the PCell library {lib.name()} did not give a variant")
+        if variant.bbox().empty():
+            raise RuntimeError(f"{name}: the PCell {pcell} drew nothing")
+        top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+        top.flatten(True)
+        for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
+            layout.delete_cell(index)
     return layout
 
 
