@@ -133,7 +133,11 @@ WIDTH_STEP = Decimal("0.01")
 
 
 class IllegalWidth(ValueError):
-    pass
+    """A width that cannot be drawn, with the device it was asked of where one is known."""
+
+    def __init__(self, message, device=None):
+        super().__init__(message)
+        self.device = device
 
 
 def _um(value):

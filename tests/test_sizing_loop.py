@@ -133,6 +133,16 @@ def test_refused_candidate_names_its_group(sized, group, width, names):
         cell_spec.draw(groups)
 
 
+def test_a_total_past_the_cells_fingers_names_its_group(sized):
+    # a largest of 1.31 um passes the spec, and the PCell's two-finger limit refuses it
+    _edit("spec/sizing.toml", "max = 1.30", "max = 1.31")
+    cell_spec = spec.load(CELL)
+    groups = dict(cell_spec.group_widths(cell_spec.start), n_generate=1.31)
+    with pytest.raises(sizing_file.SizingError, match="group n_generate at 1.31 um: mi_majb_1 MN[45]: "
+                       "1.31 um needs 3 fingers, and this cell draws at most 2"):
+        cell_spec.draw(groups)
+
+
 def test_refused_candidate_stops_the_loop(sized, tmp_path):
     search = loop.Loop(CELL, out=tmp_path)
     groups = dict(search.spec.group_widths(search.spec.start), n_carry=0.70)

@@ -141,11 +141,14 @@ def finger_widths(spec, widths):
         raise tech.IllegalWidth(f"{spec.name}: no width for {missing}, unknown devices {extra}")
     result = {}
     for name, kind, _, _ in spec.devices:
-        split = tech.check_width(kind, widths[name], where=f"{spec.name} {name}")
+        try:
+            split = tech.check_width(kind, widths[name], where=f"{spec.name} {name}")
+        except tech.IllegalWidth as error:
+            raise tech.IllegalWidth(str(error), device=name) from None
         if len(split) > spec.fingers:
             raise tech.IllegalWidth(
                 f"{spec.name} {name}: {widths[name]} um needs {len(split)} fingers, "
-                f"and this cell draws at most {spec.fingers}")
+                f"and this cell draws at most {spec.fingers}", device=name)
         result[name] = [nm(finger) for finger in split]
 
     # finger counts that the cell's layout has no place for

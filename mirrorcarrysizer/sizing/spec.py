@@ -51,22 +51,18 @@ class CellSpec:
 
     def draw(self, group_widths):
         """The cell drawn at group widths (um), refused with the group and width named."""
-        most = pcells.definition(self.cell).fingers
         for group in self.groups:
             width = group_widths[group.name]
-            where = f"{self.cell} group {group.name} at {width} um"
-            try:
-                split = tech.check_width(group.kind, width)
-            except tech.IllegalWidth as error:
-                raise SizingError(f"{where}: {error}") from None
             if width > group.largest + 1e-9:
-                raise SizingError(f"{where}: past the group's largest total of {group.largest:.2f} um in {SPEC}")
-            if len(split) > most:
-                raise SizingError(f"{where}: needs {len(split)} fingers, and the cell draws at most {most}")
+                raise SizingError(f"{self.cell} group {group.name} at {width} um: past the group's "
+                                  f"largest total of {group.largest:.2f} um in {SPEC}")
         try:
             return pcells.draw(self.cell, self.widths(group_widths))
         except tech.IllegalWidth as error:
-            raise SizingError(f"{self.cell}: {error}") from None
+            owner = next((group.name for group in self.groups if error.device in group.devices), None)
+            if owner is None:
+                raise SizingError(f"{self.cell}: {error}") from None
+            raise SizingError(f"{self.cell} group {owner} at {group_widths[owner]} um: {error}") from None
 
     def legal(self, group):
         """Totals the loop may give a group, in um: every legal total up to its largest."""
