@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit size publish accept compare lvs-kit block block-twin block-synth readback msb-carry block-table unit test signoff clean
+.PHONY: all cells gds schematic lef lef-commit extract lib lib-commit verilog verilog-commit size publish accept input-order compare lvs-kit block block-twin block-synth readback msb-carry block-table unit test signoff clean
 
 all: cells block signoff
 
@@ -77,6 +77,11 @@ publish: $(PYTHON_READY)
 # signoff's balance bench runs the same measurement.
 accept: $(PYTHON_READY)
 	$(RUN) accept
+
+# Each arc of mi_incb_1 with its side state made by each input's own edge 3 ns
+# before the pin moves, at tt and ss, against the Liberty in lib/
+input-order: $(PYTHON_READY)
+	$(RUN) input-order mi_incb_1
 
 # The central cells beside their nearest kit cells, from the Liberty in lib/ and the kit's,
 # with the kit cells' leakage simulated as ours on their extracted netlists

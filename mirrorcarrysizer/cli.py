@@ -44,6 +44,16 @@ def _characterise(args):
         print(path)
 
 
+def _input_order(args):
+    from .characterise import order
+    rows = order.run(args.cells, args.corner or ["tt", "ss"], lib_dir=args.lib, jobs=args.jobs, out=args.out)
+    text = order.report(rows)
+    print(text)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    (Path(args.out) / "input_order.txt").write_text(text + "\n")
+    return 1 if any(row.miss for row in rows) else 0
+
+
 def _compare(args):
     from . import compare
     print(compare.write(out=args.out, jobs=args.jobs))
@@ -174,6 +184,15 @@ def main(argv=None):
     command.add_argument("--out", default="build/char", help="run folders")
     command.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("input-order", help="arc delays with the side state made by each input's "
+                                  "edge, against the Liberty")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", action="append", help="a corner of the limits (default: tt and ss)")
+    command.add_argument("--lib", default="lib", help="folder of the Liberty files")
+    command.add_argument("-j", "--jobs", type=int, help="ngspice sessions at once (default: the cores)")
+    command.add_argument("--out", default="build/order", help="run folders and input_order.txt")
+    command.set_defaults(run=_input_order)
 
     command = commands.add_parser("size", help="size a cell's devices by the loop of spec/sizing.toml")
     command.add_argument("cell")
