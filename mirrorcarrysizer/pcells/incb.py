@@ -59,7 +59,7 @@ COLUMNS = [("c0", "cin", "MN7", "MP7"), ("c1", "an", "MN6", "MP6"), ("c2", "an",
 STACKS = [("MN4", "MN5"), ("MP4", "MP5"), ("MN6", "MN7"), ("MP6", "MP7")]
 
 # Devices whose second finger has a place in the layout
-FINGERED = {"MN2", "MP2"}
+FINGERED = {"MN2", "MP2", "MN6", "MN7", "MP6", "MP7", "MP3", "MP1"}
 
 M1_SPACE = p.nm(p.R.met1_space)
 
@@ -76,6 +76,11 @@ A_CI_PITCH = PAD_OFFSET + p.PAD_HALF + p.nm(p.R.poly_space) + p.HALF_GATE
 AN_RISER = p.REACH + p.LI_PITCH
 A_PAD = AN_RISER + p.LI_PITCH
 CI_A_PITCH = A_PAD + p.PAD_PITCH + PAD_OFFSET - A_CI_PITCH
+
+# The L1 pad stands between L1 and L0, a poly space clear of the L0 bar, and
+# the lifted CO contact between L0 and c0
+CARRY_PITCH = p.REACH + p.PAD_HALF + p.nm(p.R.poly_space) + p.HALF_GATE
+LIFT_PITCH = 2 * p.LIFT_REACH
 
 # Tracks, y of mcon centres, from the lowest met1 clear of the VGND rail
 TRACK_PITCH = p.MCON + 2 * p.M1_SIDE + M1_SPACE
@@ -124,6 +129,7 @@ class Plan:
         self.two = two
         self.carry_n, self.carry_p = two["MN6"], two["MP6"]
         self.an_p = two["MP3"]
+        self.a_p = two["MP1"]
         self.ci_n, self.ci_p = two["MN2"], two["MP2"]
         self.carry = self.carry_n or self.carry_p
         order = []
@@ -142,7 +148,7 @@ class Plan:
             column("L1", "an", finger("MN6", 1, self.carry_n), finger("MP6", 1, self.carry_p),
                    CARRY_PITCH)
             column("L0", "cin", finger("MN7", 1, self.carry_n), finger("MP7", 1, self.carry_p),
-                   p.LIFT_PITCH if self.carry_p else p.CONTACTED_PITCH)
+                   LIFT_PITCH if self.carry_p else p.CONTACTED_PITCH)
         for key, net, n_name, p_name in COLUMNS:
             column(key, net, finger(n_name), finger(p_name), p.CONTACTED_PITCH)
             if key == "c2":
@@ -151,6 +157,9 @@ class Plan:
                 gap(p.BREAK_PITCH)
             elif key == "c4":
                 gap(CI_A_PITCH)
+                if self.a_p:
+                    gap(p.BREAK_PITCH)
+                    column("F5", "A", None, finger("MP1", 1), p.CONTACTED_PITCH)
             elif key == "c5":
                 gap(A_CI_PITCH)
         if self.ci_n or self.ci_p:
@@ -181,10 +190,6 @@ class Plan:
                 if column[index] and (keys is None or column[0] in keys)]
 
 
-# The second an gate of the carry stands one pad clear of the L0 bar, with
-# its pad between it and L0
-CARRY_PITCH = p.PAD_HALF + p.nm(p.R.poly_space) + p.HALF_GATE + p.REACH
-
 
 def draw(d: Drawing, widths):
     plan = Plan(widths)
@@ -195,7 +200,7 @@ def draw(d: Drawing, widths):
     # Diffusion and gates
     island1 = {"L1", "L0", "c0", "c1", "c2", "G2"}
     island2 = {"c3", "c4"}
-    island3 = {"c5", "c6", "R6"}
+    island3 = {"F5", "c5", "c6", "R6"}
     Strip("n").island(plan.strip("n")).draw(d)
     (Strip("p").island(plan.strip("p", island1)).island(plan.strip("p", island2))
      .island(plan.strip("p", island3)).draw(d))
@@ -237,7 +242,7 @@ def draw(d: Drawing, widths):
     an_pad = c[1] + p.REACH
     sum_pad = c[3] - PAD_OFFSET
     ci_pad = c[4] + PAD_OFFSET
-    a_pad = c[4] + A_PAD
+    a_pad = plan["F5"] + p.REACH if plan.a_p else c[4] + A_PAD
     ci_end_pad = c[6] - PAD_OFFSET
     riser = c[4] + AN_RISER
     an_top = AN_TRACK + p.MCON // 2
@@ -253,11 +258,15 @@ def draw(d: Drawing, widths):
     # CO: n contact up through the pad row, across on li1 to the p contact
     # left of the first gate
     co_n = c[0] + p.REACH
-    co_p = c[0] - p.REACH
-    bottom, _ = n_contact(co_n, top=CO_ROW[1] + p.LI_SPACE)
+    bottom, _ = n_contact(co_n, top=HIGHEST)
     d.li_column(co_n, bottom, CO_ROW[1])
     d.li_pin("CO", co_n - p.LI_HALF, bottom, co_n + p.LI_HALF, CO_ROW[1])
-    _, top = p_contact(co_p, end=not plan.carry_p)
+    if plan.carry_p:
+        co_p = (plan["L0"] + c[0]) // 2
+        _, top = p.lifted_contact(d, "p", co_p)
+    else:
+        co_p = c[0] - p.REACH
+        _, top = p_contact(co_p, end=True)
     d.li_column(co_p, CO_ROW[0], top)
     d.li(co_p - p.LI_HALF, CO_ROW[0], co_n + p.LI_HALF, CO_ROW[1])
 
@@ -287,12 +296,15 @@ def draw(d: Drawing, widths):
     an_right = c[5] - p.REACH
     p.poly_pad(d, an_pad, left=c[1] - p.HALF_GATE, right=plan["G2" if plan.an_p else "c2"] + p.HALF_GATE)
     d.li_column(an_pad, p.PAD[0], an_top)
-    for x in (an_left, an_right):
-        _, top = p_contact(x, bottom=AN_TRACK - p.MCON // 2, end=True)
+    for x, end in ((an_left, True), (an_right, not plan.a_p)):
+        _, top = p_contact(x, bottom=AN_TRACK - p.MCON // 2, end=end)
         d.li_column(x, AN_TRACK - p.MCON // 2, top)
     bottom, _ = n_contact(riser, top=HIGHEST)
     d.li_column(riser, bottom, an_top)
-    d.li(riser - p.LI_HALF, AN_TRACK - p.MCON // 2, an_right + p.LI_HALF, an_top)
+    if plan.a_p:
+        d.mcon(riser, AN_TRACK)
+    else:
+        d.li(riser - p.LI_HALF, AN_TRACK - p.MCON // 2, an_right + p.LI_HALF, an_top)
     for x in (an_pad, an_left, an_right):
         d.mcon(x, AN_TRACK)
     d.met1_run(an_pad, an_right, AN_TRACK)
@@ -325,7 +337,7 @@ def draw(d: Drawing, widths):
     d.li_pin("CI", ci_end_pad - p.LI_HALF, p.PAD[0], ci_end_pad + p.LI_HALF, p.PAD[1])
 
     # A
-    p.poly_pad(d, a_pad, right=c[5] + p.HALF_GATE)
+    p.poly_pad(d, a_pad, left=plan["F5"] - p.HALF_GATE if plan.a_p else None, right=c[5] + p.HALF_GATE)
     d.li_pin("A", a_pad - p.LI_HALF, p.PAD[0], a_pad + p.LI_HALF, p.PAD[1])
 
     _second_fingers(d, plan, vgnd, vpwr, n_contact, p_contact)
@@ -339,29 +351,38 @@ def _second_fingers(d, plan, vgnd, vpwr, n_contact, p_contact):
     if plan.ci_p:
         vpwr(plan["R6"] + p.REACH, end=True)
 
-    # an pull-up: a VPWR contact beyond G2
+    # an and A pull-ups: a VPWR contact beyond G2 and before F5, the latter
+    # above the an riser
     if plan.an_p:
-        vpwr(plan["G2"] + p.REACH, bottom=ABUF_TRACK + p.MCON // 2 + p.LI_SPACE, end=True)
+        vpwr(plan["G2"] + p.REACH, end=True)
+    if plan.a_p:
+        vpwr(plan["F5"] - p.REACH, bottom=AN_TRACK + p.MCON // 2 + p.LI_SPACE, end=True)
 
     if not plan.carry:
         return
 
-    # Carry: rail contacts at the left end, the L1 pad up to the an track,
-    # and the second CO contact on met1 beside VGND
-    l1, l0 = plan["L1"], plan["L0"]
+    # Carry: rail contacts at the left end, and the L1 pad up to the an
+    # track between L1 and L0
+    l1, l0, c0, c1 = plan["L1"], plan["L0"], plan["c0"], plan["c1"]
     if plan.carry_n:
         vgnd(l1 - p.REACH, end=True)
-        vgnd(l0 + p.REACH if not plan.carry_p else (l0 + plan["c0"]) // 2)
-        x = l1 + p.REACH
-        n_contact(x)
-        d.li_column(x, CIN_TRACK - p.MCON // 2, CIN_TRACK + p.MCON // 2)
-        d.mcon(x, CIN_TRACK)
-        d.mcon(plan["c0"] + p.REACH, CIN_TRACK)
-        d.met1_run(x, plan["c0"] + p.REACH, CIN_TRACK)
     if plan.carry_p:
         vpwr(l1 - p.REACH, end=True)
-    pad = l1 - PAD_OFFSET if not plan.carry_p else l1 + p.REACH
-    p.poly_pad(d, pad, right=l1 + p.HALF_GATE, left=l1 - p.HALF_GATE)
+    pad = l1 + p.REACH
+    p.poly_pad(d, pad, left=l1 - p.HALF_GATE)
     d.li_column(pad, p.PAD[0], AN_TRACK + p.MCON // 2)
     d.mcon(pad, AN_TRACK)
-    d.met1_run(pad, plan["c1"] + p.REACH, AN_TRACK)
+    d.met1_run(pad, c1 + p.REACH, AN_TRACK)
+
+    # The second CO contact joins the first on met1 beside VGND
+    if plan.carry_n:
+        x = l1 + p.REACH
+        y0, y1 = n_contact(x)
+        d.li_column(x, min(y0, CIN_TRACK - p.MCON // 2), max(y1, CIN_TRACK + p.MCON // 2))
+        d.mcon(x, CIN_TRACK)
+        d.mcon(c0 + p.REACH, CIN_TRACK)
+        d.met1_run(x, c0 + p.REACH, CIN_TRACK)
+
+    # The two p3 pieces, strapped over the lifted CO contact
+    if plan.carry_p:
+        p.strap(d, "p", [l1 + p.REACH, (c0 + c1) // 2])
