@@ -59,7 +59,7 @@ COLUMNS = [("c0", "cin", "MN7", "MP7"), ("c1", "an", "MN6", "MP6"), ("c2", "an",
 STACKS = [("MN4", "MN5"), ("MP4", "MP5"), ("MN6", "MN7"), ("MP6", "MP7")]
 
 # Devices whose second finger has a place in the layout
-FINGERED = {"MN2", "MP2", "MN6", "MN7", "MP6", "MP7", "MP3", "MP1"}
+FINGERED = {"MN2", "MP2", "MN6", "MN7", "MP6", "MP7", "MP3", "MP1", "MP4", "MP5"}
 
 M1_SPACE = p.nm(p.R.met1_space)
 
@@ -81,6 +81,10 @@ CI_A_PITCH = A_PAD + p.PAD_PITCH + PAD_OFFSET - A_CI_PITCH
 # the lifted CO contact between L0 and c0
 CARRY_PITCH = p.REACH + p.PAD_HALF + p.nm(p.R.poly_space) + p.HALF_GATE
 LIFT_PITCH = 2 * p.LIFT_REACH
+
+# The pad of the second CI gate of the p sum stands off it like the first,
+# a poly space clear of the cin bar
+SUM_PAD_PITCH = PAD_OFFSET + p.PAD_HALF + p.nm(p.R.poly_space) + p.HALF_GATE
 
 # Tracks, y of mcon centres, from the lowest met1 clear of the VGND rail
 TRACK_PITCH = p.MCON + 2 * p.M1_SIDE + M1_SPACE
@@ -130,9 +134,11 @@ class Plan:
         self.carry_n, self.carry_p = two["MN6"], two["MP6"]
         self.an_p = two["MP3"]
         self.a_p = two["MP1"]
+        self.sum_p = two["MP4"]
         self.ci_n, self.ci_p = two["MN2"], two["MP2"]
         self.carry = self.carry_n or self.carry_p
         order = []
+        self.breaks = set()
 
         def finger(name, index=0, drawn=True):
             return (name, widths[name][index]) if drawn else None
@@ -154,8 +160,19 @@ class Plan:
             if key == "c2":
                 if self.an_p:
                     column("G2", "an", None, finger("MP3", 1), p.CONTACTED_PITCH)
-                gap(p.BREAK_PITCH)
+                    self.breaks.add("G2")
+                if self.sum_p:
+                    if not self.an_p:
+                        gap(p.CONTACTED_PITCH)
+                    else:
+                        gap(p.BREAK_PITCH)
+                    column("Y5", "CI", None, finger("MP5", 1), SUM_PAD_PITCH)
+                    column("Y4", "cin", None, finger("MP4", 1), LIFT_PITCH)
+                else:
+                    self.breaks.add(order[-1][0])
+                    gap(p.BREAK_PITCH)
             elif key == "c4":
+                self.breaks.add("c4")
                 gap(CI_A_PITCH)
                 if self.a_p:
                     gap(p.BREAK_PITCH)
@@ -183,6 +200,16 @@ class Plan:
     def __contains__(self, key):
         return key in self.x
 
+    def islands(self):
+        """(x, width) of the p gates, split into islands at the breaks."""
+        islands = [[]]
+        for key, _, _, pw in self.columns:
+            if pw:
+                islands[-1].append((self.x[key], pw[1]))
+            if key in self.breaks:
+                islands.append([])
+        return [island for island in islands if island]
+
     def strip(self, polarity, keys=None):
         """(x, width) of the gates on one strip, left to right."""
         index = 2 if polarity == "n" else 3
@@ -198,12 +225,11 @@ def draw(d: Drawing, widths):
     p.row(d, width)
 
     # Diffusion and gates
-    island1 = {"L1", "L0", "c0", "c1", "c2", "G2"}
-    island2 = {"c3", "c4"}
-    island3 = {"F5", "c5", "c6", "R6"}
     Strip("n").island(plan.strip("n")).draw(d)
-    (Strip("p").island(plan.strip("p", island1)).island(plan.strip("p", island2))
-     .island(plan.strip("p", island3)).draw(d))
+    strip = Strip("p")
+    for island in plan.islands():
+        strip.island(island)
+    strip.draw(d)
     for key, _, n, pw in plan.columns:
         if n and pw:
             p.gate_column(d, plan[key])
@@ -281,7 +307,7 @@ def draw(d: Drawing, widths):
     abuf_x = c[2] + p.REACH
     abuf_far = c[4] + p.REACH
     bottom, _ = n_contact(abuf_x, top=HIGHEST)
-    _, top = p_contact(abuf_x, bottom=LOWEST, end=not plan.an_p)
+    _, top = p_contact(abuf_x, bottom=LOWEST, end=not (plan.an_p or plan.sum_p))
     d.li_column(abuf_x, bottom, top)
     y0, y1 = p_contact(abuf_far, bottom=LOWEST, end=True)
     d.li_column(abuf_far, min(y0, ABUF_TRACK - p.MCON // 2), y1)
@@ -292,12 +318,15 @@ def draw(d: Drawing, widths):
     # an: the pad on the c1 and c2 bar up to its track, the p contacts beside
     # the sum and the A gate, and the n contact, which rises in the second p
     # break and joins the last of them on li1
-    an_left = c[3] - p.REACH
+    an_left = (plan["Y4"] + c[3]) // 2 if plan.sum_p else c[3] - p.REACH
     an_right = c[5] - p.REACH
     p.poly_pad(d, an_pad, left=c[1] - p.HALF_GATE, right=plan["G2" if plan.an_p else "c2"] + p.HALF_GATE)
     d.li_column(an_pad, p.PAD[0], an_top)
     for x, end in ((an_left, True), (an_right, not plan.a_p)):
-        _, top = p_contact(x, bottom=AN_TRACK - p.MCON // 2, end=end)
+        if x == an_left and plan.sum_p:
+            _, top = p.lifted_contact(d, "p", x)
+        else:
+            _, top = p_contact(x, bottom=AN_TRACK - p.MCON // 2, end=end)
         d.li_column(x, AN_TRACK - p.MCON // 2, top)
     bottom, _ = n_contact(riser, top=HIGHEST)
     d.li_column(riser, bottom, an_top)
@@ -317,7 +346,7 @@ def draw(d: Drawing, widths):
     d.li_column(cin_x, bottom, top)
     cin_left = plan["L0"] - p.HALF_GATE if plan.carry else None
     p.poly_pad(d, cin_pad, left=cin_left, right=c[0] + p.HALF_GATE)
-    p.poly_pad(d, sum_pad, right=c[3] + p.HALF_GATE)
+    p.poly_pad(d, sum_pad, left=plan["Y4"] - p.HALF_GATE if plan.sum_p else None, right=c[3] + p.HALF_GATE)
     d.li_column(sum_pad, CIN_TRACK - p.MCON // 2, p.PAD[1])
     for x in (cin_pad, sum_pad):
         d.mcon(x, PAD_TRACK)
@@ -330,10 +359,14 @@ def draw(d: Drawing, widths):
     ci_right = plan["R6"] + p.HALF_GATE if "R6" in plan else c[6] + p.HALF_GATE
     p.poly_pad(d, ci_pad, left=c[4] - p.HALF_GATE)
     p.poly_pad(d, ci_end_pad, right=ci_right)
-    for x in (ci_pad, ci_end_pad):
+    ci_pads = [ci_pad, ci_end_pad]
+    if plan.sum_p:
+        ci_pads.insert(0, plan["Y5"] + PAD_OFFSET)
+        p.poly_pad(d, ci_pads[0], left=plan["Y5"] - p.HALF_GATE)
+    for x in ci_pads:
         d.li_column(x, ci_drop, p.PAD[1])
         d.mcon(x, CI_TRACK)
-    d.met1_run(ci_pad, ci_end_pad, CI_TRACK)
+    d.met1_run(ci_pads[0], ci_end_pad, CI_TRACK)
     d.li_pin("CI", ci_end_pad - p.LI_HALF, p.PAD[0], ci_end_pad + p.LI_HALF, p.PAD[1])
 
     # A
@@ -357,6 +390,20 @@ def _second_fingers(d, plan, vgnd, vpwr, n_contact, p_contact):
         vpwr(plan["G2"] + p.REACH, end=True)
     if plan.a_p:
         vpwr(plan["F5"] - p.REACH, bottom=AN_TRACK + p.MCON // 2 + p.LI_SPACE, end=True)
+
+    # p sum: the two S pieces strapped over the lifted an contact, and an
+    # abuf contact of its own after the an pull-up's VPWR
+    if plan.sum_p:
+        y5, y4, c3 = plan["Y5"], plan["Y4"], plan["c3"]
+        s_first = (y5 + y4) // 2
+        p.strap(d, "p", [s_first])
+        y0, y1 = p.strap_row("p")
+        d.li(s_first, y0, c3 + p.REACH + p.LI_HALF, y1)
+        if plan.an_p:
+            x = y5 - p.REACH
+            y0, y1 = p_contact(x, bottom=LOWEST, end=True)
+            d.li_column(x, min(y0, ABUF_TRACK - p.MCON // 2), y1)
+            d.mcon(x, ABUF_TRACK)
 
     if not plan.carry:
         return
