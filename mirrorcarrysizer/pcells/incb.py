@@ -59,7 +59,7 @@ COLUMNS = [("c0", "cin", "MN7", "MP7"), ("c1", "an", "MN6", "MP6"), ("c2", "an",
 STACKS = [("MN4", "MN5"), ("MP4", "MP5"), ("MN6", "MN7"), ("MP6", "MP7")]
 
 # Devices whose second finger has a place in the layout
-FINGERED = {"MN2", "MP2", "MN6", "MN7", "MP6", "MP7", "MP3", "MP1", "MP4", "MP5"}
+FINGERED = {"MN1", "MN2", "MN3", "MP1", "MP2", "MP3", "MP4", "MP5", "MN6", "MN7", "MP6", "MP7"}
 
 M1_SPACE = p.nm(p.R.met1_space)
 
@@ -85,6 +85,12 @@ LIFT_PITCH = 2 * p.LIFT_REACH
 # The pad of the second CI gate of the p sum stands off it like the first,
 # a poly space clear of the cin bar
 SUM_PAD_PITCH = PAD_OFFSET + p.PAD_HALF + p.nm(p.R.poly_space) + p.HALF_GATE
+
+# With a second an pull-down, abuf takes a second n contact clear of the cin
+# pad's via, which the n strip reaches past a break after the VGND contact
+VIA_HALF = p.MCON // 2 + p.M1_END
+ABUF_SECOND = PAD_OFFSET + 2 * VIA_HALF + M1_SPACE
+ABUF_ISLAND_PITCH = p.HALF_GATE + p.END_REACH + p.nm(p.R.diff_space) + p.DIFF_END + p.LICON // 2 + ABUF_SECOND
 
 # Tracks, y of mcon centres, from the lowest met1 clear of the VGND rail
 TRACK_PITCH = p.MCON + 2 * p.M1_SIDE + M1_SPACE
@@ -132,13 +138,15 @@ class Plan:
         two = check_fingers(widths)
         self.two = two
         self.carry_n, self.carry_p = two["MN6"], two["MP6"]
-        self.an_p = two["MP3"]
+        self.an_n, self.an_p = two["MN3"], two["MP3"]
+        self.a_n = two["MN1"]
         self.a_p = two["MP1"]
         self.sum_p = two["MP4"]
         self.ci_n, self.ci_p = two["MN2"], two["MP2"]
         self.carry = self.carry_n or self.carry_p
         order = []
         self.breaks = set()
+        self.n_breaks = set()
 
         def finger(name, index=0, drawn=True):
             return (name, widths[name][index]) if drawn else None
@@ -158,9 +166,13 @@ class Plan:
         for key, net, n_name, p_name in COLUMNS:
             column(key, net, finger(n_name), finger(p_name), p.CONTACTED_PITCH)
             if key == "c2":
-                if self.an_p:
-                    column("G2", "an", None, finger("MP3", 1), p.CONTACTED_PITCH)
-                    self.breaks.add("G2")
+                if self.an_n or self.an_p:
+                    column("G2", "an", finger("MN3", 1, self.an_n), finger("MP3", 1, self.an_p),
+                           p.CONTACTED_PITCH)
+                    if self.an_n:
+                        self.n_breaks.add("G2")
+                    if self.an_p:
+                        self.breaks.add("G2")
                 if self.sum_p:
                     if not self.an_p:
                         gap(p.CONTACTED_PITCH)
@@ -169,8 +181,8 @@ class Plan:
                     column("Y5", "CI", None, finger("MP5", 1), SUM_PAD_PITCH)
                     column("Y4", "cin", None, finger("MP4", 1), LIFT_PITCH)
                 else:
-                    self.breaks.add(order[-1][0])
-                    gap(p.BREAK_PITCH)
+                    self.breaks.add("c2" if not self.an_p else "G2")
+                    gap(ABUF_ISLAND_PITCH if self.an_n else p.BREAK_PITCH)
             elif key == "c4":
                 self.breaks.add("c4")
                 gap(CI_A_PITCH)
@@ -179,6 +191,10 @@ class Plan:
                     column("F5", "A", None, finger("MP1", 1), p.CONTACTED_PITCH)
             elif key == "c5":
                 gap(A_CI_PITCH)
+                if self.a_n:
+                    gap(p.CONTACTED_PITCH)
+                    column("N5", "A", finger("MN1", 1), None, p.BREAK_PITCH)
+                    self.n_breaks.add("N5")
         if self.ci_n or self.ci_p:
             column("R6", "CI", finger("MN2", 1, self.ci_n), finger("MP2", 1, self.ci_p))
 
@@ -200,13 +216,14 @@ class Plan:
     def __contains__(self, key):
         return key in self.x
 
-    def islands(self):
-        """(x, width) of the p gates, split into islands at the breaks."""
+    def islands(self, polarity):
+        """(x, width) of the gates on one strip, split into islands at its breaks."""
+        index, breaks = (2, self.n_breaks) if polarity == "n" else (3, self.breaks)
         islands = [[]]
-        for key, _, _, pw in self.columns:
-            if pw:
-                islands[-1].append((self.x[key], pw[1]))
-            if key in self.breaks:
+        for column in self.columns:
+            if column[index]:
+                islands[-1].append((self.x[column[0]], column[index][1]))
+            if column[0] in breaks:
                 islands.append([])
         return [island for island in islands if island]
 
@@ -225,11 +242,11 @@ def draw(d: Drawing, widths):
     p.row(d, width)
 
     # Diffusion and gates
-    Strip("n").island(plan.strip("n")).draw(d)
-    strip = Strip("p")
-    for island in plan.islands():
-        strip.island(island)
-    strip.draw(d)
+    for polarity in ("n", "p"):
+        strip = Strip(polarity)
+        for island in plan.islands(polarity):
+            strip.island(island)
+        strip.draw(d)
     for key, _, n, pw in plan.columns:
         if n and pw:
             p.gate_column(d, plan[key])
@@ -320,7 +337,7 @@ def draw(d: Drawing, widths):
     # break and joins the last of them on li1
     an_left = (plan["Y4"] + c[3]) // 2 if plan.sum_p else c[3] - p.REACH
     an_right = c[5] - p.REACH
-    p.poly_pad(d, an_pad, left=c[1] - p.HALF_GATE, right=plan["G2" if plan.an_p else "c2"] + p.HALF_GATE)
+    p.poly_pad(d, an_pad, left=c[1] - p.HALF_GATE, right=plan["G2" if "G2" in plan else "c2"] + p.HALF_GATE)
     d.li_column(an_pad, p.PAD[0], an_top)
     for x, end in ((an_left, True), (an_right, not plan.a_p)):
         if x == an_left and plan.sum_p:
@@ -336,7 +353,7 @@ def draw(d: Drawing, widths):
         d.li(riser - p.LI_HALF, AN_TRACK - p.MCON // 2, an_right + p.LI_HALF, an_top)
     for x in (an_pad, an_left, an_right):
         d.mcon(x, AN_TRACK)
-    d.met1_run(an_pad, an_right, AN_TRACK)
+    d.met1_run(an_pad, plan["N5"] + p.REACH if plan.a_n else an_right, AN_TRACK)
 
     # cin: the inverter's output straight up at the right end, the c0 and c3
     # pads joined in the pad row, and the c3 pad down to the low track
@@ -370,14 +387,15 @@ def draw(d: Drawing, widths):
     d.li_pin("CI", ci_end_pad - p.LI_HALF, p.PAD[0], ci_end_pad + p.LI_HALF, p.PAD[1])
 
     # A
-    p.poly_pad(d, a_pad, left=plan["F5"] - p.HALF_GATE if plan.a_p else None, right=c[5] + p.HALF_GATE)
+    a_right = plan["N5"] if plan.a_n else c[5]
+    p.poly_pad(d, a_pad, left=plan["F5"] - p.HALF_GATE if plan.a_p else None, right=a_right + p.HALF_GATE)
     d.li_pin("A", a_pad - p.LI_HALF, p.PAD[0], a_pad + p.LI_HALF, p.PAD[1])
 
-    _second_fingers(d, plan, vgnd, vpwr, n_contact, p_contact)
+    _second_fingers(d, plan, widths, vgnd, vpwr, n_contact, p_contact)
     return width
 
 
-def _second_fingers(d, plan, vgnd, vpwr, n_contact, p_contact):
+def _second_fingers(d, plan, widths, vgnd, vpwr, n_contact, p_contact):
     # CI inverter: rail contacts beyond R6
     if plan.ci_n:
         vgnd(plan["R6"] + p.REACH, end=True)
@@ -404,6 +422,29 @@ def _second_fingers(d, plan, vgnd, vpwr, n_contact, p_contact):
             y0, y1 = p_contact(x, bottom=LOWEST, end=True)
             d.li_column(x, min(y0, ABUF_TRACK - p.MCON // 2), y1)
             d.mcon(x, ABUF_TRACK)
+
+    # an pull-down: VGND beyond G2, a break, and a second abuf contact
+    # before the sum, joined to the first on met1 beside VGND
+    if plan.an_n:
+        c2, c3 = plan["c2"], plan["c3"]
+        vgnd(plan["G2"] + p.REACH, end=True)
+        x = c3 - ABUF_SECOND
+        finger = widths["MN5"][0]
+        d.box("diff.drawing", x - p.LICON // 2 - p.DIFF_END, p.N_BOTTOM, c3, p.N_BOTTOM + finger)
+        y0, y1 = n_contact(x, end=True)
+        d.li_column(x, min(y0, CIN_TRACK - p.MCON // 2), max(y1, CIN_TRACK + p.MCON // 2))
+        d.mcon(x, CIN_TRACK)
+        d.mcon(c2 + p.REACH, CIN_TRACK)
+        d.met1_run(c2 + p.REACH, x, CIN_TRACK)
+
+    # A pull-down: a VGND contact before the last CI gate, and the second an
+    # contact up to its track
+    if plan.a_n:
+        x = plan["N5"] + p.REACH
+        bottom, _ = n_contact(x, top=HIGHEST, end=True)
+        d.li_column(x, bottom, AN_TRACK + p.MCON // 2)
+        d.mcon(x, AN_TRACK)
+        vgnd(plan["c6"] - p.REACH, top=CI_TRACK - p.MCON // 2 - p.LI_SPACE, end=True)
 
     if not plan.carry:
         return
