@@ -58,8 +58,6 @@ COLUMNS = [("c0", "cin", "MN7", "MP7"), ("c1", "an", "MN6", "MP6"), ("c2", "an",
 # Devices that share a width group, and so a finger count
 STACKS = [("MN4", "MN5"), ("MP4", "MP5"), ("MN6", "MN7"), ("MP6", "MP7")]
 
-# Devices whose second finger has a place in the layout
-FINGERED = {"MN1", "MN2", "MN3", "MP1", "MP2", "MP3", "MP4", "MP5", "MN6", "MN7", "MP6", "MP7"}
 
 M1_SPACE = p.nm(p.R.met1_space)
 
@@ -92,6 +90,15 @@ VIA_HALF = p.MCON // 2 + p.M1_END
 ABUF_SECOND = PAD_OFFSET + 2 * VIA_HALF + M1_SPACE
 ABUF_ISLAND_PITCH = p.HALF_GATE + p.END_REACH + p.nm(p.R.diff_space) + p.DIFF_END + p.LICON // 2 + ABUF_SECOND
 
+# Second fingers of the n sum, mirrored about the an contact beyond the
+# first CI gate: that contact is lifted off the strap row that joins the S
+# pieces, Q2's cin pad stands off it towards Q1, and the abuf contact beyond
+# Q2 rises clear of the VPWR contact before F5. The A pad then moves past
+# the A gate, a pad pitch from the last CI pad.
+LIFT_RISER_PITCH = AN_RISER + p.LIFT_REACH
+ABUF_TO_F5 = 2 * p.REACH + 2 * p.LI_HALF + p.LI_SPACE
+SUM_A_CI_PITCH = 2 * PAD_OFFSET + p.PAD_PITCH
+
 # Tracks, y of mcon centres, from the lowest met1 clear of the VGND rail
 TRACK_PITCH = p.MCON + 2 * p.M1_SIDE + M1_SPACE
 CIN_TRACK = p.RAIL + M1_SPACE + p.MCON // 2 + p.M1_SIDE
@@ -118,10 +125,6 @@ def check_fingers(widths):
             listed = ", ".join(f"{name} {sum(widths[name]) / p.NM:g} um" for name in group)
             raise tech.IllegalWidth(f"{NAME}: {listed} share a width group and need the same number of fingers",
                                     device=group[0])
-    for name, _, _, _ in DEVICES:
-        if count[name] > 1 and name not in FINGERED:
-            raise tech.IllegalWidth(f"{NAME} {name}: {sum(widths[name]) / p.NM:g} um needs two fingers, "
-                                    f"and the layout has no place for a second finger of {name}", device=name)
     return {name: value > 1 for name, value in count.items()}
 
 
@@ -141,7 +144,7 @@ class Plan:
         self.an_n, self.an_p = two["MN3"], two["MP3"]
         self.a_n = two["MN1"]
         self.a_p = two["MP1"]
-        self.sum_p = two["MP4"]
+        self.sum_n, self.sum_p = two["MN4"], two["MP4"]
         self.ci_n, self.ci_p = two["MN2"], two["MP2"]
         self.carry = self.carry_n or self.carry_p
         order = []
@@ -185,12 +188,17 @@ class Plan:
                     gap(ABUF_ISLAND_PITCH if self.an_n else p.BREAK_PITCH)
             elif key == "c4":
                 self.breaks.add("c4")
-                gap(CI_A_PITCH)
+                if self.sum_n:
+                    gap(LIFT_RISER_PITCH)
+                    column("Q1", "CI", finger("MN4", 1), None, SUM_PAD_PITCH)
+                    column("Q2", "cin", finger("MN5", 1), None, ABUF_TO_F5 if self.a_p else p.BREAK_PITCH)
+                    self.n_breaks.add("Q2")
+                else:
+                    gap(p.BREAK_PITCH if self.a_p else CI_A_PITCH)
                 if self.a_p:
-                    gap(p.BREAK_PITCH)
                     column("F5", "A", None, finger("MP1", 1), p.CONTACTED_PITCH)
             elif key == "c5":
-                gap(A_CI_PITCH)
+                gap(SUM_A_CI_PITCH if self.sum_n else A_CI_PITCH)
                 if self.a_n:
                     gap(p.CONTACTED_PITCH)
                     column("N5", "A", finger("MN1", 1), None, p.BREAK_PITCH)
@@ -285,7 +293,12 @@ def draw(d: Drawing, widths):
     an_pad = c[1] + p.REACH
     sum_pad = c[3] - PAD_OFFSET
     ci_pad = c[4] + PAD_OFFSET
-    a_pad = plan["F5"] + p.REACH if plan.a_p else c[4] + A_PAD
+    if plan.sum_n:
+        a_pad = c[5] + PAD_OFFSET
+    elif plan.a_p:
+        a_pad = plan["F5"] + p.REACH
+    else:
+        a_pad = c[4] + A_PAD
     ci_end_pad = c[6] - PAD_OFFSET
     riser = c[4] + AN_RISER
     an_top = AN_TRACK + p.MCON // 2
@@ -330,6 +343,11 @@ def draw(d: Drawing, widths):
     d.li_column(abuf_far, min(y0, ABUF_TRACK - p.MCON // 2), y1)
     d.mcon(abuf_x, ABUF_TRACK)
     d.mcon(abuf_far, ABUF_TRACK)
+    if plan.sum_n:
+        abuf_far = plan["Q2"] + p.REACH
+        bottom, _ = n_contact(abuf_far, top=HIGHEST, end=True)
+        d.li_column(abuf_far, bottom, ABUF_TRACK + p.MCON // 2)
+        d.mcon(abuf_far, ABUF_TRACK)
     d.met1_run(abuf_x, abuf_far, ABUF_TRACK)
 
     # an: the pad on the c1 and c2 bar up to its track, the p contacts beside
@@ -345,12 +363,19 @@ def draw(d: Drawing, widths):
         else:
             _, top = p_contact(x, bottom=AN_TRACK - p.MCON // 2, end=end)
         d.li_column(x, AN_TRACK - p.MCON // 2, top)
-    bottom, _ = n_contact(riser, top=HIGHEST)
-    d.li_column(riser, bottom, an_top)
-    if plan.a_p:
+    if plan.sum_n:
+        bottom, _ = p.lifted_contact(d, "n", riser)
+        d.li_column(riser, bottom, an_top)
         d.mcon(riser, AN_TRACK)
+        bottom, _ = n_contact(an_right, top=HIGHEST, end=True)
+        d.li_column(an_right, bottom, AN_TRACK)
     else:
-        d.li(riser - p.LI_HALF, AN_TRACK - p.MCON // 2, an_right + p.LI_HALF, an_top)
+        bottom, _ = n_contact(riser, top=HIGHEST)
+        d.li_column(riser, bottom, an_top)
+        if plan.a_p:
+            d.mcon(riser, AN_TRACK)
+        else:
+            d.li(riser - p.LI_HALF, AN_TRACK - p.MCON // 2, an_right + p.LI_HALF, an_top)
     for x in (an_pad, an_left, an_right):
         d.mcon(x, AN_TRACK)
     d.met1_run(an_pad, plan["N5"] + p.REACH if plan.a_n else an_right, AN_TRACK)
@@ -365,16 +390,20 @@ def draw(d: Drawing, widths):
     p.poly_pad(d, cin_pad, left=cin_left, right=c[0] + p.HALF_GATE)
     p.poly_pad(d, sum_pad, left=plan["Y4"] - p.HALF_GATE if plan.sum_p else None, right=c[3] + p.HALF_GATE)
     d.li_column(sum_pad, CIN_TRACK - p.MCON // 2, p.PAD[1])
-    for x in (cin_pad, sum_pad):
+    cin_pads = [cin_pad, sum_pad]
+    if plan.sum_n:
+        cin_pads.append(plan["Q2"] - PAD_OFFSET)
+        p.poly_pad(d, cin_pads[-1], right=plan["Q2"] + p.HALF_GATE)
+    for x in cin_pads:
         d.mcon(x, PAD_TRACK)
-    d.met1_run(cin_pad, sum_pad, PAD_TRACK)
+    d.met1_run(cin_pad, cin_pads[-1], PAD_TRACK)
     d.mcon(sum_pad, CIN_TRACK)
     d.mcon(cin_x, CIN_TRACK)
     d.met1_run(sum_pad, cin_x, CIN_TRACK)
 
     # CI: both pads down to their track
     ci_right = plan["R6"] + p.HALF_GATE if "R6" in plan else c[6] + p.HALF_GATE
-    p.poly_pad(d, ci_pad, left=c[4] - p.HALF_GATE)
+    p.poly_pad(d, ci_pad, left=c[4] - p.HALF_GATE, right=plan["Q1"] + p.HALF_GATE if plan.sum_n else None)
     p.poly_pad(d, ci_end_pad, right=ci_right)
     ci_pads = [ci_pad, ci_end_pad]
     if plan.sum_p:
@@ -408,6 +437,13 @@ def _second_fingers(d, plan, widths, vgnd, vpwr, n_contact, p_contact):
         vpwr(plan["G2"] + p.REACH, end=True)
     if plan.a_p:
         vpwr(plan["F5"] - p.REACH, bottom=AN_TRACK + p.MCON // 2 + p.LI_SPACE, end=True)
+
+    # n sum: the two S pieces strapped over the lifted an contact
+    if plan.sum_n:
+        s_second = plan["Q1"] + p.REACH
+        p.strap(d, "n", [s_second])
+        y0, y1 = p.strap_row("n")
+        d.li(plan["c3"] + p.REACH - p.LI_HALF, y0, s_second, y1)
 
     # p sum: the two S pieces strapped over the lifted an contact, and an
     # abuf contact of its own after the an pull-up's VPWR
