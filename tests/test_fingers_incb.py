@@ -18,10 +18,12 @@ GROUPS = {
     "p_a_inverter": ["MP1"],
     "n_ci_inverter": ["MN2"],
     "p_ci_inverter": ["MP2"],
-    "n_sum": ["MN3", "MN4", "MN5", "MN6"],
-    "p_sum": ["MP3", "MP4", "MP5", "MP6"],
-    "n_carry": ["MN7", "MN8"],
-    "p_carry": ["MP7", "MP8"],
+    "n_an_inverter": ["MN3"],
+    "p_an_inverter": ["MP3"],
+    "n_sum": ["MN4", "MN5"],
+    "p_sum": ["MP4", "MP5"],
+    "n_carry": ["MN6", "MN7"],
+    "p_carry": ["MP6", "MP7"],
 }
 WIDEST = {("n", 1): 0.65, ("n", 2): 1.30, ("p", 1): 1.00, ("p", 2): 2.00}
 NARROWEST = {("n", 1): 0.42, ("n", 2): 0.84, ("p", 1): 0.42, ("p", 2): 1.01}
@@ -89,27 +91,25 @@ def test_width_is_whole_sites(widths, label):
     assert box.width() == incb.Plan(pcells.finger_widths(pcells.definition(CELL), widths)).width
 
 
-def test_one_finger_keeps_eleven_sites_and_second_fingers_take_twenty_or_twenty_seven():
+def test_one_finger_keeps_eleven_sites_and_every_second_finger_takes_twenty_three():
     ones = _widths(ONE_FINGER, WIDEST)
-    twos = _widths(dict(dict.fromkeys(GROUPS, 2), p_sum=1), WIDEST)
     all_twos = _widths(dict.fromkeys(GROUPS, 2), WIDEST)
     assert _layer(pcells.draw(CELL, ones), BOUNDARY).bbox().width() == 11 * p.SITE
-    assert _layer(pcells.draw(CELL, twos), BOUNDARY).bbox().width() == 20 * p.SITE
-    assert _layer(pcells.draw(CELL, all_twos), BOUNDARY).bbox().width() == 27 * p.SITE
+    assert _layer(pcells.draw(CELL, all_twos), BOUNDARY).bbox().width() == 23 * p.SITE
 
 
 def test_stacks_at_two_fingers_beside_tuned_widths():
-    widths = {"MN1": 0.65, "MN2": 0.65, "MP1": 0.95, "MP2": 0.98, "MP3": 1.00, "MP4": 1.00,
-              "MP5": 1.00, "MP6": 1.00}
-    widths.update(dict.fromkeys(incb.N_SUM, 0.84))
-    widths.update(dict.fromkeys(incb.N_CARRY, 0.42))
-    widths.update(dict.fromkeys(incb.P_CARRY, 1.16))
+    widths = {"MN1": 0.65, "MN2": 0.65, "MN3": 0.50, "MP1": 0.95, "MP2": 0.98, "MP3": 0.70}
+    widths.update(dict.fromkeys(GROUPS["n_sum"], 0.84))
+    widths.update(dict.fromkeys(GROUPS["p_sum"], 1.16))
+    widths.update(dict.fromkeys(GROUPS["n_carry"], 0.42))
+    widths.update(dict.fromkeys(GROUPS["p_carry"], 1.16))
     layout = pcells.draw(CELL, widths)
-    assert len(_gates(layout)) == 16 + 4 + 2
-    assert sorted(w for _, _, w in _gates(layout)).count(580) == 4
+    assert len(_gates(layout)) == 14 + 6
+    assert sorted(w for _, _, w in _gates(layout)).count(580) == 8
 
 
-@pytest.mark.parametrize("device,width", [("MN3", 1.31), ("MP7", 2.01)])
+@pytest.mark.parametrize("device,width", [("MN4", 1.31), ("MP7", 2.01)])
 def test_third_finger_is_refused(device, width):
     widths = _widths(dict.fromkeys(GROUPS, 2), WIDEST)
     widths[device] = width
@@ -117,14 +117,17 @@ def test_third_finger_is_refused(device, width):
         pcells.draw(CELL, widths)
 
 
-def test_p_sum_at_two_fingers_is_drawn_in_whole_sites():
+@pytest.mark.parametrize("group", ["n_sum", "p_sum"])
+def test_sum_at_two_fingers_is_drawn_in_whole_sites(group):
     widths = _widths(ONE_FINGER, WIDEST)
-    widths.update(dict.fromkeys(incb.P_SUM, 1.16))
+    total = 1.30 if group.startswith("n") else 2.00
+    widths.update(dict.fromkeys(GROUPS[group], total))
     layout = pcells.draw(CELL, widths)
     gates = _gates(layout)
-    assert len(gates) == 16 + 4
-    assert [w for _, strip, w in gates if strip == "p"].count(580) == 8
-    assert sum(w for _, strip, w in gates if strip == "p") == p.nm(4 * 1.16 + 4 * 1.00)
+    strip = group[0]
+    assert len(gates) == 14 + 2
+    assert sum(w for _, side, w in gates if side == strip) == p.nm(sum(widths[name] for name in widths
+                                                                      if name[1].lower() == strip))
     box = _layer(layout, BOUNDARY).bbox()
     assert box.width() % p.SITE == 0
     assert box.width() == incb.Plan(pcells.finger_widths(pcells.definition(CELL), widths)).width

@@ -9,17 +9,31 @@ and breaks the p strip twice:
     n strip   VGND -cin- CO -an- VGND -an- abuf -cin- S -CI- an -A- VGND -CI- cin
     p strip   CO -cin- p3 -an- VPWR -an- abuf | an -cin- S -CI- abuf | an -A- VPWR -CI- cin
 
-S, abuf and cin each rise straight through the pad row. an runs on met1
-above the pads, abuf above it, cin on met1 in the pad row on the left and
-beside VGND on the right, and CI on met1 below the pads.
+S, abuf and cin rise straight through the pad row, and CO crosses from its n
+contact to its p contact on li1 just above the pads. an runs on met1 above
+the pads and abuf above it. cin joins its pads on met1 in the pad row and
+reaches its output on met1 beside VGND, and CI runs on met1 below the pads.
 
-A second finger is a gate column of its own at an end of its strip, so the
-one-finger layout is unchanged and each fingered group widens the cell where
-it sits. The carry gates grow at the left end (an, cin before the first cin
-gate) and the CI inverter at the right end, each past a rail contact. The p
-side of the an inverter grows into the first p break. The p carry stack then
-has two p3 pieces, joined by a li1 strap in the licon row under VPWR, and the
-CO contact between them is lifted off that row.
+We give each second finger a gate column of its own, so the one-finger cell
+is unchanged and a fingered group widens the cell only where it sits. A
+column that one strip alone needs stops in the pad row, and the other strip
+runs on under it. The carry gates grow at the left end (L1, L0) and the CI
+inverter at the right end (R6). The an inverter takes G2 after c2, the A
+inverter F5 before c5 on p and N5 after it on n, and the pull-downs among
+them end in a break. The sum stacks are mirrored about their an contact, on
+p into the first p break (Y5, Y4) and on n past c4 (Q1, Q2). With every
+group at two fingers:
+
+    n strip   VGND -an- CO -cin- VGND -cin- CO -an- VGND -an- abuf -an- VGND |
+              abuf -cin- S -CI- an -CI- S -cin- abuf | an -A- VGND -A- an | VGND -CI- cin -CI- VGND
+    p strip   VPWR -an- p3 -cin- CO -cin- p3 -an- VPWR -an- abuf -an- VPWR |
+              abuf -CI- S -cin- an -cin- S -CI- abuf | VPWR -A- an -A- VPWR -CI- cin -CI- VPWR
+
+A mirrored stack has two pieces of its inner node (p3, or S in the sum). A
+li1 strap joins them in the licon row nearest the rail, and the contact it
+passes (CO, or an) is lifted off that row onto a tab of diffusion. The
+other second pieces (CO and abuf on n, abuf on p, an on n) join their net on
+met1.
 """
 
 from .. import tech
@@ -57,7 +71,6 @@ COLUMNS = [("c0", "cin", "MN7", "MP7"), ("c1", "an", "MN6", "MP6"), ("c2", "an",
 
 # Devices that share a width group, and so a finger count
 STACKS = [("MN4", "MN5"), ("MP4", "MP5"), ("MN6", "MN7"), ("MP6", "MP7")]
-
 
 M1_SPACE = p.nm(p.R.met1_space)
 
@@ -132,14 +145,13 @@ class Plan:
     """Gate columns left to right, each with the finger it draws on either strip.
 
     A finger is (device, width in nm), or None where the column does not
-    cross that strip. c0 to c6 hold the first fingers. L0 and L1 hold the
-    second carry fingers, G2 the second an pull-up and R6 the second fingers
-    of the CI inverter.
+    cross that strip. c0 to c6 hold the first fingers and the other columns
+    the second. breaks and n_breaks name the columns after which the p and
+    the n strip break.
     """
 
     def __init__(self, widths):
         two = check_fingers(widths)
-        self.two = two
         self.carry_n, self.carry_p = two["MN6"], two["MP6"]
         self.an_n, self.an_p = two["MN3"], two["MP3"]
         self.a_n = two["MN1"]
@@ -235,12 +247,10 @@ class Plan:
                 islands.append([])
         return [island for island in islands if island]
 
-    def strip(self, polarity, keys=None):
+    def strip(self, polarity):
         """(x, width) of the gates on one strip, left to right."""
         index = 2 if polarity == "n" else 3
-        return [(self.x[column[0]], column[index][1]) for column in self.columns
-                if column[index] and (keys is None or column[0] in keys)]
-
+        return [(self.x[column[0]], column[index][1]) for column in self.columns if column[index]]
 
 
 def draw(d: Drawing, widths):
@@ -334,6 +344,7 @@ def draw(d: Drawing, widths):
     d.li_pin("S", s_x - p.LI_HALF, bottom, s_x + p.LI_HALF, top)
 
     # abuf, straight up beside the an inverter, then over the sum on met1
+    # to the end of the p sum and, when it is fingered, of the n sum
     abuf_x = c[2] + p.REACH
     abuf_far = c[4] + p.REACH
     bottom, _ = n_contact(abuf_x, top=HIGHEST)
@@ -351,8 +362,10 @@ def draw(d: Drawing, widths):
     d.met1_run(abuf_x, abuf_far, ABUF_TRACK)
 
     # an: the pad on the c1 and c2 bar up to its track, the p contacts beside
-    # the sum and the A gate, and the n contact, which rises in the second p
-    # break and joins the last of them on li1
+    # the sum and the A gate, and the n contact past the first CI gate, which
+    # rises in the second p break. With the n sum at two fingers that contact
+    # is lifted, and the n contact before the A gate takes its place beside
+    # the p one.
     an_left = (plan["Y4"] + c[3]) // 2 if plan.sum_p else c[3] - p.REACH
     an_right = c[5] - p.REACH
     p.poly_pad(d, an_pad, left=c[1] - p.HALF_GATE, right=plan["G2" if "G2" in plan else "c2"] + p.HALF_GATE)
@@ -380,8 +393,8 @@ def draw(d: Drawing, widths):
         d.mcon(x, AN_TRACK)
     d.met1_run(an_pad, plan["N5"] + p.REACH if plan.a_n else an_right, AN_TRACK)
 
-    # cin: the inverter's output straight up at the right end, the c0 and c3
-    # pads joined in the pad row, and the c3 pad down to the low track
+    # cin: the inverter's output straight up at the right end, the pads
+    # joined in the pad row, and the c3 pad down to the low track
     cin_x = c[6] + p.REACH
     bottom, _ = n_contact(cin_x, top=HIGHEST, end=not plan.ci_n)
     _, top = p_contact(cin_x, bottom=LOWEST, end=not plan.ci_p)
@@ -401,7 +414,7 @@ def draw(d: Drawing, widths):
     d.mcon(cin_x, CIN_TRACK)
     d.met1_run(sum_pad, cin_x, CIN_TRACK)
 
-    # CI: both pads down to their track
+    # CI, every pad down to its track
     ci_right = plan["R6"] + p.HALF_GATE if "R6" in plan else c[6] + p.HALF_GATE
     p.poly_pad(d, ci_pad, left=c[4] - p.HALF_GATE, right=plan["Q1"] + p.HALF_GATE if plan.sum_n else None)
     p.poly_pad(d, ci_end_pad, right=ci_right)
