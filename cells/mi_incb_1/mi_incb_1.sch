@@ -46,9 +46,9 @@ C {lab_pin.sym} 140 100 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 130 0 1 {name=l3 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 280 100 0 1 {name=l4 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 420 100 0 0 {name=MN2
-W=0.65
+W=0.92
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,7 +64,7 @@ C {lab_pin.sym} 400 100 0 0 {name=l6 sig_type=std_logic lab=CI}
 C {lab_pin.sym} 440 130 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 540 100 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=MN3
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -82,7 +82,7 @@ C {lab_pin.sym} 660 100 0 0 {name=l10 sig_type=std_logic lab=an}
 C {lab_pin.sym} 700 130 0 1 {name=l11 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 800 100 0 1 {name=l12 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MN4
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -100,7 +100,7 @@ C {lab_pin.sym} 920 100 0 0 {name=l14 sig_type=std_logic lab=CI}
 C {lab_pin.sym} 960 130 0 1 {name=l15 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1060 100 0 1 {name=l16 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MN5
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1180 100 0 0 {name=l18 sig_type=std_logic lab=cin}
 C {lab_pin.sym} 1220 130 0 1 {name=l19 sig_type=std_logic lab=abuf}
 C {lab_pin.sym} 1320 100 0 1 {name=l20 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 100 0 0 {name=MN6
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1440 100 0 0 {name=l22 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1480 130 0 1 {name=l23 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1580 100 0 1 {name=l24 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 100 0 0 {name=MN7
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -154,9 +154,9 @@ C {lab_pin.sym} 1700 100 0 0 {name=l26 sig_type=std_logic lab=cin}
 C {lab_pin.sym} 1740 130 0 1 {name=l27 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1840 100 0 1 {name=l28 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 160 -120 0 0 {name=MP1
-W=1.00
+W=1.57
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -172,9 +172,9 @@ C {lab_pin.sym} 140 -120 0 0 {name=l30 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 -90 0 1 {name=l31 sig_type=std_logic lab=an}
 C {lab_pin.sym} 280 -120 0 1 {name=l32 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -120 0 0 {name=MP2
-W=1.00
+W=1.12
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
