@@ -14,6 +14,12 @@ contact to its p contact on li1 just above the pads. an runs on met1 above
 the pads and abuf above it. cin joins its pads on met1 in the pad row and
 reaches its output on met1 beside VGND, and CI runs on met1 below the pads.
 
+The router reaches every pin on li1 through an mcon of its own. The A pad
+sits in the pad row between the CI and an runs, which leave just room for
+that mcon and its met1, and with the sum at one finger the cin and CI runs
+stop short of S in the pad row. With the sum at two fingers the cin or the
+CI run crosses S there as well, and S has no such room.
+
 We give each second finger a gate column of its own, so the one-finger cell
 is unchanged and a fingered group widens the cell only where it sits. A
 column that one strip alone needs stops in the pad row, and the other strip
@@ -117,8 +123,17 @@ TRACK_PITCH = p.MCON + 2 * p.M1_SIDE + M1_SPACE
 CIN_TRACK = p.RAIL + M1_SPACE + p.MCON // 2 + p.M1_SIDE
 CI_TRACK = CIN_TRACK + TRACK_PITCH
 PAD_TRACK = CI_TRACK + TRACK_PITCH
-AN_TRACK = PAD_TRACK + TRACK_PITCH
+
+# The an track stands 10 nm above the pitch, so that a router's mcon on a
+# pad-row pin fits between the CI and an runs with its met1 at met1 spacing
+AN_TRACK = PAD_TRACK + TRACK_PITCH + 10
 ABUF_TRACK = AN_TRACK + TRACK_PITCH
+
+# The cin and CI runs stop short of S, so that S has room for an mcon in
+# the pad row. cin meets the sum pad on li1 to its left, and CI meets its
+# first pad on li1 to its right.
+SUM_PAD_VIA = 90
+CI_PAD_VIA = 80
 
 # li1 row of the CO jog, one li1 space above the pads
 CO_ROW = (p.PAD[1] + p.LI_SPACE, p.PAD[1] + p.LI_SPACE + 2 * p.LI_HALF)
@@ -407,6 +422,9 @@ def draw(d: Drawing, widths):
     if plan.sum_n:
         cin_pads.append(plan["Q2"] - PAD_OFFSET)
         p.poly_pad(d, cin_pads[-1], right=plan["Q2"] + p.HALF_GATE)
+    else:
+        cin_pads[1] = sum_pad - SUM_PAD_VIA
+        d.li(cin_pads[1] - p.LI_HALF, p.PAD[0], sum_pad, p.PAD[1])
     for x in cin_pads:
         d.mcon(x, PAD_TRACK)
     d.met1_run(cin_pad, cin_pads[-1], PAD_TRACK)
@@ -422,10 +440,14 @@ def draw(d: Drawing, widths):
     if plan.sum_p:
         ci_pads.insert(0, plan["Y5"] + PAD_OFFSET)
         p.poly_pad(d, ci_pads[0], left=plan["Y5"] - p.HALF_GATE)
-    for x in ci_pads:
+    ci_vias = list(ci_pads)
+    if not (plan.sum_n or plan.sum_p):
+        ci_vias[0] = ci_pad + CI_PAD_VIA
+        d.li(ci_pad, ci_drop, ci_vias[0] + p.LI_HALF, CI_TRACK + p.MCON // 2)
+    for x, via in zip(ci_pads, ci_vias):
         d.li_column(x, ci_drop, p.PAD[1])
-        d.mcon(x, CI_TRACK)
-    d.met1_run(ci_pads[0], ci_end_pad, CI_TRACK)
+        d.mcon(via, CI_TRACK)
+    d.met1_run(ci_vias[0], ci_end_pad, CI_TRACK)
     d.li_pin("CI", ci_end_pad - p.LI_HALF, p.PAD[0], ci_end_pad + p.LI_HALF, p.PAD[1])
 
     # A
