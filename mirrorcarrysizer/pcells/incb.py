@@ -16,9 +16,11 @@ reaches its output on met1 beside VGND, and CI runs on met1 below the pads.
 
 The router reaches every pin on li1 through an mcon of its own. The A pad
 sits in the pad row between the CI and an runs, which leave just room for
-that mcon and its met1, and with the sum at one finger the cin and CI runs
-stop short of S in the pad row. With the sum at two fingers the cin or the
-CI run crosses S there as well, and S has no such room.
+that mcon and its met1. With the sum at one finger the cin and CI runs
+stop short of S in the pad row. With the p sum at two fingers CI crosses S
+below the pads, and S takes a tab at the top of the pad row where the mcon
+fits. With the n sum at two fingers the cin run crosses S in the pad row as
+well, and S has no room for the router's mcon.
 
 We give each second finger a gate column of its own, so the one-finger cell
 is unchanged and a fingered group widens the cell only where it sits. A
@@ -134,6 +136,12 @@ ABUF_TRACK = AN_TRACK + TRACK_PITCH
 # first pad on li1 to its right.
 SUM_PAD_VIA = 90
 CI_PAD_VIA = 80
+
+# With the p sum at two fingers CI crosses S, which then has room only for
+# an mcon at the top of the pad row. We move the first CI pad right and give
+# S a tab there, a li1 width tall, so that the router finds that spot as the
+# tab's centre.
+SUM_TAB = 40
 
 # li1 row of the CO jog, one li1 space above the pads
 CO_ROW = (p.PAD[1] + p.LI_SPACE, p.PAD[1] + p.LI_SPACE + 2 * p.LI_HALF)
@@ -317,7 +325,8 @@ def draw(d: Drawing, widths):
     cin_pad = c[0] - PAD_OFFSET
     an_pad = c[1] + p.REACH
     sum_pad = c[3] - PAD_OFFSET
-    ci_pad = c[4] + PAD_OFFSET
+    sum_tab = plan.sum_p and not plan.sum_n
+    ci_pad = c[4] + PAD_OFFSET + (SUM_TAB if sum_tab else 0)
     if plan.sum_n:
         a_pad = c[5] + PAD_OFFSET
     elif plan.a_p:
@@ -357,6 +366,8 @@ def draw(d: Drawing, widths):
     _, top = p_contact(s_x, bottom=LOWEST)
     d.li_column(s_x, bottom, top)
     d.li_pin("S", s_x - p.LI_HALF, bottom, s_x + p.LI_HALF, top)
+    if sum_tab:
+        d.li(s_x + p.LI_HALF, p.PAD[1] - 2 * p.LI_HALF, s_x + p.LI_HALF + SUM_TAB, p.PAD[1])
 
     # abuf, straight up beside the an inverter, then over the sum on met1
     # to the end of the p sum and, when it is fingered, of the n sum
