@@ -141,7 +141,7 @@ unit: $(PYTHON_READY)
 signoff: cells block
 	signoff run $(CONFIG)
 
-test: cells block block-twin block-synth unit readback lvs-kit accept signoff
+test: cells block block-twin block-synth unit readback lvs-kit accept input-order signoff
 
 clean:
 	rm -rf build

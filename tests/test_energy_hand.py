@@ -150,10 +150,9 @@ EVENTS = {
         Event("C", "fall", (("A", 1), ("B", 0)), rises=("Y", "p1"), falls=("C",), high=("z",), low=("x", "n1")),
         Event("C", "fall", (("A", 0), ("B", 1)), rises=("Y", "n1"), falls=("C",), high=("z", "p1"), low=("x",)),
     ],
-    # cin rises, CO falls, S rises from p1; n2 follows S once cin opens its device
+    # cin rises, CO falls, and S rises as the gate of abuf opens
     "mi_incb_1": [
-        Event("CI", "fall", (("A", 1),), rises=("cin", "S", "n2"), falls=("CI", "CO"),
-              high=("p1", "p3"), low=("an", "n1", "p2")),
+        Event("CI", "fall", (("A", 1),), rises=("cin", "S"), falls=("CI", "CO"), high=("abuf", "p3"), low=("an",)),
     ],
     # n1 falls, both outputs rise, m2 rises with GRANT's pull-up and m1 falls with n1
     "mi_prio_1": [
@@ -169,7 +168,7 @@ EVENTS = {
 #
 #   cell        event     ratio   opposite edge   ratio
 #   mi_majb_1   C fall    1.01    C rise          0.10
-#   mi_incb_1   CI fall   1.15    CI rise         0.90
+#   mi_incb_1   CI fall   1.11    CI rise         0.95
 #   mi_prio_1   REQ rise  0.96    REQ fall        1.01
 #   mi_gp_1     A fall    1.11    A rise          0.96
 #

@@ -166,8 +166,6 @@ def test_a_missing_liberty_fails(tmp_path):
 
 # The library's cell
 
-@pytest.mark.xfail(strict=True, reason="listed miss: mi_incb_1's CI to S delays with A moved last are up to "
-                   "12% from the Liberty (signoff/pending spec:liberty:input_order_mi_incb_1)")
 def test_mi_incb_1_holds_its_liberty_whichever_input_moved_last(tmp_path):
     rows = order.run(["mi_incb_1"], ["tt", "ss"], root=ROOT, out=tmp_path / "runs")
     misses = [order.describe(row) for row in rows if row.miss]

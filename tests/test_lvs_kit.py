@@ -110,20 +110,18 @@ DEVICES = {
     "mi_incb_1": (["A", "CI", "VGND", "VNB", "VPB", "VPWR", "CO", "S"], """
         MN1 an A VGND VNB
         MN2 cin CI VGND VNB
-        MN3 S CI n1 VNB
-        MN4 n1 A VGND VNB
-        MN5 S cin n2 VNB
-        MN6 n2 an VGND VNB
-        MN7 CO an VGND VNB
-        MN8 CO cin VGND VNB
+        MN3 abuf an VGND VNB
+        MN4 S CI an VNB
+        MN5 S cin abuf VNB
+        MN6 CO an VGND VNB
+        MN7 CO cin VGND VNB
         MP1 an A VPWR VPB
         MP2 cin CI VPWR VPB
-        MP3 S CI p1 VPB
-        MP4 p1 an VPWR VPB
-        MP5 S cin p2 VPB
-        MP6 p2 A VPWR VPB
-        MP7 VPWR an p3 VPB
-        MP8 p3 cin CO VPB"""),
+        MP3 abuf an VPWR VPB
+        MP4 S cin an VPB
+        MP5 S CI abuf VPB
+        MP6 VPWR an p3 VPB
+        MP7 p3 cin CO VPB"""),
     "mi_prio_1": (["REQ", "HI", "VGND", "VNB", "VPB", "VPWR", "GRANT", "HI_OUT"], """
         MN1 n1 REQ VGND VNB
         MN2 n1 HI VGND VNB

@@ -335,10 +335,10 @@ def test_bench_names_every_cell_of_ours_in_the_block():
 
 # The routed block
 
-# The fall edge sits close to the bound. With the block of stage 4a Magic's
+# The fall edge has sat close to the bound. With the block of stage 4a Magic's
 # top-level capacitors added 0.134 ns at tt and the SPEF 0.066 ns, a ratio of
-# 0.495, and it was a listed miss. The block of stage 4b gives 0.230 and
-# 0.118 ns, a ratio of 0.512.
+# 0.495, and it was a listed miss. The block routed with the redrawn mi_incb_1
+# gives 0.239 and 0.183 ns, a ratio of 0.766.
 
 
 @pytest.fixture(scope="module")

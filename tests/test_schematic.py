@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from mirrorcarrysizer import pcells
+from mirrorcarrysizer import pcells, tech
 from mirrorcarrysizer.cell import widths as sizing_file
 from mirrorcarrysizer.views import schematic
 
@@ -35,7 +35,7 @@ def test_netlist_matches_the_cell(project, cell):
         assert device.model == MODELS[kind]
         assert float(device.parameters["W"]) == widths[name]
         assert device.parameters["L"] == "0.15"
-        assert device.parameters["nf"] == "1"
+        assert device.parameters["nf"] == str(len(tech.fingers(kind, widths[name])))
 
 
 # One step above and one below the sizing file
