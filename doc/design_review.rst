@@ -258,6 +258,12 @@ points), the slowest-state rule and the energy split sound.
      - low
      - The count reads 49 to 98. The time budget only shrinks.
      - The characterisation time in the README.
+   * - 39
+     - Found in use: a DC start hides charge that another input left
+     - mi_incb_1's CI to S was 11.8% off the Liberty at ss after A's edge.
+     - high
+     - A transmission-gate sum with no floating node.
+     - make input-order and tests/test_input_order.py.
 
 MSB carry, kit blocks and the split of stage 4
 ----------------------------------------------

@@ -58,7 +58,7 @@ its inner node into pieces, and each cell joins them with a strap, on li1
 where it can pass and on met1 where a column of another net is in the way,
 so that LVS sees one stack. A cell grows by whole sites. mi_majb_1, for
 example, is 7 sites at one finger and 14 with every group at two, and
-mi_incb_1 is 12 and 27.
+mi_incb_1 is 11 and 23.
 
 Cells
 -----
@@ -84,8 +84,8 @@ Cells
      - A, CI
      - CO, S
      - CO = A&CI, S = A^CI
-     - 11
-     - 13.7632
+     - 12
+     - 15.0144
      - sky130_fd_sc_hd__ha_1
    * - mi_prio_1
      - REQ, HI
@@ -104,7 +104,11 @@ Cells
 
 mi_majb_1 is the inverting majority gate of a mirror adder's carry, in ten
 transistors. mi_incb_1 is an incrementer bit in which the carry in (CI)
-arrives last and reaches both outputs through two stages. mi_prio_1 is one
+arrives last. CI works the two transmission gates that drive S, which pass
+an (A's complement) while CI is high and abuf (an inverted again) while CI is
+low, and it reaches CO through the inverter that forms cin and a NOR. S is
+always driven through a gate that is fully on, so no node inside the cell
+floats and a delay does not depend on which input moved last. mi_prio_1 is one
 stage of a priority chain, in which HI marks a request of higher priority
 further up. GRANT is REQ without HI, and HI_OUT passes HI or REQ on to the
 next stage. mi_gp_1 gives the generate and propagate of a bit pair, the same
@@ -284,7 +288,7 @@ cores it takes about 40 s, most of it in loading the combined models.
 .. include:: kit_comparison.rst
 
 At tt, the tuned mi_incb_1 and mi_gp_1 are faster than ha_1 on both edges
-(worst rise 276.8 and 269.0 ps against 312.4 ps, worst fall 237.7 and
+(worst rise 278.4 and 269.0 ps against 312.4 ps, worst fall 207.1 and
 234.2 ps against 325.8 ps). mi_majb_1 falls much faster than maj3_1 (153.5
 against 391.5 ps) but rises more slowly (235.7 against 198.9 ps), and at ss
 it is the faster of the two on both edges. mi_prio_1 is slower than a21oi_1
@@ -295,16 +299,16 @@ our cells is below its kit cell's at both corners, from 57.7 ps (mi_gp_1)
 to 109.2 ps (mi_prio_1) at tt against 139.1 to 193.9 ps for the kit cells.
 The acceptance report takes the balance over every side state instead
 (doc/sizing.rst), and agrees. Every one of our cells has the larger input
-capacitance (3.58 to 5.32 fF at tt against 2.35 to 3.05 fF). mi_majb_1 is
+capacitance (3.58 to 6.18 fF at tt against 2.35 to 3.05 fF). mi_majb_1 is
 smaller than maj3_1 and mi_gp_1 is the size of ha_1, while mi_incb_1, now
 12 sites, and mi_prio_1 are larger than their kit cells.
 
 Leakage can only be compared where both sides rest on one simulation, which
 is our Liberty against the kit's simulated figure. On that basis, at tt,
 mi_majb_1 leaks about half as much as maj3_1 (11.59 against 22.67 pW),
-mi_incb_1 and mi_gp_1 about as much as ha_1 (28.76 and 26.74 against
-28.31 pW), and mi_prio_1 2.3 times as much as a21oi_1 (17.28 against
-7.47 pW). At ss, mi_majb_1 stays below maj3_1 and the other three are 1.2 to
+mi_gp_1 about as much as ha_1 (26.74 against 28.31 pW), mi_incb_1 1.5 times
+as much (43.69 pW), and mi_prio_1 2.3 times as much as a21oi_1 (17.28
+against 7.47 pW). At ss, mi_majb_1 stays below maj3_1 and the other three are 1.2 to
 1.8 times their kit cells. The kit's own Liberty figures come from a bench
 that our simulation does not reproduce. At tt they are 3.6 to 10.8 times
 below the kit's simulated figures, and at ss 157 to 303 times above them.

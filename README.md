@@ -18,10 +18,11 @@ the library guide.
 | mi_gp_1 | G = A & B, P = A ^ B | 10 | sky130_fd_sc_hd__ha_1 (10 sites) |
 
 mi_incb_1 and mi_gp_1 compute the same two functions for different pin
-timing. mi_incb_1 is a ripple bit in which CI comes last. It makes A's and
-CI's complements inside and forms S in one complex gate with CI and its
-complement on the devices next to S, and CO in a NOR of the two complements,
-so CI reaches either output through two stages. mi_gp_1 is the half adder of
+timing. mi_incb_1 is a ripple bit in which CI comes last. It makes an = !A,
+cin = !CI and abuf = !an inside. CI and cin work two transmission gates that
+pass an or abuf to S, and CO is a NOR of an and cin, so CI reaches CO through
+two stages. No node of the cell floats in any input state, and its delays do
+not depend on which input moved last (`make input-order`). mi_gp_1 is the half adder of
 sky130_fd_sc_hd__ha_1 (a NAND shared by the G inverter and an OAI21 whose
 inverter gives P), drawn anew and with A and B taking turns at the output end
 of the two series stacks, where ha_1 puts B there in both.
@@ -61,6 +62,7 @@ from this folder.
 | make size CELL=... | cells/CELL/sizing.csv, the log of the sizing loop run on one cell from its starting widths, with run folders in build/sizing/CELL/ |
 | make publish CELL=... | cells/CELL/sizing.toml and the W of cells/CELL/CELL.sch, from the last row of the log; no other target runs it |
 | make accept | build/accept/tt_ss/acceptance.txt, each central cell's balance against its start and its kit cell at tt and ss, with every miss; it fails on a miss |
+| make input-order | build/order/input_order.txt, every arc of mi_incb_1 at tt and ss with its side state made by each input's own edge 3 ns before the pin moves, at the first two points of the table's diagonal and the reference point, against lib/ with the specification's 5% or 2 ps; it fails on a miss |
 | make compare | doc/kit_comparison.rst, the central cells beside their nearest kit cells at tt and ss, from lib/ and the kit's Liberty, with the kit cells' leakage simulated as ours on their netlists from `signoff extract` (build/extract-kit, build/extracted, build/compare/leakage/CELL/CORNER) |
 | make lvs-kit | build/lvs/CELL/, Magic extraction with magic/extract.tcl and netgen with the kit's sky130A_setup.tcl |
 | make block | build/block/, the block mi_incprio16 placed and routed by OpenROAD-flow-scripts on sky130hd from lef/, the tt Liberty of lib/ and build/gds/, and its worst path in build/block/worst_path.rpt |
@@ -120,28 +122,33 @@ balance B is the largest \|rise - fall\| of one arc in one side state at the
 reference slew (0.0531 ns) with the reference load (8.87 fF) on every output.
 doc/sizing.rst describes the spec, the figures and the search.
 
-All four central cells have been tuned on one finger a device, each from its
-starting widths (every nfet 0.65 um, every pfet 1.00 um). The loop narrows
-the nfets wherever the rise is the slow edge, and the one-finger limits of
-0.42 um for an nfet and 1.00 um for a pfet stopped it well above the spec's
-bound of 20 ps. The PCells now draw every group at one or two fingers (nfets
-to 1.30 um, pfets to 2.00 um, with the nfet hole from 0.66 to 0.83 um). The
-cells are tuned again over those totals in stage 4d, and the svt switch of a p strip is stage 4e.
+mi_majb_1, mi_prio_1 and mi_gp_1 have been tuned on one finger a device,
+each from its starting widths (every nfet 0.65 um, every pfet 1.00 um). The
+loop narrows the nfets wherever the rise is the slow edge, and the
+one-finger limits of 0.42 um for an nfet and 1.00 um for a pfet stopped it
+well above the spec's bound of 20 ps. The PCells now draw every group at one
+or two fingers (nfets to 1.30 um, pfets to 2.00 um, with the nfet hole from
+0.66 to 0.83 um). mi_incb_1, redrawn with a transmission-gate sum, was tuned
+from its starting widths over those totals, and the loop put both groups of
+the CI inverter and the p half of the A inverter at two fingers. The other
+three cells are tuned again over the fingered totals in stage 4d, and the svt
+switch of a p strip is stage 4e.
 
 | cell | groups moved, start to tuned (um) | iterations, candidates | loop time |
 | --- | --- | --- | --- |
 | mi_majb_1 | n_generate, n_propagate, n_carry 0.65 to 0.42 | 11, 70 | 7 min 27 s |
-| mi_incb_1 | n_sum, n_carry 0.65 to 0.42; p_a_inverter 1.00 to 0.95, p_ci_inverter 1.00 to 0.98 | 16, 136 | 15 min 31 s |
+| mi_incb_1 | n_an_inverter, n_sum, n_carry 0.65 to 0.42; n_ci_inverter 0.65 to 0.92, p_ci_inverter 1.00 to 1.12, p_a_inverter 1.00 to 1.57 | 20 (the spec's limit, with the last step at 0.01 um kept nothing), 335 | 2 min 1 s |
 | mi_prio_1 | n_nor 0.65 to 0.49, n_hi_out 0.65 to 0.48, n_grant 0.65 to 0.42 | 11, 73 | 7 min 46 s |
 | mi_gp_1 | n_nand 0.65 to 0.49, n_g 0.65 to 0.45, p_g 1.00 to 0.96, n_p 0.65 to 0.63, p_p 1.00 to 0.81 | 20 (the spec's limit), 189 | 20 min 45 s |
 
-The loop time is the sum of the log's wall-time column, each loop on two
-cores of its own (`taskset`, `-j 2`), and the candidates are the points
-measured, a point met again being taken from the cache. mi_majb_1 ran alone
-at 504031e, and the other three ran side by side at c3d01e7. A candidate
-then cost about 13 s of a core, most of it in loading the combined models
-through a `.lib` line. Every deck now includes the model files of its
-corner one by one, and a candidate costs about 2 s (see Times).
+The loop time is the sum of the log's wall-time column, and the candidates
+are the points measured, a point met again being taken from the cache.
+mi_majb_1 ran alone at 504031e and the next two side by side at c3d01e7, each
+on two cores of its own (`taskset`, `-j 2`). A candidate then cost about 13 s
+of a core, most of it in loading the combined models through a `.lib` line.
+Every deck now includes the model files of its corner one by one, and a
+candidate costs about 2 s (see Times). mi_incb_1 ran at 60b6a43 on six
+cores (`taskset -c 0-5`, `-j 6`).
 
 The balance figures come from `make accept` on the tuned cells, the run
 recorded under Acceptance below. B is in ps, the largest \|rise - fall\| over
@@ -154,8 +161,8 @@ the leakage at a gmin of 1e-18 S.
 | --- | --- | --- | --- | --- | --- | --- |
 | mi_majb_1 | tt | 161.744 / 100.863 / 218.701 | 169.28 / 183.18 | 7.749 / 6.688 | 2.213 / 2.109 | 7 / 7 sites |
 | | ss | 220.373 / 101.692 / 388.606 | 249.43 / 283.50 | 6.372 / 5.437 | 8.129 / 4.269 | |
-| mi_incb_1 | tt | 161.900 / 99.417 / 152.926 | 202.29 / 208.59 | 23.780 / 21.539 | 5.996 / 5.776 | 11 / 12 sites |
-| | ss | 216.885 / 99.447 / 269.996 | 295.54 / 312.22 | 19.356 / 17.497 | 27.426 / 20.684 | |
+| mi_incb_1 | tt | 120.339 / 79.396 / 152.926 | 185.64 / 180.07 | 22.728 / 20.737 | 8.768 / 10.926 | 11 / 12 sites |
+| | ss | 163.120 / 99.458 / 269.996 | 270.72 / 272.76 | 18.493 / 16.948 | 32.694 / 21.235 | |
 | mi_prio_1 | tt | 135.797 / 109.166 / 157.599 | 175.59 / 182.57 | 14.849 / 13.473 | 3.803 / 3.594 | 7 / 7 sites |
 | | ss | 195.097 / 144.327 / 227.246 | 255.37 / 270.87 | 12.030 / 10.876 | 16.962 / 9.737 | |
 | mi_gp_1 | tt | 67.042 / 57.644 / 152.926 | 201.56 / 211.27 | 21.999 / 20.731 | 7.177 / 7.044 | 10 / 10 sites |
@@ -163,14 +170,16 @@ the leakage at a gmin of 1e-18 S.
 
 The kit cells are maj3_1 for mi_majb_1, ha_1 for mi_incb_1 and mi_gp_1, and
 a21oi_1 for mi_prio_1. Every tuned cell beats its start and its kit cell at
-both corners. Balance costs delay: D rises by 3% to 14%, since the slow rise
-is balanced mostly by slowing the fall. Energy falls by 6% to 15% with the
-narrower nfets.
+both corners. In the three cells tuned on one finger, balance costs delay: D
+rises by 4% to 14%, since the slow rise is balanced mostly by slowing the
+fall. mi_incb_1 balanced its rise by widening the A and CI inverters instead,
+and its D falls by 3% at tt and rises by 1% at ss. Energy falls by 6% to 15%
+with the narrower nfets.
 
-mi_incb_1 grew by a site. Its n strip is one piece, and the loop's first move
-narrowed the sum nfets beside the 0.65 um inverter nfets, so each step in
-width needs the wider gate pitch of poly.4 and poly.7. The area term of J
-counted the site (0.25 times 12/11), and the fall in B outweighed it.
+mi_incb_1 grew by a site, from 11 to 12. The loop put the CI inverter and the
+p half of the A inverter at two fingers, and each second finger takes a gate
+column of its own. The area term of J counted the site (0.25 times 12/11), and
+the fall in B outweighed it.
 
 mi_majb_1's fall slows down as the nfets shrink (A to Y 101 to 145 ps at tt)
 and its rise speeds up a little (253 to 236 ps), because Y carries less
@@ -231,16 +240,16 @@ band left for vias on Y and C, which stand one met1 pitch apart, was too short
 to stagger them. The strap now runs one met1 space above the X run, below the
 poly pads, and C's li1 reaches up to the 1.53 um track.
 
-Figures of the block with the four tuned cells, from `make block` on the
-tree committed as the landing of stage 4b:
+Figures of the block with the four tuned cells, from `make block` at 60b6a43
+with the redrawn mi_incb_1 in the working copy:
 
 | figure | value |
 | --- | --- |
 | instances | 20 mi_incb_1, 16 mi_prio_1, 4 mi_majb_1, 4 mi_gp_1, 4 inv_1, 1 buf_2, 1 conb_1 (tie-low for the chain's bit 0), 15 tapvpwrvgnd_1, and 125 fill cells |
-| die, core | 41.06 um by 41.06 um, core 36.34 um by 35.36 um (1285.0 um2), sized by the flow for 40% utilisation (40.2 um and 1268.7 um2 before stage 4b) |
-| utilisation | 568 um2 of standard cells, 44% of the core (543 um2 and 43% before stage 4b, when mi_incb_1 took 11 sites) |
-| worst path at tt | a[0] to grant[15], 4.06 ns from input port to output port, slack 0.74 ns at 8 ns. The carry ripples through the CO of inc0 to inc14 (0.22 to 0.26 ns each), then come the S of inc15 (0.19 ns) and the GRANT of prio15 (0.30 ns). Before stage 4b it took 4.30 ns, with a slack of 0.50 ns |
-| make block time | 1 min 21 s on six cores (`taskset -c 2-7`), GDS of the cells included |
+| die, core | 41.06 um by 41.06 um, core 36.34 um by 35.36 um (1285.0 um2), sized by the flow for 40% utilisation |
+| utilisation | 568 um2 of standard cells, 44% of the core |
+| worst path at tt | a[0] to grant[15], 3.86 ns from input port to output port, slack 0.94 ns at 8 ns. The carry ripples through the CO of inc0 to inc14 (0.21 to 0.26 ns each), then come the S of inc15 (0.12 ns) and the GRANT of prio15 (0.30 ns) |
+| make block time | 1 min 14 s on four cores (`taskset -c 4-7`), GDS of the cells included |
 
 The worst path is the one that OpenSTA reports in build/block/worst_path.rpt,
 which block/worst_path.tcl writes at the end of `make block` from the routed
@@ -260,38 +269,23 @@ the routed block against ngspice at tt and ss. `make msb-carry` runs it by
 hand, and signoff runs the same command as its msb_carry bench, which feeds
 the rows msb_carry_rise and msb_carry_fall. doc/block.rst describes the
 method. OpenROAD extracts the SPEF with one set of rules, so the ss
-comparison uses the same SPEF as tt. In signoff's run within the CI run of
-4a97d3d, with all four cells tuned:
+comparison uses the same SPEF as tt. By `make msb-carry` at 60b6a43 with the
+redrawn mi_incb_1 in the working copy:
 
 | corner | OpenSTA rise / fall (ns) | ngspice rise / fall (ns) | error rise / fall |
 | --- | --- | --- | --- |
-| tt | 3.821 / 2.626 | 3.921 / 2.643 | 2.53% / 0.64% |
-| ss | 5.936 / 4.188 | 6.071 / 4.278 | 2.22% / 2.10% |
+| tt | 3.645 / 2.638 | 3.542 / 2.469 | 2.90% / 6.84% |
+| ss | 5.828 / 4.312 | 5.571 / 4.077 | 4.62% / 5.77% |
 
-signoff's run gives 6.071 ns at ss where `make msb-carry` gives 6.049 ns.
-Both load the same model lines, but signoff starts ngspice with
-`set ngbehavior=hsa`, and in that mode ngspice puts a 1.00 um
-pfet_01v8_hvt in the next model bin up, on whose edge it lies. The two bins
-agree at tt and not at ss, which also moves the balance bench by up to 2 ps
-(doc/sizing.rst).
+signoff starts ngspice with `set ngbehavior=hsa`, and in that mode ngspice
+puts a 1.00 um pfet_01v8_hvt in the next model bin up, on whose edge it lies.
+The two bins agree at tt and not at ss, so signoff's ss figures can differ
+from `make msb-carry`'s by a few tens of ps, and the balance bench by up to
+2 ps (doc/sizing.rst).
 
-Stage 4b tuned mi_incb_1, whose CI to CO arc carries the MSB carry. By
-`make msb-carry` from the command line with our own header, on the block
-routed before stage 4b (at 504031e, with mi_majb_1 tuned and the other
-cells at their start) and on the block routed with all four tuned cells in
-the landing of stage 4b:
-
-| block | corner | OpenSTA rise / fall (ns) | ngspice rise / fall (ns) | error rise / fall |
-| --- | --- | --- | --- | --- |
-| before | tt | 4.040 / 2.228 | 4.095 / 2.216 | 1.35% / 0.55% |
-| after | tt | 3.821 / 2.626 | 3.921 / 2.643 | 2.53% / 0.64% |
-| before | ss | 6.309 / 3.355 | 6.345 / 3.387 | 0.56% / 0.95% |
-| after | ss | 5.936 / 4.188 | 6.049 / 4.278 | 1.86% / 2.09% |
-
-The rise, still the slower edge, is 4% faster at tt and 5% at ss by
-ngspice, and the fall is 19% and 26% slower, because the loop balanced CO
-mostly by narrowing the carry nfets. A bit of the ripple now takes about
-0.245 ns to rise and 0.165 ns to fall at tt, where it took 0.256 and 0.139 ns.
+A bit of the ripple takes 0.21 to 0.26 ns to rise at tt by OpenSTA, and the
+rise is the slower edge, because CO is a NOR whose two pull-ups stand in
+series.
 
 The adder slice's carry runs from ci through the C pins of the four
 mi_majb_1 to co. build/block/worst_path.rpt gives its slower edge at tt by
@@ -302,38 +296,37 @@ OpenSTA:
 | start, block routed at 4f7b2fa | 0.998 | 0.256 rise, 0.179 fall, 0.262 rise, 0.167 fall |
 | tuned, block routed with the sizing run at 504031e | 1.063 | 0.235 rise, 0.226 fall, 0.257 rise, 0.212 fall |
 | tuned, block routed in the landing of stage 4b | 1.029 | 0.201 rise, 0.209 fall, 0.260 rise, 0.229 fall |
+| tuned, block routed at 60b6a43 with the redrawn mi_incb_1 | 1.136 | 0.233 rise, 0.229 fall, 0.300 rise, 0.236 fall |
 
 The stages come closer to one another, and the carry gets 3% to 7% slower,
 as the loop's mean delay D of mi_majb_1 rose by 8% at tt. The objective
-weighs D and B alike. mi_majb_1 is the same in the last two rows, which
-differ by the placement and wiring of the new route.
+weighs D and B alike. mi_majb_1 is the same in the last three rows, which
+differ by the placement and wiring of each route.
 
 The wiring is a small part of these arrivals, so the unit tests also hold
 the wiring's share of the arrival at tt on both sides within a factor of 2.
-On the block of stage 4b both edges pass, the rise at 0.279 ns by OpenSTA
-against 0.443 ns by ngspice and the fall at 0.118 against 0.230 ns (a ratio
-of 0.512). On the block of stage 4a the fall missed at 0.066 against
-0.134 ns and was a listed miss.
+On the block routed at 60b6a43 with the redrawn mi_incb_1 both edges pass,
+the rise at 0.318 ns by OpenSTA against 0.422 ns by ngspice (a ratio of
+0.755) and the fall at 0.183 against 0.239 ns (0.766).
 
 The block is also set beside two blocks of kit cells alone, routed by the
 same flow with the same SDC, utilisation and seed: the kit twin, our
 netlist with each of our cells replaced by its nearest kit cells, and the
 behavioural model synthesised onto the kit. doc/block_table.rst, written by
-`make block-table` in the landing of stage 4b, gives the full table at tt
-and ss. At tt:
+`make block-table` at 60b6a43 with the redrawn mi_incb_1 in the working
+copy, gives the full table at tt and ss. At tt:
 
 | block | MSB carry rise / fall, OpenSTA (ns) | a[0] to grant[15] (ns) | design area (um2) | logic cells | die (um2) |
 | --- | --- | --- | --- | --- | --- |
-| ours | 3.821 / 2.626 | 4.064 | 568.0 | 50 | 1685.5 |
+| ours | 3.645 / 2.638 | 3.860 | 568.0 | 50 | 1685.5 |
 | kit twin | 2.245 / 2.868 | 3.976 | 618.1 | 70 | 1824.1 |
 | synthesised | 2.240 / 2.862 | 3.398 | 480.5 | 46 | 1445.5 |
 
-Our MSB carry is still slower than the twin's: its slower edge is 1.33
-times the twin's at tt by OpenSTA and 1.28 times by ngspice, and 0.97 and
-1.19 times at ss, where it was 1.41, 1.34, 1.03 and 1.25 before stage 4b.
-Our CI to CO rise takes about 0.245 ns a bit against 0.165 ns for the
-fall, because CO is a NOR whose two pull-ups stand in series, and the
-one-finger pfets cannot be made stronger. The synthesised
+Our MSB carry is still slower than the twin's: its slower edge is 1.27
+times the twin's at tt by OpenSTA and 1.16 times by ngspice, and 0.95 and
+1.10 times at ss. Our CI to CO rise is the slow edge, because CO is a NOR
+whose two pull-ups stand in series, and the loop kept them at one finger of
+1.00 um. The synthesised
 block maps the incrementer onto the same ha_1 ripple as the twin, and its
 priority chain onto wider kit gates, so it has the shortest a[0] to
 grant[15] path and the smallest area of the three. On the kit cells, OpenSTA with the kit's
@@ -354,9 +347,10 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 | mirrorcarrysizer characterise -j 2 (the four cells at tt and ss, after make extract) | 0984ccd | 2 min 4 s | both Liberty files byte-equal to lib/; 2 min 24 s at 950d0d7 with a `.lib` line in every deck |
 | mirrorcarrysizer size mi_majb_1 -j 2 --iterations 1 | 0984ccd | 14 s | the start and twelve candidates, 23 core-seconds in all, so about 1.8 s of a core a candidate (13 s at 504031e) |
 | mirrorcarrysizer size mi_majb_1 -j 2 | 504031e | 7 min 28 s | 11 iterations, 70 candidates, B from 220.37 to 101.69 ps; 2 min 45 s with -j 8 on all eight cores |
-| mirrorcarrysizer size mi_incb_1 -j 2 | c3d01e7 | 15 min 31 s | 16 iterations, 136 candidates, B from 216.88 to 99.45 ps; run beside the next two, each on two cores of its own |
-| mirrorcarrysizer size mi_prio_1 -j 2 | c3d01e7 | 7 min 46 s | 11 iterations, 73 candidates, B from 195.10 to 144.33 ps |
+| mirrorcarrysizer size mi_incb_1 -j 6, six cores (`taskset -c 0-5`) in the working copy | 60b6a43 | 2 min 3 s | 20 iterations (the spec's limit), 335 candidates, B from 163.12 to 99.46 ps |
+| mirrorcarrysizer size mi_prio_1 -j 2 | c3d01e7 | 7 min 46 s | 11 iterations, 73 candidates, B from 195.10 to 144.33 ps; run beside mi_gp_1's loop and the earlier mi_incb_1's, each on two cores of its own |
 | mirrorcarrysizer size mi_gp_1 -j 2 | c3d01e7 | 20 min 45 s | 20 iterations (the spec's limit), 189 candidates, B from 86.86 to 58.82 ps |
+| make input-order, in the working copy | 60b6a43 | 9 s | no miss in 144 rows; worst -2.7% (ss, A rise to CO rise, 167.37 against 171.93 ps) |
 | make accept | 0984ccd | 18 s | no miss; 22 ngspice sessions and three runs of `signoff extract`; 47 s on six cores at 7aae345 |
 | signoff run, six cores (`taskset -c 2-7`) | 7aae345 | 4 min 45 s | SIGNOFF OPEN, 13 checks passed, all eight balance rows met at tt and ss, the flipped-sign fault caught at -363.81 ps |
 | make compare | 1aece08 | 39 s | doc/kit_comparison.rst byte-equal to the committed one; six leakage sessions (maj3_1, ha_1 and a21oi_1 at tt and ss) |
