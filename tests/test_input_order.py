@@ -95,6 +95,16 @@ def test_pin_moves_away_and_back_when_it_is_last(tmp_path):
             f"{order.LEAD - ramp:.9g}n") in text
 
 
+def test_a_ramp_too_long_for_the_lead_fails(tmp_path):
+    slew = 0.6 * order.LEAD / 2
+    for long in (slew, 1.5):
+        case = order.Case(_arc(), (("A", 1),), "rise", "A", long, 0.0005)
+        with pytest.raises(CharacteriseError, match="leaves no settled state"):
+            order.control(_half_adder(tmp_path), "case_0", case)
+    short = order.Case(_arc(), (("A", 1),), "rise", "A", slew * 0.99, 0.0005)
+    assert order.control(_half_adder(tmp_path), "case_0", short)
+
+
 # Measuring
 
 def _rc_delay(slew, tau):

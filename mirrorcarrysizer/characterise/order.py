@@ -1,9 +1,7 @@
-"""Arc delays with the side state reached by each input's own edge, against the Liberty.
+"""Arc delays with the side state made by each input's own edge, against the Liberty.
 
-The characteriser starts every transient from the operating point of the side
-state. Here the state is made by an edge LEAD ns before the pin moves, once by
-each side input and once by the pin itself, so that charge left on a node
-inside the cell by that edge shows in the delay.
+The characteriser starts from the side state's operating point, which hides
+charge that an earlier edge leaves on a node inside the cell.
 """
 
 import os
@@ -105,6 +103,9 @@ def timing(case):
 def control(cell_session, tag, case):
     vdd = cell_session.corner.vdd
     ramp = session.full_ramp(case.slew)
+    if ramp >= LEAD / 2:
+        raise CharacteriseError(f"a ramp of {ramp:.4g} ns leaves no settled state in the {LEAD:g} ns "
+                                f"before the pin moves")
     first, edge, stop = timing(case)
     before = 0 if case.edge == "rise" else 1
     lines = [""]
@@ -138,7 +139,7 @@ def deck(cell_session, models, tagged):
 def delay(cell_session, case, columns):
     """The pin-to-output delay of one case, in ns, after checking that every output had settled."""
     vdd = cell_session.corner.vdd
-    first, edge, stop = timing(case)
+    _, edge, _ = timing(case)
     before = 0 if case.edge == "rise" else 1
     try:
         time = columns["time"]
