@@ -180,3 +180,12 @@ def test_mi_incb_1_holds_its_liberty_whichever_input_moved_last(tmp_path):
     rows = order.run(["mi_incb_1"], ["tt", "ss"], root=ROOT, out=tmp_path / "runs")
     misses = [order.describe(row) for row in rows if row.miss]
     assert not misses, "\n".join(misses)
+
+
+@pytest.mark.parametrize("delay, status", [(105.01, 1), (104.99, 0)])
+def test_the_command_fails_on_a_miss_and_keeps_its_report(monkeypatch, tmp_path, delay, status):
+    from mirrorcarrysizer import cli
+    monkeypatch.setattr(order, "run", lambda *args, **kwargs: [_row(101, 100), _row(delay, 100)])
+    assert cli.main(["input-order", "mi_incb_1", "--out", str(tmp_path)]) == status
+    report = (tmp_path / "input_order.txt").read_text()
+    assert ("misses: 1 of 2" in report) == bool(status)

@@ -339,7 +339,7 @@ Measured on two cores (`taskset -c 0,1`) in fresh clones with an empty HOME:
 
 | command | commit | time | result |
 | --- | --- | --- | --- |
-| .ci/run (make test, with .venv made anew) | 5e3328b | 22 min 28 s | 2590 tests passed and 1 listed miss, readback passes, all four cells match in make lvs-kit, make accept finds no miss, no file left that git does not ignore, SIGNOFF OPEN with the eight balance rows met at tt and ss, the flipped-sign fault caught at -363.81 ps, and msb_carry_rise and msb_carry_fall passing (2.532% and 2.100% at worst); 20 min 52 s at 4a97d3d |
+| .ci/run (make test, with .venv made anew) | f7f20c8 | 13 min 31 s | 4199 tests passed and 1 listed miss, readback passes, all four cells match in make lvs-kit, make accept and make input-order find no miss, no file left that git does not ignore, SIGNOFF OPEN with the eight balance rows met at tt and ss, the flipped-sign fault caught at -363.81 ps, and msb_carry_rise and msb_carry_fall passing (4.249% and 6.839% at worst); 22 min 28 s at 5e3328b |
 | make block | 8db78e7 | 1 min 6 s | routed with no DRC violation left by the router, worst slack 0.50 ns |
 | make block-twin | 115f437 | 1 min 25 s | routed with no DRC violation left by the router |
 | make block-synth | 115f437 | 1 min 49 s | routed with no DRC violation left by the router |
