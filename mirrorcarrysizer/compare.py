@@ -92,17 +92,10 @@ def _delay(timing, table, point, what):
 
 
 def check_units(library):
-    for attribute, unit in UNITS.items():
-        if library.attributes.get(attribute) != unit:
-            raise CompareError(f"{library.source}: {attribute} is {library.attributes.get(attribute)!r}, "
-                               f"not {unit!r}")
-    value = library.attributes.get("capacitive_load_unit")
     try:
-        unit = (float(value[0]), value[1].lower())
-    except (TypeError, IndexError, ValueError, AttributeError):
-        unit = None
-    if unit != CAPACITANCE_UNIT:
-        raise CompareError(f"{library.source}: capacitive_load_unit is {value!r}, not 1 pf")
+        liberty.check_units(library, UNITS, CAPACITANCE_UNIT)
+    except liberty.LibertyError as error:
+        raise CompareError(str(error)) from None
 
 
 def figures(library, cell, point):

@@ -231,6 +231,22 @@ def read(path):
     return parse(text, str(path))
 
 
+def check_units(library, units, capacitance=(1.0, "pf")):
+    """Refuse a library whose attributes differ from units, or whose capacitive_load_unit is not capacitance."""
+    for attribute, unit in units.items():
+        if library.attributes.get(attribute) != unit:
+            raise LibertyError(f"{library.source}: {attribute} is {library.attributes.get(attribute)!r}, "
+                               f"not {unit!r}")
+    value = library.attributes.get("capacitive_load_unit")
+    try:
+        found = (float(value[0]), value[1].lower())
+    except (TypeError, IndexError, ValueError, AttributeError):
+        found = None
+    if found != capacitance:
+        raise LibertyError(f"{library.source}: capacitive_load_unit is {value!r}, "
+                           f"not {capacitance[0]:g} {capacitance[1]}")
+
+
 # Tables
 
 def _numbers(group, attribute, text):

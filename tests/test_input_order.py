@@ -174,6 +174,18 @@ def test_a_missing_liberty_fails(tmp_path):
         order.run(["mi_incb_1"], ["tt"], lib_dir=str(tmp_path), root=ROOT, out=tmp_path / "runs")
 
 
+def test_a_liberty_in_other_units_fails(tmp_path):
+    text = (ROOT / "lib" / "mirrorcarry__tt_025C_1v80.lib").read_text()
+    for old, new in (('time_unit : "1ns"', 'time_unit : "1ps"'),
+                     ('capacitive_load_unit (1.0000000000, "pf")', 'capacitive_load_unit (1.0000000000, "ff")')):
+        folder = tmp_path / new.split()[0]
+        folder.mkdir()
+        assert old in text
+        (folder / "mirrorcarry__tt_025C_1v80.lib").write_text(text.replace(old, new))
+        with pytest.raises(liberty.LibertyError, match=new.split()[0]):
+            order.run(["mi_incb_1"], ["tt"], lib_dir=str(folder), root=ROOT, out=tmp_path / "runs")
+
+
 # The library's cell
 
 def test_mi_incb_1_holds_its_liberty_whichever_input_moved_last(tmp_path):

@@ -231,6 +231,7 @@ def run(cells, corner_names, lib_dir="lib", jobs=None, root=".", out="build/orde
     for name in corner_names:
         corner = settings.corners[name]
         library = liberty.read(Path(root) / lib_dir / f"{corner.library}.lib")
+        liberty.check_units(library, {"time_unit": "1ns"})
         work += [(cell, corner, library) for cell in cells]
     jobs = jobs or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
