@@ -264,6 +264,12 @@ points), the slowest-state rule and the energy split sound.
      - high
      - A transmission-gate sum with no floating node.
      - make input-order and tests/test_input_order.py.
+   * - 40
+     - Found in use: GRANT pulses while REQ is low
+     - HI's fall pulls GRANT up through MP3 before n1 turns MN4 on.
+     - low
+     - The library guide says GRANT feeds only clocked logic.
+     - Not checked; no requirement limits it.
 
 MSB carry, kit blocks and the split of stage 4
 ----------------------------------------------

@@ -111,7 +111,10 @@ always driven through a gate that is fully on, so no node inside the cell
 floats and a delay does not depend on which input moved last. mi_prio_1 is one
 stage of a priority chain, in which HI marks a request of higher priority
 further up. GRANT is REQ without HI, and HI_OUT passes HI or REQ on to the
-next stage. mi_gp_1 gives the generate and propagate of a bit pair, the same
+next stage. When HI falls while REQ is low, GRANT can pulse high before it
+settles low, because HI reaches GRANT's pull-up directly and its pull-down
+only through the NOR of HI and REQ, so GRANT should feed only logic that a
+clock samples. mi_gp_1 gives the generate and propagate of a bit pair, the same
 functions as mi_incb_1, with A and B taking turns at the output end of its
 series stacks. The functions are kept in spec/functions.toml, in Liberty's
 syntax, and the Verilog models and the timing arcs are both made from there.
