@@ -44,6 +44,12 @@ def test_worst_is_the_largest_share_in_either_order():
     assert order.worst([below, large]) is below
 
 
+def test_worst_on_a_tie_is_the_first():
+    first, second = _row(103, 100), _row(103, 100)
+    assert order.worst([first, second]) is first
+    assert order.worst([second, first]) is second
+
+
 def test_worst_of_nothing_fails():
     with pytest.raises(CharacteriseError):
         order.worst([])
@@ -186,13 +192,7 @@ def test_a_liberty_in_other_units_fails(tmp_path):
             order.run(["mi_incb_1"], ["tt"], lib_dir=str(folder), root=ROOT, out=tmp_path / "runs")
 
 
-# The library's cell
-
-def test_mi_incb_1_holds_its_liberty_whichever_input_moved_last(tmp_path):
-    rows = order.run(["mi_incb_1"], ["tt", "ss"], root=ROOT, out=tmp_path / "runs")
-    misses = [order.describe(row) for row in rows if row.miss]
-    assert not misses, "\n".join(misses)
-
+# The command; make input-order runs it on mi_incb_1 in make test
 
 @pytest.mark.parametrize("delay, status", [(105.01, 1), (104.99, 0)])
 def test_the_command_fails_on_a_miss_and_keeps_its_report(monkeypatch, tmp_path, delay, status):

@@ -55,11 +55,7 @@ def worst(rows):
     """The row furthest from its table as a share of the entry; the first one on a tie."""
     if not rows:
         raise CharacteriseError("no rows to choose from")
-    found = rows[0]
-    for row in rows[1:]:
-        if abs(row.error) / row.liberty > abs(found.error) / found.liberty:
-            found = row
-    return found
+    return max(rows, key=lambda row: abs(row.error) / row.liberty)
 
 
 def cases(cell_record, points):
